@@ -1,0 +1,29 @@
+# Mullion-Log
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest typical clean
+
+all: rtl
+
+include mk/rtl.mk
+
+# Run the unit tests of the correction code
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Build, test, then sign off every configuration
+test: rtl pytest logic
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Sweep, calibrate one row and check the buffer at the typical corner
+typical: rtl
+	$(PYTHON) scripts/typical.py
+
+clean:
+	rm -rf build

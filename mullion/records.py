@@ -1,0 +1,91 @@
+"""Bench record files."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from .calibration import CalibrationError, RecordError
+
+DECADES_A = {
+    "10p": 1e-11,
+    "100p": 1e-10,
+    "1n": 1e-9,
+    "10n": 1e-8,
+    "100n": 1e-7,
+    "1u": 1e-6,
+}
+CURRENT_TOLERANCE = 1e-3
+
+
+def input_path(name, argv):
+    """The file named on the command line, else NAME in $SIGNOFF_DIR."""
+    if len(argv) > 1:
+        return Path(argv[1])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError(f"no input: give a path or set SIGNOFF_DIR to the folder holding {name}")
+    return Path(folder) / name
+
+
+def read_lines(path, fields):
+    """(line number, words) of every record line, each with exactly FIELDS words."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+
+    records = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != fields:
+            raise RecordError(f"{path}:{number}: expected {fields} fields, got {line.strip()!r}")
+        records.append((number, words))
+    if not records:
+        raise RecordError(f"{path}: no records")
+    return records
+
+
+def to_int(word, where, low, high):
+    try:
+        value = int(word)
+    except ValueError:
+        raise RecordError(f"{where}: {word!r} is not an integer") from None
+    if not low <= value <= high:
+        raise RecordError(f"{where}: {value} outside {low} to {high}")
+    return value
+
+
+def to_float(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise RecordError(f"{where}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: non-finite value {word!r}")
+    return value
+
+
+def to_decade(word, where):
+    """Name of the nominal decade that a current in amperes sits on."""
+    current = to_float(word, where)
+    for name, nominal in DECADES_A.items():
+        if abs(current / nominal - 1.0) <= CURRENT_TOLERANCE:
+            return name, current
+    raise RecordError(f"{where}: current {word} is not a nominal decade")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+
+
+def run(script, main):
+    """Run MAIN with the command line; a bad input ends with a message and exit 1."""
+    try:
+        main(sys.argv)
+    except CalibrationError as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        sys.exit(1)

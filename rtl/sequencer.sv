@@ -1,0 +1,200 @@
+// Start-up sequencer
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        read,
+    output logic [15:0] sel,
+    output logic [15:0] sel_b,
+    output logic [15:0] cal,
+    output logic [15:0] cal_b,
+    output logic        hi,
+    output logic        hi_b,
+    output logic        sh,
+    output logic        sh_b,
+    output logic        park,
+    output logic        park_b,
+    output logic        strobe,
+    output logic        cal_done,
+    output logic [3:0]  row
+);
+
+    // Clocks within a calibration row
+    localparam int HI_WAIT = 32;
+    localparam int HI_STROBES = 32;
+    localparam int HI_PERIOD = 2;
+    localparam int LO_WAIT = 200;
+    localparam int LO_STROBES = 32;
+    localparam int LO_PERIOD = 4;
+    localparam int HI_END = HI_WAIT + HI_STROBES * HI_PERIOD;
+    localparam int LO_START = HI_END + LO_WAIT;
+    localparam int ROW_CLOCKS = LO_START + LO_STROBES * LO_PERIOD;
+
+    // Clocks in a readout slot
+    localparam int SLOT_CLOCKS = 4;
+
+    typedef enum logic [1:0] {
+        START,
+        CALIBRATE,
+        IDLE,
+        SCAN
+    } state_t;
+
+    logic [1:0] reset_sync;
+    logic       reset_local_n;
+
+    state_t     state, state_next;
+    logic [8:0] tick, tick_next;
+    logic [3:0] row_count, row_next;
+    logic       first_slot, first_slot_next;
+
+    logic [15:0] sel_next, cal_next;
+    logic        hi_next, sh_next, strobe_next, done_next;
+    logic [3:0]  row_out_next;
+    logic        odd_clock, fourth_clock;
+
+    // Synchronise reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_local_n = reset_sync[1];
+    assign odd_clock = tick_next[0];
+    assign fourth_clock = &tick_next[1:0];
+
+    // Step the row and slot counters
+    always_comb begin
+        state_next = state;
+        tick_next = tick;
+        row_next = row_count;
+        first_slot_next = first_slot;
+
+        case (state)
+            START: begin
+                state_next = CALIBRATE;
+                tick_next = '0;
+                row_next = '0;
+            end
+
+            CALIBRATE: begin
+                if (tick == 9'(ROW_CLOCKS - 1)) begin
+                    tick_next = '0;
+                    if (row_count == 4'd15)
+                        state_next = IDLE;
+                    else
+                        row_next = row_count + 4'd1;
+                end else begin
+                    tick_next = tick + 9'd1;
+                end
+            end
+
+            // read has no synchroniser and must come from the clk domain.
+            IDLE: begin
+                if (read) begin
+                    state_next = SCAN;
+                    tick_next = '0;
+                    row_next = '0;
+                    first_slot_next = 1'b1;
+                end
+            end
+
+            SCAN: begin
+                if (!read) begin
+                    state_next = IDLE;
+                end else if (tick == 9'(SLOT_CLOCKS - 1)) begin
+                    tick_next = '0;
+                    row_next = row_count + 4'd1;
+                    first_slot_next = 1'b0;
+                end else begin
+                    tick_next = tick + 9'd1;
+                end
+            end
+        endcase
+    end
+
+    // Decode the outputs of the next clock
+    always_comb begin
+        sel_next = '0;
+        cal_next = '0;
+        hi_next = 1'b1;
+        strobe_next = 1'b0;
+        done_next = 1'b0;
+        row_out_next = row;
+
+        case (state_next)
+            CALIBRATE: begin
+                sel_next = 16'd1 << row_next;
+                cal_next = 16'd1 << row_next;
+                if (tick_next < 9'(HI_END)) begin
+                    strobe_next = tick_next >= 9'(HI_WAIT) && odd_clock;
+                end else begin
+                    hi_next = 1'b0;
+                    strobe_next = tick_next >= 9'(LO_START) && fourth_clock;
+                end
+                if (strobe_next)
+                    row_out_next = row_next;
+            end
+
+            IDLE: done_next = 1'b1;
+
+            // The strobe at the start of a slot belongs to the row selected before.
+            SCAN: begin
+                done_next = 1'b1;
+                sel_next = 16'd1 << row_next;
+                strobe_next = tick_next == '0 && !first_slot_next;
+                if (strobe_next)
+                    row_out_next = row_next - 4'd1;
+            end
+
+            default: ;
+        endcase
+
+        sh_next = !strobe_next;
+    end
+
+    // Register state and outputs
+    always_ff @(posedge clk or negedge reset_local_n) begin
+        if (!reset_local_n) begin
+            state <= START;
+            tick <= '0;
+            row_count <= '0;
+            first_slot <= 1'b0;
+            sel <= '0;
+            sel_b <= '1;
+            cal <= '0;
+            cal_b <= '1;
+            hi <= 1'b1;
+            hi_b <= 1'b0;
+            sh <= 1'b1;
+            sh_b <= 1'b0;
+            park <= 1'b1;
+            park_b <= 1'b0;
+            strobe <= 1'b0;
+            cal_done <= 1'b0;
+            row <= '0;
+        end else begin
+            state <= state_next;
+            tick <= tick_next;
+            row_count <= row_next;
+            first_slot <= first_slot_next;
+            sel <= sel_next;
+            sel_b <= ~sel_next;
+            cal <= cal_next;
+            cal_b <= ~cal_next;
+            hi <= hi_next;
+            hi_b <= !hi_next;
+            sh <= sh_next;
+            sh_b <= !sh_next;
+            park <= cal_next == '0;
+            park_b <= cal_next != '0;
+            strobe <= strobe_next;
+            cal_done <= done_next;
+            row <= row_out_next;
+        end
+    end
+
+endmodule

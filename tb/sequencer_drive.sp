@@ -1,0 +1,30 @@
+* Sequencer drive
+* The column's logic inputs come from the co-simulated sequencer. Supplies ramp over 10 us and
+* reset is released at 15 us. The clock runs from the start for clock_cycles periods, then stops.
+* It must run while reset is held, because the simulated flops clear only on a clock edge when
+* reset is low from time zero.
+.include $ROOT/tb/sequencer_cosim.sp
+
+* supplies
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+
+* clock, reset and read through a standard cell output resistance
+vclk clk_drive 0 pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n {clock_cycles})
+rclk clk_drive clk 2k
+vrst rst_drive 0 pwl(0 0 15u 0 15.0002u {vddd})
+rrst rst_drive rst_n 2k
+vread read_drive 0 dc 0 pwl(0 0)
+rread read_drive read 2k
+
+* sequencer
+xsequencer vddd 0 clk rst_n read sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 sel_in7
++ sel_in8 sel_in9 sel_in10 sel_in11 sel_in12 sel_in13 sel_in14 sel_in15 sel_inb0 sel_inb1 sel_inb2
++ sel_inb3 sel_inb4 sel_inb5 sel_inb6 sel_inb7 sel_inb8 sel_inb9 sel_inb10 sel_inb11 sel_inb12
++ sel_inb13 sel_inb14 sel_inb15 cal_in0 cal_in1 cal_in2 cal_in3 cal_in4 cal_in5 cal_in6 cal_in7
++ cal_in8 cal_in9 cal_in10 cal_in11 cal_in12 cal_in13 cal_in14 cal_in15 cal_inb0 cal_inb1 cal_inb2
++ cal_inb3 cal_inb4 cal_inb5 cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12
++ cal_inb13 cal_inb14 cal_inb15 hi_in hi_inb sh_in sh_inb park_in park_inb strobe cal_done
++ sequencer_cosim
+cstrobe strobe 0 5f
+cdone cal_done 0 5f
