@@ -11,20 +11,41 @@ xa_oc1 x100 iref na1 vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u
 xa_out2 na2 ma vss vss sg13_hv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xa_oc2 pb iref na2 vss sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 100 nA to 10 nA, pMOS cascode mirror
-* Unit 4 um / 40 um keeps the pMOS near inversion coefficient 1 at 10 nA.
-xb_dio mb mb vdd vdd sg13_hv_pmos w=40u l=40u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-xb_cas pb pb mb vdd sg13_hv_pmos w=40u l=10u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-xb_out nb1 mb vdd vdd sg13_hv_pmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xb_oc nc pb nb1 vdd sg13_hv_pmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 100 nA turned round, pMOS cascode mirror 1:1
+* Unit 4 um / 40 um keeps the pMOS near inversion coefficient 1, two units a side.
+xb_dio mb mb vdd vdd sg13_hv_pmos w=16u l=40u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+xb_cas pb pb mb vdd sg13_hv_pmos w=16u l=10u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+xb_out nb1 mb vdd vdd sg13_hv_pmos w=16u l=40u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
+xb_oc nc pb nb1 vdd sg13_hv_pmos w=16u l=10u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 
-* 10 nA to 1 nA, nMOS cascode mirror
-* Weak inversion cannot be avoided at 1 nA, so the unit is large (10 um / 40 um) to hold the
-* threshold offset of the pair near 0.37 mV, about 1 % of current.
-xc_dio mc mc vss vss sg13_hv_nmos w=100u l=40u ng=10 ad=19p as=22p pd=104u ps=124u
-xc_cas nc nc mc vss sg13_hv_nmos w=100u l=10u ng=10 ad=19p as=22p pd=104u ps=124u
-xc_out nc1 mc vss vss sg13_hv_nmos w=10u l=40u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xc_oc x1 nc nc1 vss sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+* 100 nA to 1 nA, nMOS cascode mirror of ten parallel units against ten in series
+* The diode runs at 100 nA, so its gate settles in under a microsecond although the units are
+* large. A stack of ten units with one gate carries a tenth of one unit's current in any
+* inversion, and it averages the offsets of its units, so the ratio needs no wide device at 1 nA.
+xc_dio mc mc vss vss sg13_hv_nmos w=40u l=40u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+xc_cas nc nc mc vss sg13_hv_nmos w=40u l=10u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+* The top unit is 5.4 um longer, which takes back the 1.3 % that drain-induced barrier lowering
+* in the top unit adds to the stack.
+xc_out0 nc1 mc cs0 vss sg13_hv_nmos w=4u l=45.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out1 cs0 mc cs1 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out2 cs1 mc cs2 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out3 cs2 mc cs3 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out4 cs3 mc cs4 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out5 cs4 mc cs5 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out6 cs5 mc cs6 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out7 cs6 mc cs7 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out8 cs7 mc cs8 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out9 cs8 mc vss vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc0 x1 nc cc0 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc1 cc0 nc cc1 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc2 cc1 nc cc2 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc3 cc2 nc cc3 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc4 cc3 nc cc4 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc5 cc4 nc cc5 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc6 cc5 nc cc6 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc7 cc6 nc cc7 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc8 cc7 nc cc8 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_oc9 cc8 nc nc1 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output steering
 * Both outputs always flow, into calline or into a replica of the pixel load, so neither mirror

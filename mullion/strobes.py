@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .calibration import RecordError
-from .records import input_path, run, to_float
+from .records import input_path, run, to_float, to_int
 
 # sample the held output this long before the strobe falls
 LEAD_S = 2e-9
@@ -104,13 +104,28 @@ def column_records(time, signals, threshold, currents):
 
 
 def read_currents(path):
-    currents = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if line.strip():
-            currents.append(to_float(line.split()[-1], f"{path}:{number}"))
-    if len(currents) != 16:
-        raise RecordError(f"{path}: {len(currents)} photocurrents, expected 16")
-    return currents
+    """Photocurrent of each row from lines 'row amperes'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+
+    currents = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 2:
+            raise RecordError(f"{where}: expected 'row amperes', got {line.strip()!r}")
+        row = to_int(words[0], where, 0, 15)
+        if row in currents:
+            raise RecordError(f"{where}: row {row} given twice")
+        currents[row] = to_float(words[1], where)
+    missing = sorted(set(range(16)) - set(currents))
+    if missing:
+        raise RecordError(f"{path}: no photocurrent for rows {missing}")
+    return [currents[row] for row in range(16)]
 
 
 def main(argv):

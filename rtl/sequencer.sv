@@ -1,7 +1,10 @@
 // Start-up sequencer
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+    // rows calibrated after reset; a bench may calibrate fewer to reach readout sooner
+    parameter int CAL_ROWS = 16
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        read,
@@ -83,7 +86,7 @@ module sequencer (
             CALIBRATE: begin
                 if (tick == 9'(ROW_CLOCKS - 1)) begin
                     tick_next = '0;
-                    if (row_count == 4'd15)
+                    if (row_count == 4'(CAL_ROWS - 1))
                         state_next = IDLE;
                     else
                         row_next = row_count + 4'd1;
@@ -141,11 +144,15 @@ module sequencer (
 
             IDLE: done_next = 1'b1;
 
-            // The strobe at the start of a slot belongs to the row selected before.
+            // The first clock of a slot holds and strobes the row selected before, which stays
+            // selected through the hold so that the column cannot move before the switch opens.
             SCAN: begin
                 done_next = 1'b1;
-                sel_next = 16'd1 << row_next;
                 strobe_next = tick_next == '0 && !first_slot_next;
+                if (tick_next != '0)
+                    sel_next = 16'd1 << row_next;
+                else if (strobe_next)
+                    sel_next = 16'd1 << (row_next - 4'd1);
                 if (strobe_next)
                     row_out_next = row_next - 4'd1;
             end

@@ -1,5 +1,6 @@
 * Row 0 calibration with the sequencer
 .param clock_cycles = 492
+.param cal_rows = 16
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
 

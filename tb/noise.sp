@@ -9,10 +9,11 @@ vin_bw in_bw 0 dc 1.5 ac 1
 xbuffer_bw vdd 0 in_bw out_bw ibuf_bw buffer
 cload_bw out_bw 0 1p
 
+.csparam logic_high = {vddd}
+
 .control
 * select row 1 at 1 nA, tracking
-op
-set high = "$&v(vddd)"
+set high = "$&logic_high"
 alter vsel1 dc = $high
 alter vselb1 dc = 0
 alter vlight1 dc = 1e-9

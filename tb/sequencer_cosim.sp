@@ -32,8 +32,15 @@ asequencer [d_clk d_rst_n d_read]
 +  d_calb7 d_calb6 d_calb5 d_calb4 d_calb3 d_calb2 d_calb1 d_calb0
 +  d_hi d_hib d_sh d_shb d_park d_parkb d_strobe d_done
 +  d_row3 d_row2 d_row1 d_row0] sequencer_rtl
+* A bench that needs readout soon after reset sets cal_rows to 1, which loads the build that
+* calibrates row 0 alone.
+.if (cal_rows == 1)
+.model sequencer_rtl d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/sequencer_row0.vvp"]
+.else
 .model sequencer_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+.endif
 
 * Drive the outputs with a 1.2 V standard cell's edges
 aoutputs [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7

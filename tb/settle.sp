@@ -2,9 +2,10 @@
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/static_logic.sp
 
+.csparam logic_high = {vddd}
+
 .control
-op
-set high = "$&v(vddd)"
+set high = "$&logic_high"
 
 * photocurrents: row 0 at 1 uA, row 1 at 100 pA, row 2 at 1 nA
 alter vlight0 dc = 1e-6

@@ -88,8 +88,8 @@ module sequencer_tb;
         expect_outputs("idle", '0, '0, 1'b1, 1'b0, 1'b0, 1'b1, 0);
     endtask
 
-    task automatic expect_scan(int row_index, logic strobe_expected);
-        expect_outputs($sformatf("readout row %0d", row_index), one_hot(row_index), '0,
+    task automatic expect_scan(int row_index, logic [15:0] sel_expected, logic strobe_expected);
+        expect_outputs($sformatf("readout row %0d", row_index), sel_expected, '0,
                        1'b1, 1'b0, strobe_expected, 1'b1, (row_index + 15) % 16);
     endtask
 
@@ -110,10 +110,11 @@ module sequencer_tb;
     endtask
 
     // Readout slots from row 0, the first without a strobe
+    // The strobe clock holds the row before, still selected; the row of the slot follows.
     task automatic scan(int slots);
         for (int k = 0; k < slots; k++) begin
-            expect_scan(k % 16, k != 0);
-            repeat (3) expect_scan(k % 16, 1'b0);
+            expect_scan(k % 16, k == 0 ? 16'd0 : one_hot((k + 15) % 16), k != 0);
+            repeat (3) expect_scan(k % 16, one_hot(k % 16), 1'b0);
         end
     endtask
 
@@ -298,7 +299,7 @@ module sequencer_tb;
                 if (row !== 4'(scan_next_row))
                     fail($sformatf("readout strobe for row %0d, expected row %0d", row,
                                    scan_next_row));
-                if (clocks - sel_rise[row] != 4)
+                if (clocks - sel_rise[row] != 3)
                     fail($sformatf("readout strobe %0d clocks after row %0d was selected",
                                    clocks - sel_rise[row], row));
                 if (scan_last_strobe >= 0 && clocks - scan_last_strobe != 4)
