@@ -1,12 +1,12 @@
 * Row 0 calibration with the sequencer
-.param clock_cycles = 492
+.param clock_cycles = 832
 .param cal_rows = 16
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
 
 .control
 save v(strobe) v(hi_in) v(out) v(vddd) v(rst_n) v(cal_in0) i(vdd) i(vddd) v(vdd)
-tran 5n 124u 0 10n
+tran 5n 209u 0 10n
 
 * row time from reset release to the end of row 0
 let half = 0.5 * v(vddd)[length(v(vddd)) - 1]

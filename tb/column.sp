@@ -1,5 +1,5 @@
 * Whole column: row 0 calibrated by the sequencer, then every row read
-.param clock_cycles = 562
+.param clock_cycles = 902
 .param cal_rows = 1
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
@@ -59,13 +59,13 @@ alter vlight15 dc = 1e-06
 alter @vlight15[pwl] = [ 0 1e-06 ]
 echo "15 1e-06" >> column_light.txt
 
-* open row 0's shutter at 1 uA after its calibration, then read from 123 us
-alter @vlight0[pwl] = [ 0 0 122.5u 0 122.51u 1e-6 ]
+* open row 0's shutter at 1 uA after its calibration, then read from 208 us
+alter @vlight0[pwl] = [ 0 0 207.5u 0 207.51u 1e-6 ]
 echo "0 1e-6" >> column_light.txt
-alter @vread[pwl] = [ 0 0 123u 0 123.0002u $high ]
+alter @vread[pwl] = [ 0 0 208u 0 208.0002u $high ]
 
 save v(strobe) v(hi_in) v(out) v(vddd) v(read)
-tran 5n 141u 0 10n
+tran 5n 226u 0 10n
 wrdata column_wave.txt v(strobe) v(hi_in) v(out) v(vddd) v(read)
 .endc
 .end

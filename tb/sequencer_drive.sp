@@ -1,8 +1,8 @@
 * Sequencer drive
-* The column's logic inputs come from the co-simulated sequencer. Supplies ramp over 10 us and
-* reset is released at 15 us. The clock runs from the start for clock_cycles periods, then stops.
-* It must run while reset is held, because the simulated flops clear only on a clock edge when
-* reset is low from time zero.
+* The column's logic inputs come from the co-simulated sequencer. Supplies ramp over 10 us, and
+* reset is released at 100 us, once the generator's 1 nA mirror has started (about 60 us). The
+* clock runs from the start for clock_cycles periods, then stops. It must run while reset is
+* held, because the simulated flops clear only on a clock edge when reset is low from time zero.
 .include $ROOT/tb/sequencer_cosim.sp
 
 * supplies
@@ -12,7 +12,7 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 * clock, reset and read through a standard cell output resistance
 vclk clk_drive 0 pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n {clock_cycles})
 rclk clk_drive clk 2k
-vrst rst_drive 0 pwl(0 0 15u 0 15.0002u {vddd})
+vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
 rrst rst_drive rst_n 2k
 vread read_drive 0 dc 0 pwl(0 0)
 rread read_drive read 2k

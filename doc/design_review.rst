@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic, against the
+specification and the locked limits. A second review of the plan added cases 6 to 9. Each row
+gives the failing case that was worked through, its severity, the fix, and the test or run in
+this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 100 pA row, deselected for one 15 us scan, is selected after a 1 uA row. Its idle
+       follower draws about 0.3 fC from pd when it turns on, which pd recovers from only with a
+       time constant of 15 to 26 us, so the output is 2 to 3.4 mV off 1 us after select.
+     - serious
+     - Every pixel has its own follower sink on vbn, so each follower runs at its read current
+       all the time and selecting a row moves no charge into pd. col has no DC sink.
+     - ``settle`` at every corner: the 100 pA and 1 nA rows selected after 15 us and after a
+       long deselection, held samples against the same row's settled held sample.
+   * - 2
+     - At an inversion coefficient of 0.015 the two-point fit leaves +6.9 % at 1 uA, and a
+       generator at +-2 % with outputs of opposite sign adds 4 %, giving 11.3 % at 1 uA.
+     - serious
+     - Load W/L near 300, each generator output within 1 % at every corner, leakage onto
+       calline below 3 pA at ff_hot.
+     - ``calgen`` rows ``generator_100n`` and ``generator_1n``; ``sweep`` prints the 1 uA and
+       100 pA errors apart (``error_1u_pct``, ``error_100p_pct``); locked ``accuracy`` row.
+   * - 3
+     - The model's FPN budget was set as an rms, while the row takes the worst decade of the
+       worst of 200 draws of a sixteen-pixel standard deviation, which runs about 1.5 times the
+       typical draw. 0.15 mV of point error gives 2.2 to 2.5 % against 2 %.
+     - serious
+     - Budget against the worst case: 1 nA point at most 0.4 % of an e-fold, 100 nA point at
+       most 0.3 %, readout noise at most 0.2 mV a strobe, 1 nA strobes 4 clocks apart.
+     - Unit test of the FPN statistic on synthetic pixels with a known spread; ``calrow``
+       prints each point's scatter; the model bench is not built yet (pending).
+   * - 4
+     - With the larger load on pd, the time constant at 1 nA and 70 C reaches 7 us, and a 40 us
+       wait leaves a drift near the 0.1 mV limit.
+     - moderate
+     - 200 clocks (50 us) of wait at 1 nA; calline and pd share one capacitance budget.
+     - Locked ``calrow_settled`` and ``calrow_time`` rows at every corner.
+   * - 5
+     - About 76 transistor runs, with the whole-column transient alone near 15 minutes, do not
+       fit 30 minutes of CI.
+     - moderate
+     - Transients run with a 10 ns step limit and the bench stops the clock after its part of
+       the sequence. The static sweep walks each row's decades in one dc sweep.
+     - Wall time of the CI run, recorded in the README.
+   * - 6
+     - No row judged the calibrated current with mismatch in the generator's mirrors. The 1 nA
+       comes from weak-inversion mirrors, where 1 mV of offset is 3 % of current, and the error
+       is common to all sixteen pixels, so the FPN rows cannot see it.
+     - serious
+     - The generator's mismatch got its own share of the accuracy budget (5 % at 100 pA) before
+       the mirrors were sized. The 1 nA comes from a 100 nA diode of ten parallel units and an
+       output of ten units in series, which averages the offsets.
+     - Project rows ``generator_mismatch`` (calgen) and ``accuracy_mismatch`` (sweep), each on
+       ten fixed-seed mismatch samples at every corner.
+   * - 7
+     - Calibration used held samples but readout was tracked, so the hold pedestal (about 1 mV
+       for 1 fC on 1 pF) entered the fit and not the readout, about 5 % of current.
+     - serious
+     - The sequencer holds and strobes every readout sample as in calibration. The row stays
+       selected through the hold clock and the next row follows one clock later, so the column
+       cannot move before the switch opens.
+     - Sequencer testbench (readout order, hold and strobe timing); ``settle`` and ``column``
+       take their figures from held samples.
+   * - 8
+     - The model's noiseless residual would leave out the spread of follower nonlinearity, so
+       a sweep at 1.4 % and a noise-only model at 1.6 % would both pass while the column sits
+       near 2.1 %.
+     - serious
+     - The model must carry each pixel's deviation from its two-point fit at every decade, from
+       the same mismatch sample, and reproduce the sweep's FPN without noise.
+     - Not built yet: the model is on the pending list with this rule.
+   * - 9
+     - The model's calibration noise came from a run with a silent bench photocurrent, which
+       leaves out the generator's own shot and flicker noise at 1 nA.
+     - moderate
+     - The model's calibration noise must come from .noise runs with the generator feeding the
+       pixel through calline and the calibration switch, at both currents.
+     - Not built yet: the model is on the pending list with this rule.

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Typical-corner run of the column."""
+
+import re
+import subprocess
+import sys
+
+CONFIG = "signoff/mullion.toml"
+
+# bench, options, figures to show with their labels and units
+RUNS = [
+    ("sweep", ["--samples", "0"], [
+        ("slope_mv_dec", "logarithmic slope, smallest pixel", "mV/decade"),
+        ("cal_error_pct", "calibrated current error, 100 pA to 1 uA", "%"),
+        ("error_1u_pct", "calibrated current error at 1 uA", "%"),
+        ("fpn_pct", "residual FPN, no mismatch", "%"),
+    ]),
+    ("calrow", [], [
+        ("strobes", "strobes at each calibration current", ""),
+        ("slope_mv_dec", "slope between the strobe averages", "mV/decade"),
+        ("drift_mv", "drift across a calibration point", "mV"),
+        ("row_us", "row calibration time", "us"),
+        ("power_mw", "power", "mW"),
+    ]),
+    ("stab", [], [
+        ("pm_deg", "buffer phase margin into 1 pF", "deg"),
+        ("ugf_mhz", "buffer loop unity-gain frequency", "MHz"),
+    ]),
+]
+
+
+def run_bench(bench, options):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *options]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, end="")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(rf"{bench} tt: (.*)$", line)
+        if match:
+            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(1)):
+                figures[name] = float(value)
+    return figures
+
+
+def main():
+    rows = []
+    missing = []
+    for bench, options, wanted in RUNS:
+        figures = run_bench(bench, options)
+        for name, label, unit in wanted:
+            if name in figures:
+                rows.append((label, f"{figures[name]:.4g}", unit, bench))
+            else:
+                missing.append(f"{bench}.{name}")
+
+    # print the summary table
+    print()
+    print(f"{'figure at tt (schematic)':46} {'value':>10} {'unit':10} bench")
+    for label, value, unit, bench in rows:
+        print(f"{label:46} {value:>10} {unit:10} {bench}")
+    if missing:
+        print("not measured: " + ", ".join(missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

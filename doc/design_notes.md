@@ -1,0 +1,67 @@
+# Design notes
+
+Each entry is a failure met while the column was built, with its cause and the fix. The runs
+named are `signoff sim signoff/mullion.toml BENCH --corner CORNER` on the schematic.
+
+## The 10 pA point read 27 % high
+
+The static sweep read the 10 pA decade 27 % high at tt and 35 % high at 70 C, and 100 pA about
+2 % high. The bench photodiode's junction is a SPICE diode, and ngspice puts its gmin of 1 pS
+across every diode junction. With pd near 2.6 V that is 2.6 pA of current that no device makes.
+The fix was `gmin=1e-15` in the `[spice]` options of the configuration, for every bench. The
+10 pA error at tt fell to under 1 %.
+
+## The sweep's operating points did not converge
+
+The first operating point of the sweep, with no row selected, failed dynamic gmin, true gmin
+and source stepping and fell back to a transient operating point. col has no DC sink by design,
+so with every row deselected the column and the hold node float. The fix was to select the row
+before the first operating point and to read the logic level from `.csparam` instead of from an
+operating point. Raising `itl1` to 1000 made every hard point spend 1000 iterations before gmin
+stepping and doubled the run time, so it was taken out again.
+
+A tighter `reltol` (1e-5 and 1e-6) made the buffer settle on a false operating point with its
+output near 0.18 V, where the pMOS input pair has left its range. `reltol` stays at 1e-4, and
+each row's decades are walked in one dc sweep so that every point starts from the last.
+
+## The sequencer stayed in reset in co-simulation
+
+With the clock started only after reset release, the co-simulated sequencer never left its
+reset state. Its flops clear through the asynchronous reset only on an edge, and a reset that
+is low from time zero gives none, so the state stayed unknown. The benches now run the clock
+from the start, with reset held, as a chip's clock would run.
+
+## The 1 nA calibration point drifted by 8 mV
+
+In `calrow` the 1 nA strobes drifted by 8 to 20 mV, against 0.1 mV. Two causes were found.
+
+First, the idle generator output was steered into vdd, so its node sat near 2.8 V. When it was
+switched onto calline it dumped its charge into calline and pd, which the 1 nA sink then took
+tens of microseconds to remove. The idle outputs now flow into two replicas of the pixel load,
+which hold each idle output at the level that calline takes when that output is switched to it.
+
+Second, the 1 nA mirror had a 10 nA diode with 4000 um2 of gate, so it needed about 1 ms to
+start and its time constant was near 20 us. The mirror now runs its diode at 100 nA with ten
+parallel units, and takes 1 nA from ten units in series on the same gate. The stack carries a
+tenth of a unit's current in any inversion and averages its units' offsets. Drain-induced
+barrier lowering in the top unit of the stack added 1.3 % to the 1 nA, so the top unit is drawn
+5.4 um longer, which brings the 1 nA within 0.5 % at every corner.
+
+Even so, the chain from the reference to the 1 nA output needs about 60 us to start after the
+supply ramps, because the 100 nA mirrors charge several picofarads of gate. The benches release
+reset 100 us after the supply ramp starts, and the datasheet asks for the same.
+
+## Readout sampled the column while it moved
+
+The first readout sequence moved `sel` to the next row in the same clock in which `sh` fell to
+hold the previous row. The level shifters of both lines have about the same delay, so the new
+row could start to move the column before the hold switch opened, and a 200 mV step moves
+several millivolts in a nanosecond. The sequencer now keeps the previous row selected through
+its hold clock and selects the next row one clock later, so the held sample is taken 750 ns
+after select.
+
+## The noise analysis did not converge
+
+`.noise` with the selected row's light source as its input failed with too many iterations,
+while the same operating point solved in `.ac`. With the bandwidth buffer's own source named as
+the input, the analysis runs. Only the output noise is used, so the input named does not matter.
