@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest typical clean
+.PHONY: all test pytest typical plots clean
 
 all: rtl
 
@@ -24,6 +24,11 @@ test: rtl pytest logic
 # Sweep, calibrate one row and check the buffer at the typical corner
 typical: rtl
 	$(PYTHON) scripts/typical.py
+
+# Redraw the datasheet plots from the typical runs
+plots:
+	$(PYTHON) scripts/plots.py
+
 
 clean:
 	rm -rf build

@@ -18,45 +18,38 @@ xb_cas pb pb mb vdd sg13_hv_pmos w=16u l=10u ng=4 ad=3.04p as=4.24p pd=17.5u ps=
 xb_out nb1 mb vdd vdd sg13_hv_pmos w=16u l=40u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 xb_oc nc pb nb1 vdd sg13_hv_pmos w=16u l=10u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 
-* 100 nA to 1 nA, nMOS cascode mirror of ten parallel units against ten in series
-* The diode runs at 100 nA, so its gate settles in under a microsecond although the units are
-* large. A stack of ten units with one gate carries a tenth of one unit's current in any
-* inversion, and it averages the offsets of its units, so the ratio needs no wide device at 1 nA.
-xc_dio mc mc vss vss sg13_hv_nmos w=40u l=40u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-xc_cas nc nc mc vss sg13_hv_nmos w=40u l=10u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-* The top unit is 5.4 um longer, which takes back the 1.3 % that drain-induced barrier lowering
+* 100 nA to 1 nA, nMOS cascode mirror of twenty parallel units against five in series
+* The diode runs at 100 nA, so its gate settles in about a microsecond although the units are
+* large. A stack of five units with one gate carries a fifth of one unit's current in any
+* inversion and averages the offsets of its units, so no wide device runs at 1 nA. The inner
+* nodes of a stack at 1 nA settle slowly, which is why it is five units and not ten.
+xc_dio mc mc vss vss sg13_hv_nmos w=80u l=28u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+xc_cas nc nc mc vss sg13_hv_nmos w=80u l=7u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
+* The top unit is 1.9 um longer, which takes back the 1.3 % that drain-induced barrier lowering
 * in the top unit adds to the stack.
-xc_out0 nc1 mc cs0 vss sg13_hv_nmos w=4u l=45.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out1 cs0 mc cs1 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out2 cs1 mc cs2 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out3 cs2 mc cs3 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out4 cs3 mc cs4 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out5 cs4 mc cs5 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out6 cs5 mc cs6 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out7 cs6 mc cs7 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out8 cs7 mc cs8 vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_out9 cs8 mc vss vss sg13_hv_nmos w=4u l=40u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc0 x1 nc cc0 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc1 cc0 nc cc1 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc2 cc1 nc cc2 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc3 cc2 nc cc3 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc4 cc3 nc cc4 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc5 cc4 nc cc5 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc6 cc5 nc cc6 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc7 cc6 nc cc7 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc8 cc7 nc cc8 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc_oc9 cc8 nc nc1 vss sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out0 nc1 mc cs0 vss sg13_hv_nmos w=4u l=29.9u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out1 cs0 mc cs1 vss sg13_hv_nmos w=4u l=28u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out2 cs1 mc cs2 vss sg13_hv_nmos w=4u l=28u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out3 cs2 mc cs3 vss sg13_hv_nmos w=4u l=28u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc_out4 cs3 mc vss vss sg13_hv_nmos w=4u l=28u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* One cascode unit tops the stack. It runs at a fifth of the diode side's current density, so
+* the stack's drain sits about 50 mV above the diode's, which only the trim above sees.
+xc_oc x1 nc nc1 vss sg13_hv_nmos w=4u l=7u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output steering
-* Both outputs always flow, into calline or into a replica of the pixel load, so neither mirror
-* starts from cut-off. Each replica holds the idle output at the level that calline will take
-* when that output is switched to it, so steering dumps no charge onto the pixel.
+* Both outputs always flow, into calline or into a replica of a pixel with its calibration
+* switch, so neither mirror starts from cut-off. Each replica holds the idle output at the level
+* that calline takes when that output is switched to it, so steering moves no charge onto the
+* pixel and no step onto the 1 nA cascode stack, whose inner nodes settle slowly at 1 nA.
 xs_hi_cal calline hi x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_hi_dump dump100 hi_b x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_lo_cal calline hi_b x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_lo_dump dump1 hi x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica pixel loads, the pixel's own device
-xdump100 vdd vdd dump100 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
-xdump1 vdd vdd dump1 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
+* replica pixels, the pixel's own load and calibration switch
+xrep_load100 vdd vdd rep100 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
+xrep_switch100 rep100 vdd dump100 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrep_load1 vdd vdd rep1 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
+xrep_switch1 rep1 vdd dump1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends calgen

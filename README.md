@@ -1,0 +1,122 @@
+# Mullion-Log
+
+Mullion-Log is a self-calibrating logarithmic pixel column for a wide-dynamic-range image sensor
+in IHP SG13G2. It holds sixteen weak-inversion logarithmic pixels, a calibration current
+generator, a column load, a sample-and-hold with a 1 pF MIM capacitor and a two-stage Miller
+buffer, all in sg13_hv devices on one 3.3 V supply, with 35 level shifters from the 1.2 V logic.
+At reset release a SystemVerilog sequencer injects 100 nA and then 1 nA into every pixel through
+its calibration switch and strobes the held output 32 times at each. The Python correction code
+averages the strobes, fits each pixel to V = a + b·ln(I) and inverts the fit, so that four
+decades of photocurrent come out with a small residual fixed pattern noise.
+
+```
+  pd0..pd15 (photodiodes)          iref 1 uA                  ibias 1 uA
+        |                              |                           |
+        |                       +------v-------+            +------v-------+
+        |         calline       | calgen       |            | colload      |
+        |   +------------------>| 100 nA, 1 nA |            | vbn, ibuf    |
+        |   |                   +------^-------+            +---+------+---+
+ +------v---+----------------------+   | hi, hi_b               |vbn   |ibuf
+ | pixel_column                    |<--)------------------------+      |
+ | 16 pixels, park load,           |   |                               |
+ | a dummy pixel at each end       |   |                               |
+ +--^--------^--------^-------+----+   |                               |
+    | sel    | cal    | park  | col    |                               |
+    |        |        |   +---v--------)--+     +----------------------v--+
+    |        |        |   | sample_hold   |---->| buffer (miller_amp),    |--> out
+    |        |        |   | 1 pF cap_cmim |     | unity gain, into 1 pF   |
+    |        |        |   +---^-----------+     +-------------------------+
+ +--+--------+--------+-------+-------+--+
+ | drivers: 35 level shifters,           |
+ | 1.2 V true and complement to 3.3 V    |
+ +--^------------------------------------+
+    | sel, cal, hi, sh, park (1.2 V)
+ +--+------------------------------------+
+ | rtl/sequencer.sv, 4 MHz               |--> strobe, row, cal_done
+ +---------------------------------------+
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads; no block is drawn yet, so
+nothing is extracted. Each was made by the `signoff run signoff/mullion.toml` of this revision,
+whose report is `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold
+(2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed
+samples.
+
+RESULTS_TABLE
+
+The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the machine's own tools, which no package registry serves: `signoff`, ngspice 45 with
+its XSPICE d_cosim and Icarus support, Icarus Verilog 13 (the one that matches ngspice's
+`libvvp`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 with numpy and pytest is
+installed by `.ci/run`, and matplotlib only for `make plots`.
+
+To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
+with the sequencer in co-simulation and shows the buffer's phase margin, ending with a table:
+
+    make typical
+
+To build everything from source and run every test and sign-off check, as CI does:
+
+    make test
+
+`make test` builds the sequencer for co-simulation, runs the unit tests of the correction code
+(pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
+`signoff run` whole on every configuration in `signoff/`. The last line that `signoff` prints
+is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it
+uses and then calls `make test`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.3 V +-10 % | analog supply and ground |
+| vddd | supply | 1.2 V | logic supply of the sequencer |
+| pd0 to pd15 | analog | 1.9 to 2.9 V | photodiode cathode of each pixel |
+| iref | current in | 1 uA | generator reference, sourced into the pin |
+| ibias | current in | 1 uA | column bias reference, sourced into the pin |
+| out | analog out | 0.9 to 2.0 V | buffer output, up to 1 pF |
+| sel_in, sel_inb (16 each) | logic in | 1.2 V | row select, true and complement |
+| cal_in, cal_inb (16 each) | logic in | 1.2 V | calibration switch, true and complement |
+| hi_in, hi_inb | logic in | 1.2 V | 1 steers 100 nA, 0 steers 1 nA onto calline |
+| sh_in, sh_inb | logic in | 1.2 V | 1 tracks, 0 holds |
+| park_in, park_inb | logic in | 1.2 V | park load on calline when no row calibrates |
+
+The sequencer (`rtl/sequencer.sv`) has `clk` (4 MHz), `rst_n` (asynchronous assert, synchronous
+release) and `read` (from the clock domain), and drives the logic inputs above together with
+`strobe`, `row` and `cal_done`.
+
+## Operation
+
+After reset release, each row in turn is selected and its calibration switch closed. The
+generator sinks 100 nA for a wait of 32 clocks and 32 strobes of 2 clocks, then 1 nA for a wait
+of 200 clocks and 32 strobes of 4 clocks, so a row takes 424 clocks (106 us) and all sixteen
+take 1.70 ms. Each strobe marks a held sample. `cal_done` rises at the end.
+
+While `read` is high after `cal_done`, rows are scanned in order at 4 clocks (1 us) a row. In the
+first clock of each slot the previous row is held and strobed while it is still selected, and the
+next row is selected one clock later, so every readout sample is held 750 ns after select,
+exactly as the calibration samples are held.
+
+The generator needs about 60 us after the supply is up before its 1 nA output is settled, so
+reset must be released at least 100 us after power-up.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block |
+| `rtl/` | the sequencer |
+| `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
+| `mullion/` | correction code and the benches' post scripts |
+| `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes, datasheet plots |
+| `scripts/` | `make typical` and `make plots` |
+
+CI wall time: CI_TIME
