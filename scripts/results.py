@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""README table of results from a sign-off report."""
+
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+REPORT = Path("build/signoff/mullion/report.json")
+README = Path("README.md")
+BEGIN = "<!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->"
+END = "<!-- end of results -->"
+
+
+def rows_of(config):
+    """Every [[spec]] row of the configuration and of the files it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = rows_of(data["include"]) + rows
+    return rows
+
+
+def limit_text(row):
+    if row.get("stretch") and "max" not in row and "min" not in row:
+        return "printed only"
+    parts = []
+    if "min" in row and "max" in row and row["min"] == row["max"]:
+        return f"= {row['min']:g}"
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def main():
+    if not REPORT.exists():
+        sys.exit(f"results: {REPORT} is missing; run 'make test' first")
+    report = json.loads(REPORT.read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    figures = report["figures"]
+
+    corners = "|".join(corner["name"] for corner in tomllib.loads(Path("signoff/mullion.limits.toml").read_text())["corner"])
+    lines = [BEGIN, "", "| Row | Limit | Worst figure | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    for row in rows_of("signoff/mullion.toml"):
+        name = row["name"]
+        item = items.get(name)
+        value = figures.get(f"spec.{name}")
+        where = ""
+        if item:
+            match = re.search(rf" at ((?:{corners})(?: sample \d+| temp=[0-9.]+)?)", item["text"])
+            where = match.group(1) if match else ""
+        status = item["status"] if item else ("stretch" if row.get("stretch") else "not run")
+        shown = f"{value:.4g}" if value is not None else "not measured"
+        lines.append(f"| {name} | {limit_text(row)} | {shown} | {row.get('unit', '')} | {where} | {status} |")
+    lines += ["", f"Verdict of that run: {report['verdict']}.", "", END]
+
+    # replace the table between its markers
+    text = README.read_text()
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    README.write_text(text[:start] + "\n".join(lines) + text[stop:])
+    print(f"results: {len(lines) - 7} rows written to {README}")
+
+
+if __name__ == "__main__":
+    main()

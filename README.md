@@ -44,7 +44,41 @@ whose report is `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 
 (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed
 samples.
 
-RESULTS_TABLE
+<!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
+
+| Row | Limit | Worst figure | Unit | Where | Status |
+|---|---|---|---|---|---|
+| fpn | <= 1.5 | 0.0373 | % | ss_cold sample 3 | pass |
+| fpn_uncalibrated | printed only | 18 | % |  | stretch |
+| slope | >= 40 | 46.13 | mV/decade | ss_cold | pass |
+| accuracy | <= 10 | 1.019 | % | ss_cold | pass |
+| law_10pA | <= 10 | 8.132 | % |  | stretch |
+| settling | <= 1 | 0.054 | mV | ff_hot | pass |
+| phase_margin | >= 55 | 77.88 | deg | ff_hot | pass |
+| noise | <= 500 | 158.9 | uV rms | ff_hot temp=70 | pass |
+| calrow_strobes | = 32 | 32 |  | tt | pass |
+| calrow_slope | >= 40 | 46.28 | mV/decade | ss_cold | pass |
+| calrow_settled | <= 0.1 | 0.4563 | mV | ss_cold | fail |
+| calrow_time | <= 125 | 106.6 | us | tt | pass |
+| power | <= 0.7 | 0.3605 | mW | tt | pass |
+| column_function | <= 10 | 1.113 | % | tt | pass |
+| fpn_model | <= 2 | not measured | % |  | fail |
+| calibration_time | <= 2 | not measured | ms |  | fail |
+| model_agreement | <= 2 | not measured | mV |  | fail |
+| logic_bench | <= 0 | 0 |  | tt | pass |
+| logic_reset | <= 0 | 0 |  | tt | pass |
+| flow_violations | <= 0 | not measured |  |  | fail |
+| flow_setup | >= 0 | not measured | ns |  | fail |
+| flow_hold | >= 0 | not measured | ns |  | fail |
+| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | pass |
+| generator_1n | >= -1 and <= 1 | 0.45 | % | ff_hot | pass |
+| generator_mismatch | >= -5 and <= 5 | 2.913 | % | ff_hot sample 7 | pass |
+| accuracy_mismatch | <= 10 | 3.282 | % | ss_cold sample 4 | pass |
+| level_shift_delay | <= 20 | 1.53 | ns | ss_cold | pass |
+
+Verdict of that run: FAIL.
+
+<!-- end of results -->
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -31,25 +31,36 @@ reset state. Its flops clear through the asynchronous reset only on an edge, and
 is low from time zero gives none, so the state stayed unknown. The benches now run the clock
 from the start, with reset held, as a chip's clock would run.
 
-## The 1 nA calibration point drifted by 8 mV
+## The 1 nA calibration point drifted
 
-In `calrow` the 1 nA strobes drifted by 8 to 20 mV, against 0.1 mV. Two causes were found.
+In `calrow` the 1 nA strobes drifted by 8 to 20 mV at first, against 0.1 mV. Each attempt below
+was run with `signoff sim signoff/mullion.toml calrow --corner tt`.
 
-First, the idle generator output was steered into vdd, so its node sat near 2.8 V. When it was
-switched onto calline it dumped its charge into calline and pd, which the 1 nA sink then took
-tens of microseconds to remove. The idle outputs now flow into two replicas of the pixel load,
-which hold each idle output at the level that calline takes when that output is switched to it.
+1. The idle generator output was steered into vdd, so its node sat near 2.8 V, and switching it
+   onto calline dumped that charge into calline and pd. The idle outputs were steered into
+   replicas of the pixel load instead. The drift stayed at 8 mV, because the real cause was the
+   next one.
+2. The 1 nA mirror had a 10 nA diode with 4000 um2 of gate, so it needed about 1 ms to start
+   and had a time constant near 20 us. It was rebuilt to run its diode at 100 nA with ten
+   parallel units and to take 1 nA from ten units in series on the same gate. The stack carries
+   a tenth of a unit's current in any inversion and averages its units' offsets. The chain from
+   the reference still needs about 60 us to start after the supply ramps, so reset is released
+   at 100 us. The drift fell to 0.33 mV.
+3. The replicas were given a copy of the calibration switch, so that the idle 1 nA output sits
+   at calline's level and not at pd's. The drift stayed at 0.33 mV.
+4. The ten-unit cascode stack above the output was replaced by one cascode unit. The drift fell
+   to 0.15 mV. Two cascode units made it worse.
+5. A transient of the generator alone into a pixel load showed its output current dipping to
+   0.91 nA after the switch to 1 nA and creeping back with a 20 us time constant, while the
+   small-signal pole of pd and calline was at 100 kHz (60 fF on 26 MOhm). The inner nodes of a
+   ten-unit stack at 1 nA form a ladder of about 190 fF and 38 nS a node, and any step at the top
+   of the stack or on its gate takes tens of microseconds to spread through it. The mirror now
+   has twenty parallel units against a stack of five. The generator's current then settles
+   within 15 us.
 
-Second, the 1 nA mirror had a 10 nA diode with 4000 um2 of gate, so it needed about 1 ms to
-start and its time constant was near 20 us. The mirror now runs its diode at 100 nA with ten
-parallel units, and takes 1 nA from ten units in series on the same gate. The stack carries a
-tenth of a unit's current in any inversion and averages its units' offsets. Drain-induced
-barrier lowering in the top unit of the stack added 1.3 % to the 1 nA, so the top unit is drawn
-5.4 um longer, which brings the 1 nA within 0.5 % at every corner.
-
-Even so, the chain from the reference to the 1 nA output needs about 60 us to start after the
-supply ramps, because the 100 nA mirrors charge several picofarads of gate. The benches release
-reset 100 us after the supply ramp starts, and the datasheet asks for the same.
+Drain-induced barrier lowering in the top unit of the stack adds 1.3 % to the 1 nA, so the top
+unit is drawn longer by 1.3 % of the stack's length, which brings the 1 nA within 0.3 % at every
+corner.
 
 ## Readout sampled the column while it moved
 
