@@ -33,14 +33,14 @@ def transfer():
         left.semilogx(currents, volts, marker=".", linewidth=0.8)
     left.set_xlabel("photocurrent (A)")
     left.set_ylabel("buffer output (V)")
-    left.set_title("Transfer, sixteen rows")
+    left.set_title("Transfer, sixteen rows without mismatch")
     left.grid(True, which="both", linewidth=0.3)
 
     with open(need(SWEEP / "sweep_fit.csv")) as stream:
         rows = list(csv.DictReader(stream))
     scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
     decades = [name for name in rows[0] if name.startswith("error_")]
-    currents = [float(name[6:-5][:-1]) * scale[name[6:-5][-1]] for name in decades]
+    currents = [float(name[6:-4][:-1]) * scale[name[6:-4][-1]] for name in decades]
     for row in rows:
         right.semilogx(currents, [float(row[name]) for name in decades], marker=".", linewidth=0.8)
     right.axhspan(-10, 10, color="0.92", zorder=0)

@@ -38,8 +38,13 @@ def run_bench(bench, options):
     for line in result.stdout.splitlines():
         match = re.match(rf"{bench} tt: (.*)$", line)
         if match:
-            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(1)):
-                figures[name] = float(value)
+            # a figure printed more than once shows as a range, and is left out
+            for pair in match.group(1).split(", "):
+                name, _, value = pair.partition("=")
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    pass
     return figures
 
 

@@ -81,6 +81,10 @@ Verdict of that run: FAIL.
 <!-- end of results -->
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+The operating conditions and the main curves are in the datasheet (`doc/datasheet.md`), whose
+plots come from `make typical` followed by `make plots`. The review of the plan is in
+`doc/design_review.rst`, and each failure met during the design, with its cause and fix, is in
+`doc/design_notes.md`.
 
 ## Getting started
 

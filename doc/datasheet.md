@@ -1,0 +1,62 @@
+# Mullion-Log datasheet
+
+Mullion-Log is one column of a logarithmic image sensor in IHP SG13G2. Each pixel converts
+photocurrent to a voltage that falls by about 51 mV for every decade of light at 27 C, and a
+two-point electronic calibration against an on-chip generator removes each pixel's offset and
+gain. The signed-off figures, with the run that made them, are in the table of results in the
+README. This page gives the operating conditions, the behaviour that you need to design the
+column in, and the main curves.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Analog supply vdd | 2.97 | 3.3 | 3.63 | V |
+| Logic supply vddd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Generator reference into iref | | 1 | | uA |
+| Column bias reference into ibias | | 1 | | uA |
+| Photocurrent, calibrated range | 0.1 | | 1000 | nA |
+| Output load | | 1 | | pF |
+| Clock | | 4 | | MHz |
+| Reset release after the supply is up | 100 | | | us |
+
+## Transfer
+
+The output falls with photocurrent. Each pixel follows V = a + b·ln(I) with b near −22 mV per
+e-fold at 27 C, so the slope is 51 mV per decade at tt, 46 mV at ss_cold and 58 mV at ff_hot.
+The pixel load runs in deep weak inversion (W/L 280), so the two-point fit at 1 nA and 100 nA
+leaves under 1 % of error from 100 pA to 1 uA before mismatch. Below 100 pA the dark current
+(30 fA at 27 C, doubling every 10 K) and junction leakage start to show, and at 10 pA and 70 C
+the error is about 8 %.
+
+![Transfer of the sixteen rows and calibrated error](transfer.png)
+
+## Calibration
+
+The generator steers 100 nA or 1 nA onto calline, and a replica pixel takes the output that is
+not in use, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of twenty
+parallel units and an output stack of five units in series. Its mismatch is the largest error
+that calibration cannot remove, because it is common to the sixteen pixels of a column: with
+ten fixed-seed samples it moves a calibrated 100 pA by up to about 3 %.
+
+Each calibration point is the mean of 32 held samples. The 1 nA point is settled to a few
+microvolts by the time its strobes start, 50 us after the switch from 100 nA.
+
+![Held output at each strobe of row 0](calrow.png)
+
+## Readout
+
+A row is read in 1 us. Its held sample is taken 750 ns after select, and the row stays selected
+through the hold clock, so the column cannot move while the switch opens. Every pixel's follower
+runs at its 3 uA read current all the time, so selecting a row draws no charge from its pd, and a
+row deselected for 15 us reads within 0.1 mV of its settled value. The buffer is a two-stage
+Miller op-amp in unity gain with a phase margin of 78 to 92 degrees into 1 pF. The readout
+noise at 1 nA and 70 C, estimated from `.noise` from 1 kHz to the buffer's bandwidth while the
+sample-and-hold tracks, is about 150 uV rms. ngspice has no periodic noise analysis, so the
+noise folded by the hold is not in that figure.
+
+## Power
+
+The column draws about 0.36 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
+the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references.
