@@ -40,6 +40,8 @@ def main():
         sys.exit(f"results: {REPORT} is missing; run 'make test' first")
     report = json.loads(REPORT.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    pending = {line.split()[0].split(":")[-1] for line in Path("signoff/pending").read_text().splitlines()
+               if line.startswith("mullion:spec:")}
     figures = report["figures"]
 
     corners = "|".join(corner["name"] for corner in tomllib.loads(Path("signoff/mullion.limits.toml").read_text())["corner"])
@@ -53,6 +55,8 @@ def main():
             match = re.search(rf" at ((?:{corners})(?: sample \d+| temp=[0-9.]+)?)", item["text"])
             where = match.group(1) if match else ""
         status = item["status"] if item else ("stretch" if row.get("stretch") else "not run")
+        if status == "fail" and name in pending:
+            status = "open, on the pending list"
         shown = f"{value:.4g}" if value is not None else "not measured"
         lines.append(f"| {name} | {limit_text(row)} | {shown} | {row.get('unit', '')} | {where} | {status} |")
     lines += ["", f"Verdict of that run: {report['verdict']}.", "", END]

@@ -48,35 +48,35 @@ samples.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.0373 | % | ss_cold sample 3 | pass |
+| fpn | <= 1.5 | 0.03399 | % | ss_cold sample 3 | pass |
 | fpn_uncalibrated | printed only | 18 | % |  | stretch |
 | slope | >= 40 | 46.13 | mV/decade | ss_cold | pass |
-| accuracy | <= 10 | 1.019 | % | ss_cold | pass |
-| law_10pA | <= 10 | 8.132 | % |  | stretch |
+| accuracy | <= 10 | 1.106 | % | ff_hot | pass |
+| law_10pA | <= 10 | 8.638 | % |  | stretch |
 | settling | <= 1 | 0.054 | mV | ff_hot | pass |
 | phase_margin | >= 55 | 77.88 | deg | ff_hot | pass |
 | noise | <= 500 | 158.9 | uV rms | ff_hot temp=70 | pass |
 | calrow_strobes | = 32 | 32 |  | tt | pass |
-| calrow_slope | >= 40 | 46.28 | mV/decade | ss_cold | pass |
-| calrow_settled | <= 0.1 | 0.4563 | mV | ss_cold | fail |
+| calrow_slope | >= 40 | 46.11 | mV/decade | ss_cold | pass |
+| calrow_settled | <= 0.1 | 0.00532 | mV | ff_hot | pass |
 | calrow_time | <= 125 | 106.6 | us | tt | pass |
 | power | <= 0.7 | 0.3605 | mW | tt | pass |
-| column_function | <= 10 | 1.113 | % | tt | pass |
-| fpn_model | <= 2 | not measured | % |  | fail |
-| calibration_time | <= 2 | not measured | ms |  | fail |
-| model_agreement | <= 2 | not measured | mV |  | fail |
+| column_function | <= 10 | 0.5442 | % | tt | pass |
+| fpn_model | <= 2 | not measured | % |  | open, on the pending list |
+| calibration_time | <= 2 | not measured | ms |  | open, on the pending list |
+| model_agreement | <= 2 | not measured | mV |  | open, on the pending list |
 | logic_bench | <= 0 | 0 |  | tt | pass |
 | logic_reset | <= 0 | 0 |  | tt | pass |
-| flow_violations | <= 0 | not measured |  |  | fail |
-| flow_setup | >= 0 | not measured | ns |  | fail |
-| flow_hold | >= 0 | not measured | ns |  | fail |
+| flow_violations | <= 0 | not measured |  |  | open, on the pending list |
+| flow_setup | >= 0 | not measured | ns |  | open, on the pending list |
+| flow_hold | >= 0 | not measured | ns |  | open, on the pending list |
 | generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | pass |
-| generator_1n | >= -1 and <= 1 | 0.45 | % | ff_hot | pass |
-| generator_mismatch | >= -5 and <= 5 | 2.913 | % | ff_hot sample 7 | pass |
-| accuracy_mismatch | <= 10 | 3.282 | % | ss_cold sample 4 | pass |
+| generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | pass |
+| generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | pass |
+| accuracy_mismatch | <= 10 | 3.357 | % | ss_cold sample 4 | pass |
 | level_shift_delay | <= 20 | 1.53 | ns | ss_cold | pass |
 
-Verdict of that run: FAIL.
+Verdict of that run: OPEN.
 
 <!-- end of results -->
 
@@ -157,4 +157,4 @@ reset must be released at least 100 us after power-up.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: CI_TIME
+CI wall time: 884 s for `.ci/run` in a fresh clone on 8 cores, against a target of 30 minutes.
