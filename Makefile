@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest typical plots clean
+.PHONY: all test pytest typical plots crossings clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ typical: rtl
 plots:
 	$(PYTHON) scripts/plots.py
 
+
+# Run the short benches where the supply, temperature and passive ranges cross, outside CI
+crossings:
+	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise --out build/crossings
 
 clean:
 	rm -rf build

@@ -60,3 +60,23 @@ noise folded by the hold is not in that figure.
 
 The column draws about 0.36 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
 the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references.
+
+## Corner crossings
+
+Besides the three signed-off corners, each block's shortest bench was run once, outside CI,
+where the ranges cross: fast and hot at 2.97 V, slow and cold at 3.63 V, slow transistors with
+fast passives, and fast transistors with slow passives. The run was `make crossings`
+(`signoff sim scripts/crossings.toml ...`) on the schematic, and no row was missed.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| slope | >= 40 mV/decade | 46.1 | ss_bcs |
+| accuracy | <= 10 % | 1.11 | ff_wcs |
+| generator_1n | +-1 % | 0.24 | ff_wcs |
+| generator_100n | +-1 % | 0.005 | ff_wcs |
+| phase_margin | >= 55 deg | 77.4 | ff_hot_low |
+| level_shift_delay | <= 20 ns | 1.53 | ss_bcs |
+| settling | <= 1 mV | 0.069 | ff_wcs |
+| noise, at the corner's temperature | <= 500 uV rms | 155 | ff_hot_low |
+
+The calibration and whole-column transients were not run at these crossings.
