@@ -157,4 +157,4 @@ reset must be released at least 100 us after power-up.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 884 s for `.ci/run` in a fresh clone on 8 cores, against a target of 30 minutes.
+CI wall time: 890 s for `.ci/run` in a fresh clone on 8 cores, against a target of 30 minutes.
