@@ -56,7 +56,8 @@ was run with `signoff sim signoff/mullion.toml calrow --corner tt`.
    ten-unit stack at 1 nA form a ladder of about 190 fF and 38 nS a node, and any step at the top
    of the stack or on its gate takes tens of microseconds to spread through it. The mirror now
    has twenty parallel units against a stack of five. The generator's current then settles
-   within 15 us.
+   within 15 us, and the drift across the 1 nA strobes fell to 3 uV at tt and 5 uV at ff_hot
+   (`signoff run`, every corner).
 
 Drain-induced barrier lowering in the top unit of the stack adds 1.3 % to the 1 nA, so the top
 unit is drawn longer by 1.3 % of the stack's length, which brings the 1 nA within 0.3 % at every
