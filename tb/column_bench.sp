@@ -1,6 +1,11 @@
 * Column fixture
 .include $ROOT/tb/photodiode.sp
 
+* levels above the listed blocks
+.include $ROOT/cells/drivers.sp
+.include $ROOT/cells/buffer.sp
+.include $ROOT/cells/column.sp
+
 * bench references
 iref vdd iref 1u
 ibias vdd ibias 1u

@@ -1,4 +1,5 @@
 * Level shifters from 1.2 V logic edges
+.include $ROOT/cells/drivers.sp
 
 * supplies
 vdd vdd 0 {vdd}
