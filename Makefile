@@ -31,8 +31,8 @@ plots:
 
 
 # Run the short benches where the supply, temperature and passive ranges cross, outside CI
-crossings:
-	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise --out build/crossings
+crossings: rtl
+	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow --out build/crossings
 
 clean:
 	rm -rf build
