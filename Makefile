@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # Run the unit tests of the correction code
 pytest:

@@ -18,9 +18,4 @@ xsel src sel col vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u p
 * calibration switch
 * small junction on pd, conducts 100 nA with a few mV drop at 1 V of overdrive
 xcal pd cal calline vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire loads
-* pd strap 30 um of Metal1 at 0.1 fF/um, src to the select switch 10 um
-cwpd pd vss 3f
-cwsrc src vss 1f
 .ends pixel

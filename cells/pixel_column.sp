@@ -31,9 +31,4 @@ xdummy_bottom vdd vss pd_dummy_bottom col calline vss vss vss pixel
 * Same device as a pixel load, so calline rests at a pixel's level and the generator stays saturated.
 xpark_load vdd vdd park_src vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
 xpark park_src park calline vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire loads
-* col and calline run 18 pitches of 25 um plus 100 um to the column foot in Metal2, 0.1 fF/um
-cwcol col vss 55f
-cwcal calline vss 55f
 .ends pixel_column

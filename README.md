@@ -144,11 +144,42 @@ exactly as the calibration samples are held.
 The generator needs about 60 us after the supply is up before its 1 nA output is settled, so
 reset must be released at least 100 us after power-up.
 
+## Layout
+
+The pixel column core is drawn in Magic by `layout/pixel_column.tcl` from the PDK's own device
+generators, and `make layout` writes `build/layout/pixel_column.gds`. The core is 44.3 um wide
+and 190 um tall. Its rows are stacked at a pitch of 10 um in one orientation: the park load at
+the foot, a dummy pixel, pixels 0 to 15 and a second dummy pixel at the top. Each row holds the
+28-finger load with the calibration switch on its left, then the follower, the sink and the
+select switch. calline runs in Metal2 at the left edge, vbn and col in Metal2 at the right edge,
+and vdd and vss in Metal4 straps. The row lines run in Metal3 over the vdd Metal2 shield of the
+load, and each pd bar lies in Metal1 under a vss Metal2 strip beside the substrate ties. The
+photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
+`doc/pixel_column.png`.
+
+The extracted wiring capacitance of pd and its couplings are the same in every pixel:
+
+| Net | Capacitance to pd |
+|---|---|
+| all nets | 22.7 fF |
+| vdd and vss (shields) | 22.4 fF |
+| src, the follower's own source | 227 aF |
+| cal of the same row | 39.7 aF |
+| calline | 19.8 aF |
+| vbn | 14.0 aF |
+| cal of the row below | 7.5 aF (none in pixel 0) |
+| pd of each neighbouring row | 3.4 aF |
+| sel of the same row | 1.8 aF |
+| sel of other rows, col, park | none extracted |
+
+The cal couplings act only while a row calibrates, when the switch holds pd on calline.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block |
+| `layout/` | the Magic script of the drawn pixel column |
 | `rtl/` | the sequencer |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
 | `mullion/` | correction code and the benches' post scripts |
