@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest typical plots crossings clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -16,14 +16,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test, then sign off every configuration
-test: rtl pytest logic
+test: rtl layout pytest logic
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Sweep, calibrate one row and check the buffer at the typical corner
-typical: rtl
+typical: rtl layout
 	$(PYTHON) scripts/typical.py
 
 # Redraw the datasheet plots from the typical runs
@@ -32,7 +32,7 @@ plots:
 
 
 # Run the short benches where the supply, temperature and passive ranges cross, outside CI
-crossings: rtl
+crossings: rtl layout
 	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow --out build/crossings
 
 clean:

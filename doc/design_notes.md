@@ -77,3 +77,37 @@ after select.
 `.noise` with the selected row's light source as its input failed with too many iterations,
 while the same operating point solved in `.ac`. With the bandwidth buffer's own source named as
 the input, the analysis runs. Only the output noise is used, so the input named does not matter.
+
+## The drawn devices landed on top of each other
+
+The first layout script drew every device with the kit's generator at its own place, and Magic's
+DRC found 168 errors. The generator moves the box to the origin before it draws, so every device
+was drawn at 0,0. Each device is now drawn once into a cell of its own and placed as an instance,
+which also keeps every pixel's devices identical.
+
+## The kit's vias refused every box
+
+`sg13g2::via1_draw` and the other via procedures reject a box narrower than 0.2 um, and they
+read the box in internal units, so every box given in microns failed. The layout script switches
+to internal units around each via call.
+
+## The cell was named after its path
+
+`save build/layout/pixel_column` gave the cell a path as its name, which then stood in the GDS.
+The script changes into `build/layout` and writes the cell under its own name.
+
+## The select line of the next row coupled into pd
+
+In the first floorplan the select line ran at the top of each row, next to the pd bar of the row
+above, where the vss shield over the bar ends. The extraction showed 7.5 aF from that select line
+to pd, which a select edge turns into about 0.3 mV on a dim pixel. The select and calibration
+lines changed heights, so select now runs over the vdd plate of its own row. The largest select
+coupling into any pd fell to 1.8 aF (its own row), and the 7.5 aF moved to the calibration line
+of the row below, which does not move during readout.
+
+## The slope bench printed 0 with col undriven
+
+A test with col left open showed the pixel slope bench printing a slope of 0, because ngspice
+fell back to a transient operating point when the first point failed and the deck read the
+result. The deck now turns that fallback off (`optran 1 1 1 0 1u 0`) and prints no figure when
+any row fails, so the run fails.
