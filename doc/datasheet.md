@@ -50,7 +50,11 @@ microvolts by the time its strobes start, 50 us after the switch from 100 nA.
 A row is read in 1 us. Its held sample is taken 750 ns after select, and the row stays selected
 through the hold clock, so the column cannot move while the switch opens. Every pixel's follower
 runs at its 3 uA read current all the time, so selecting a row draws no charge from its pd, and a
-row deselected for 15 us reads within 0.1 mV of its settled value. The buffer is a two-stage
+row deselected for 15 us reads within 0.1 mV of its settled value. The slowest case is a dim row
+read after a dark one, because the column then slews down on the new row's sink alone while the
+follower is off. A 5 nA row read after a dark row holds within 0.25 mV of its settled value. In a
+scan of three frames, a 100 pA row reads within 0.11 % of current of the same row held
+statically, in a uniform scene and with rows alternating 100 pA and 1 uA. The buffer is a two-stage
 Miller op-amp in unity gain with a phase margin of 78 to 92 degrees into 1 pF. The readout
 noise at 1 nA and 70 C, estimated from `.noise` from 1 kHz to the buffer's bandwidth while the
 sample-and-hold tracks, is about 150 uV rms. ngspice has no periodic noise analysis, so the
