@@ -133,7 +133,12 @@ def scan_figures(lights, static, scans):
     for scene in sorted(scans):
         figures[f"{scene}_error_pct"] = max(abs(difference.percent) for difference in differences
                                             if difference.scene == scene)
-    return figures, worst
+
+    # A frame's worst that still grows at the last frame means the scan has not reached its steady
+    # state, because each pd keeps part of the last frame's disturbance.
+    by_frame = [max(abs(difference.percent) for difference in differences if difference.frame == frame)
+                for frame in range(figures["frames"])]
+    return figures, worst, by_frame
 
 
 def main(argv):
@@ -154,7 +159,8 @@ def main(argv):
         scans[scene] = scan_rows(wave_samples(path), start, path)
         print(f"scan_post: {len(scans[scene])} rows read in the {scene} scan")
 
-    figures, worst = scan_figures(lights, static, scans)
+    figures, worst, by_frame = scan_figures(lights, static, scans)
+    print("scan_post: worst of each frame " + ", ".join(f"{value:.4f}" for value in by_frame) + " %")
     print(f"scan_post: worst in the {worst.scene} scene, frame {worst.frame}, row {worst.row}: "
           f"{1000.0 * worst.volts:+.4f} mV, {worst.percent:+.4f} % of current")
     print_figures(figures)

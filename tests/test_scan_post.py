@@ -103,8 +103,10 @@ def test_scan_equal_to_static_rows(tmp_path):
 
 def test_scan_known_error(tmp_path):
     # 0.2 mV up on a pixel of -20 mV per e-fold reads 1 % less current
-    values = figures(post(write_run(tmp_path, {("alternating", 1, 4): 0.2e-3})))
+    result = post(write_run(tmp_path, {("alternating", 1, 4): 0.2e-3}))
+    values = figures(result)
     assert values["error_pct"] == pytest.approx(100 * (1 - math.exp(-0.01)), rel=1e-4)
+    assert "worst of each frame 0.0000, 0.9950, 0.0000 %" in result.stdout
     assert values["error_mv"] == pytest.approx(0.2, rel=1e-4)
     assert values["worst_row"] == 4
     assert values["worst_frame"] == 1
