@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading and arithmetic, against the
-specification and the locked limits. A second review of the plan added cases 6 to 9. Each row
-gives the failing case that was worked through, its severity, the fix, and the test or run in
+specification and the locked limits. A second review of the plan added cases 6 to 9, and a review
+of the landed netlists, benches and sequencer, before the core was drawn, added cases 10 to 12.
+Each row gives the failing case that was worked through, its severity, the fix, and the test or run in
 this project that covers it.
 
 .. list-table::
@@ -88,3 +89,38 @@ this project that covers it.
      - The model's calibration noise must come from .noise runs with the generator feeding the
        pixel through calline and the calibration switch, at both currents.
      - Not built yet: the model is on the pending list with this rule.
+   * - 10
+     - pd sits near 80 fF with a time constant of about 21 us at 100 pA. 20 aF from a select
+       line to pd lifts pd by 0.83 mV when the row is selected, and 92 % of it is still there
+       at the hold 750 ns later, about 3 % of current. Calibration keeps the row selected, so
+       neither calibration point holds the kick. col moves by up to 200 mV between a 100 pA
+       and a 1 uA row, so 0.3 fF from col to a dim pd reads 2.5 % off in a mixed scene and not
+       at all in a uniform one. No DC row can see either.
+     - serious
+     - In the drawn core each pd bar lies in Metal1 under a vss Metal2 strip, the row lines run
+       in Metal3 over the vdd Metal2 plate of the load, and col and calline run at the edges.
+       The extraction gives 1.8 aF from a pixel's own select line to its pd and nothing from
+       col, park or any other select line.
+     - ``scan`` on the extracted core at every corner: three frames of readout at the
+       sequencer's timing, with every pixel at 100 pA and with rows alternating 100 pA and
+       1 uA, each held sample against the same row's static held sample. Project row
+       ``scan_coupling`` (at most 1 % of current).
+   * - 11
+     - The settle bench held 1 us after select where the sequencer holds at 750 ns, and its
+       down-steps missed the worst one. From a dark row to a row near 3 nA, col slews on the
+       new row's 3 uA sink alone while the follower is cut off, and the follower's gate charge
+       moves pd.
+     - moderate
+     - None needed. Held at 750 ns and read at 1 us after select, a dark-to-3 nA step and a
+       dark-to-5 nA step (the worst current found in a sweep of the step's target) stay within
+       a quarter of the 1 mV limit at every corner.
+     - ``settle`` at every corner on the extracted core, with the dark-to-3 nA and dark-to-5 nA
+       steps, the hold at 750 ns and the output read 1 us after select (locked ``settling``
+       row).
+   * - 12
+     - The power row takes vdd and vddd from ``calrow``, but the co-simulated sequencer draws
+       nothing from vddd in ngspice, so the logic's own power is in no figure.
+     - moderate
+     - The flow's power report at the typical corner gives the sequencer's power, which the
+       datasheet adds to the column's.
+     - Not built yet: the flow is on the pending list.
