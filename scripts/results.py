@@ -22,6 +22,21 @@ def rows_of(config):
     return rows
 
 
+def sources(config):
+    """What each bench simulates: the extracted core where its deck holds the column."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            found[bench["name"]] = "RTL"
+            continue
+        deck = Path(bench["deck"]).read_text()
+        holds_core = "column_bench.sp" in deck or any(name in deck for name in drawn)
+        found[bench["name"]] = "extracted core" if drawn and holds_core else "schematic"
+    return found
+
+
 def limit_text(row):
     if row.get("stretch") and "max" not in row and "min" not in row:
         return "printed only"
@@ -45,7 +60,9 @@ def main():
     figures = report["figures"]
 
     corners = "|".join(corner["name"] for corner in tomllib.loads(Path("signoff/mullion.limits.toml").read_text())["corner"])
-    lines = [BEGIN, "", "| Row | Limit | Worst figure | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    simulated = sources("signoff/mullion.toml")
+    lines = [BEGIN, "", "| Row | Limit | Worst figure | Unit | Where | Simulated | Status |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows_of("signoff/mullion.toml"):
         name = row["name"]
         item = items.get(name)
@@ -58,14 +75,15 @@ def main():
         if status == "fail" and name in pending:
             status = "open, on the pending list"
         shown = f"{value:.4g}" if value is not None else "not measured"
-        lines.append(f"| {name} | {limit_text(row)} | {shown} | {row.get('unit', '')} | {where} | {status} |")
+        source = simulated.get(row["figure"].split(".")[0], "not built")
+        lines.append(f"| {name} | {limit_text(row)} | {shown} | {row.get('unit', '')} | {where} | {source} | {status} |")
     lines += ["", f"Verdict of that run: {report['verdict']}.", "", END]
 
     # replace the table between its markers
     text = README.read_text()
     start, stop = text.index(BEGIN), text.index(END) + len(END)
     README.write_text(text[:start] + "\n".join(lines) + text[stop:])
-    print(f"results: {len(lines) - 7} rows written to {README}")
+    print(f"results: {len(lines) - 8} rows written to {README}")
 
 
 if __name__ == "__main__":
