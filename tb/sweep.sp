@@ -1,86 +1,118 @@
 * Static sixteen-row sweep of the column
 .include $ROOT/tb/column_bench.sp
-.include $ROOT/tb/static_logic.sp
 
-* decade sweep
-* A second photocurrent of 10^v(decade) A is enabled on one row at a time, so that a single dc
-* sweep walks that row through the decades and each point starts from the last.
-vdecade decade 0 -9
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 
-venable0 enable0 0 0
-bdecade0 pd0 0 i = v(enable0) * pow(10, v(decade))
-venable1 enable1 0 0
-bdecade1 pd1 0 i = v(enable1) * pow(10, v(decade))
-venable2 enable2 0 0
-bdecade2 pd2 0 i = v(enable2) * pow(10, v(decade))
-venable3 enable3 0 0
-bdecade3 pd3 0 i = v(enable3) * pow(10, v(decade))
-venable4 enable4 0 0
-bdecade4 pd4 0 i = v(enable4) * pow(10, v(decade))
-venable5 enable5 0 0
-bdecade5 pd5 0 i = v(enable5) * pow(10, v(decade))
-venable6 enable6 0 0
-bdecade6 pd6 0 i = v(enable6) * pow(10, v(decade))
-venable7 enable7 0 0
-bdecade7 pd7 0 i = v(enable7) * pow(10, v(decade))
-venable8 enable8 0 0
-bdecade8 pd8 0 i = v(enable8) * pow(10, v(decade))
-venable9 enable9 0 0
-bdecade9 pd9 0 i = v(enable9) * pow(10, v(decade))
-venable10 enable10 0 0
-bdecade10 pd10 0 i = v(enable10) * pow(10, v(decade))
-venable11 enable11 0 0
-bdecade11 pd11 0 i = v(enable11) * pow(10, v(decade))
-venable12 enable12 0 0
-bdecade12 pd12 0 i = v(enable12) * pow(10, v(decade))
-venable13 enable13 0 0
-bdecade13 pd13 0 i = v(enable13) * pow(10, v(decade))
-venable14 enable14 0 0
-bdecade14 pd14 0 i = v(enable14) * pow(10, v(decade))
-venable15 enable15 0 0
-bdecade15 pd15 0 i = v(enable15) * pow(10, v(decade))
-.csparam logic_high = {vddd}
+* point counter
+* One dc sweep of vpoint walks all 278 points, so that a point starts from the solution of the
+* one before wherever Newton can reach it from there. Row r owns points 16r to 16r+15 (the last
+* row only the first six). Its photocurrent decades from 10 pA to 1 uA are points 16r to 16r+5.
+* The points after them, which are not read, take the row back down to 10 pA, light the next row
+* at 100 fA, 1 pA and 10 pA, select both rows and then the next row alone. Points 246+r and
+* 262+r are row r's 100 nA and 1 nA calibration points at dark.
+vpoint point 0 0
+.func inside(x, first, last) {x > first - 0.5 && x < last + 0.5}
+
+* convergence
+* Each calibration point falls back to gmin stepping, because turning off a switch that carries
+* the generator's current throws Newton far off. Those fallbacks start with no plain iteration
+* and step gmin down in larger factors, which takes about 520 iterations instead of 760.
+* reltol 1e-4 left up to 0.2 mV of Newton error on out that depended on the path to the point.
+.option reltol=1e-6 noopiter gminfactor=1e5
+
+* row drive and photocurrent
+* Every drive is constant around each point, so the first Newton iteration of a step holds the
+* old values instead of extrapolating them. A photocurrent extrapolated from 1 uA to dark came
+* out negative and sent pd above vdd.
+* A row is lit in decades from dark before it is selected, because a selected row at dark did not
+* converge to 100 fA in one step, nor an unselected one to 10 pA at 0 C. The select moves to the
+* next row through a point with both rows selected at the same 10 pA, so that col never floats
+* and never jumps. A direct move failed at 70 C.
+.subckt sweep_row point pd sel_in sel_inb cal_in cal_inb index=0
+.param first = {16 * index}
+bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 14, 245)})
++ || inside(v(point), {246 + index}, {246 + index})
++ || inside(v(point), {262 + index}, {262 + index}))
+rsel sel_drive sel_in 2k
+bselb selb_drive 0 v = {vddd} - v(sel_drive)
+rselb selb_drive sel_inb 2k
+bcal cal_drive 0 v = {vddd} * (inside(v(point), {246 + index}, {246 + index})
++ || inside(v(point), {262 + index}, {262 + index}))
+rcal cal_drive cal_in 2k
+bcalb calb_drive 0 v = {vddd} - v(cal_drive)
+rcalb calb_drive cal_inb 2k
+bphoto pd 0 i = (v(point) < 245.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
++ + 1e-12 * inside(v(point), {first - 4}, {first - 4})
++ + 1e-11 * (inside(v(point), {first - 3}, {first})
++ + inside(v(point), {first + 10}, {first + 15}))
++ + 1e-10 * (inside(v(point), {first + 1}, {first + 1}) + inside(v(point), {first + 9}, {first + 9}))
++ + 1e-9 * (inside(v(point), {first + 2}, {first + 2}) + inside(v(point), {first + 8}, {first + 8}))
++ + 1e-8 * (inside(v(point), {first + 3}, {first + 3}) + inside(v(point), {first + 7}, {first + 7}))
++ + 1e-7 * (inside(v(point), {first + 4}, {first + 4}) + inside(v(point), {first + 6}, {first + 6}))
++ + 1e-6 * inside(v(point), {first + 5}, {first + 5}))
+.ends sweep_row
+
+xrow0 point pd0 sel_in0 sel_inb0 cal_in0 cal_inb0 sweep_row index=0
+xrow1 point pd1 sel_in1 sel_inb1 cal_in1 cal_inb1 sweep_row index=1
+xrow2 point pd2 sel_in2 sel_inb2 cal_in2 cal_inb2 sweep_row index=2
+xrow3 point pd3 sel_in3 sel_inb3 cal_in3 cal_inb3 sweep_row index=3
+xrow4 point pd4 sel_in4 sel_inb4 cal_in4 cal_inb4 sweep_row index=4
+xrow5 point pd5 sel_in5 sel_inb5 cal_in5 cal_inb5 sweep_row index=5
+xrow6 point pd6 sel_in6 sel_inb6 cal_in6 cal_inb6 sweep_row index=6
+xrow7 point pd7 sel_in7 sel_inb7 cal_in7 cal_inb7 sweep_row index=7
+xrow8 point pd8 sel_in8 sel_inb8 cal_in8 cal_inb8 sweep_row index=8
+xrow9 point pd9 sel_in9 sel_inb9 cal_in9 cal_inb9 sweep_row index=9
+xrow10 point pd10 sel_in10 sel_inb10 cal_in10 cal_inb10 sweep_row index=10
+xrow11 point pd11 sel_in11 sel_inb11 cal_in11 cal_inb11 sweep_row index=11
+xrow12 point pd12 sel_in12 sel_inb12 cal_in12 cal_inb12 sweep_row index=12
+xrow13 point pd13 sel_in13 sel_inb13 cal_in13 cal_inb13 sweep_row index=13
+xrow14 point pd14 sel_in14 sel_inb14 cal_in14 cal_inb14 sweep_row index=14
+xrow15 point pd15 sel_in15 sel_inb15 cal_in15 cal_inb15 sweep_row index=15
+
+* steering, park and hold
+* Park is on for the photocurrent points and off for the calibration points, hi is low only at
+* the 1 nA points, and sh always tracks.
+bhi hi_drive 0 v = {vddd} * (v(point) < 261.5)
+rhi hi_drive hi_in 2k
+bhib hib_drive 0 v = {vddd} - v(hi_drive)
+rhib hib_drive hi_inb 2k
+bpark park_drive 0 v = {vddd} * (v(point) < 245.5)
+rpark park_drive park_in 2k
+bparkb parkb_drive 0 v = {vddd} - v(park_drive)
+rparkb parkb_drive park_inb 2k
+vsh sh_drive 0 {vddd}
+rsh sh_drive sh_in 2k
+vshb shb_drive 0 0
+rshb shb_drive sh_inb 2k
 
 .control
-set high = "$&logic_high"
 shell rm -f sweep.txt
 
-* step through the rows
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vsel$r dc = $high
-  alter vselb$r dc = 0
+* walk every point and log the Newton iterations
+dc vpoint 0 277 1
+rusage time totiter
 
-  * calibration points with the photocurrent at dark
-  * The outer sweep moves hi_b and the inner one hi, so the first point steers 100 nA and the
-  * last one 1 nA. The two points between them are not read.
-  alter vcal$r dc = $high
-  alter vcalb$r dc = 0
-  alter vpark dc = 0
-  alter vparkb dc = $high
-  dc vhi $high 0 -$high vhib 0 $high $high
-  let high_point = v(out)[0]
-  let low_point = v(out)[3]
+* check that the sweep reached its last point
+let points = length(v(out))
+if points < 278
+  echo "sweep: stopped after $&points of 278 points"
+  quit 1
+end
+
+* write each row's points
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let high_point = v(out)[246 + $r]
+  let low_point = v(out)[262 + $r]
   echo "$r cal 1e-7 $&high_point" >> sweep.txt
   echo "$r cal 1e-9 $&low_point" >> sweep.txt
-  alter vcal$r dc = 0
-  alter vcalb$r dc = $high
-  alter vpark dc = $high
-  alter vparkb dc = 0
-  alter vhi dc = $high
-  alter vhib dc = 0
-
-  * photocurrent decades from 10 pA to 1 uA
-  alter venable$r dc = 1
-  dc vdecade -11 -6 1
-  let point = 0
+  let point = 16 * $r
   foreach light 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
     let held = v(out)[point]
     echo "$r photo $light $&held" >> sweep.txt
     let point = point + 1
   end
-  alter venable$r dc = 0
-  alter vsel$r dc = 0
-  alter vselb$r dc = $high
 end
 .endc
 .end

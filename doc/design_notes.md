@@ -24,6 +24,44 @@ A tighter `reltol` (1e-5 and 1e-6) made the buffer settle on a false operating p
 output near 0.18 V, where the pMOS input pair has left its range. `reltol` stays at 1e-4, and
 each row's decades are walked in one dc sweep so that every point starts from the last.
 
+## The sweep spent its time in fresh operating points
+
+At tt the sweep took about 85 CPU seconds and 48,800 Newton iterations for its 160 points. Each
+`dc` started from a fresh operating point, which failed plain Newton and fell back to dynamic
+gmin stepping at about 740 iterations. A run made 64 of them: two outer steps of the nested
+calibration sweep, the point with both steering inputs low, and the start of each row's decades.
+A point reached from the one before took 6 to 10 iterations. The deck now walks every point in
+one dc sweep of a point counter that drives all logic inputs and photocurrents, and a run at tt
+takes about 20,500 iterations and 37 CPU seconds. The failures met on the way are below.
+
+1. The first single-sweep deck drove its photocurrent as a smooth function of the counter. The
+   first Newton iteration of a step extrapolates such a source, so the step from 1 uA to dark
+   injected a negative current, pd went above vdd, and every fallback failed. Every drive is now
+   constant around each point.
+2. Turning off a switch that carries the generator's current (the calibration switch, the park
+   switch, either steering switch) never converged from the point before, not even with `itl2`
+   at 500. The PSP model has no voltage limiting, and a 3.3 V gate step reverses the switch's
+   linearized current. Turning a switch on converges. No way round was found, so each of the 32
+   calibration points still takes one gmin-stepping fallback. `noopiter` and `gminfactor=1e5`
+   in the deck cut a fallback to about 520 iterations.
+3. A selected row at dark did not converge to 100 fA in one step, and an unselected row at dark
+   did not converge to 10 pA at ss_cold, where its dark current is 5 fA. The next row is now lit
+   at 100 fA, 1 pA and 10 pA before it is selected.
+4. Moving the select from one row to the next in one step failed at 70 C, because col floats
+   while both switches change. The handover now passes through a point with both rows selected
+   at the same 10 pA.
+5. Row 0's 100 nA point read 242 mV high, because row 15's handover range ran into the first
+   calibration point and left two rows selected. The ranges now end at the last photocurrent
+   point.
+6. With `reltol` at 1e-4 the new deck differed from the old one by up to 0.14 mV at tt and
+   0.2 mV at ff_hot. That is Newton error, which depends on the path to each point. At about
+   25 mV of output per e-fold of current it moved the accuracy figure at ff_hot from 0.67 % to
+   1.11 %.
+   With `reltol` at 1e-6 both decks agree within one step of the sixth digit that `sweep.txt`
+   prints (10 uV) at tt, ss_cold, ff_hot, tt at 70 C and mismatch sample 1, and no run met the
+   false operating point of the buffer. The sweep sets `reltol=1e-6` for itself, at no cost in
+   iterations.
+
 ## The sequencer stayed in reset in co-simulation
 
 With the clock started only after reset release, the co-simulated sequencer never left its
