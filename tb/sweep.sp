@@ -19,8 +19,7 @@ vpoint point 0 0
 * Each calibration point falls back to gmin stepping, because turning off a switch that carries
 * the generator's current throws Newton far off. Those fallbacks start with no plain iteration
 * and step gmin down in larger factors, which takes about 520 iterations instead of 760.
-* reltol 1e-4 left up to 0.2 mV of Newton error on out that depended on the path to the point.
-.option reltol=1e-6 noopiter gminfactor=1e5
+.option noopiter gminfactor=1e5
 
 * row drive and photocurrent
 * Every drive is constant around each point, so the first Newton iteration of a step holds the

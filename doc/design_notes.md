@@ -32,7 +32,8 @@ gmin stepping at about 740 iterations. A run made 64 of them: two outer steps of
 calibration sweep, the point with both steering inputs low, and the start of each row's decades.
 A point reached from the one before took 6 to 10 iterations. The deck now walks every point in
 one dc sweep of a point counter that drives all logic inputs and photocurrents, and a run at tt
-takes about 20,500 iterations and 37 CPU seconds. The failures met on the way are below.
+takes about 20,000 iterations and 40 to 55 CPU seconds instead of 83 to 97. The failures met on
+the way are below.
 
 1. The first single-sweep deck drove its photocurrent as a smooth function of the counter. The
    first Newton iteration of a step extrapolates such a source, so the step from 1 uA to dark
@@ -53,14 +54,14 @@ takes about 20,500 iterations and 37 CPU seconds. The failures met on the way ar
 5. Row 0's 100 nA point read 242 mV high, because row 15's handover range ran into the first
    calibration point and left two rows selected. The ranges now end at the last photocurrent
    point.
-6. With `reltol` at 1e-4 the new deck differed from the old one by up to 0.14 mV at tt and
-   0.2 mV at ff_hot. That is Newton error, which depends on the path to each point. At about
-   25 mV of output per e-fold of current it moved the accuracy figure at ff_hot from 0.67 % to
-   1.11 %.
+6. The new deck differed from the old one by up to 0.14 mV at tt and 0.2 mV at ff_hot. That is
+   Newton error within `reltol` 1e-4, which depends on the path to each point. At about 25 mV
+   of output per e-fold of current it is worth 0.5 % of current, so the accuracy figure at
+   ff_hot reads 1.11 % in the old deck, 1.15 % in the new one and 0.67 % at `reltol` 1e-6.
    With `reltol` at 1e-6 both decks agree within one step of the sixth digit that `sweep.txt`
-   prints (10 uV) at tt, ss_cold, ff_hot, tt at 70 C and mismatch sample 1, and no run met the
-   false operating point of the buffer. The sweep sets `reltol=1e-6` for itself, at no cost in
-   iterations.
+   prints (10 uV) at tt, ss_cold, ff_hot, tt at 70 C and mismatch sample 1. The sweep was not
+   tightened, because at 1e-6 a decade step of ss_cold mismatch sample 2 failed and its gmin
+   and source stepping failed too.
 
 ## The sequencer stayed in reset in co-simulation
 
