@@ -32,8 +32,8 @@ gmin stepping at about 740 iterations. A run made 64 of them: two outer steps of
 calibration sweep, the point with both steering inputs low, and the start of each row's decades.
 A point reached from the one before took 6 to 10 iterations. The deck now walks every point in
 one dc sweep of a point counter that drives all logic inputs and photocurrents, and a run at tt
-takes about 20,000 iterations and 40 to 55 CPU seconds instead of 83 to 97. The failures met on
-the way are below.
+takes about 20,000 iterations and 40 CPU seconds, against 95 for the old deck in the same
+conditions. The failures met on the way are below.
 
 1. The first single-sweep deck drove its photocurrent as a smooth function of the counter. The
    first Newton iteration of a step extrapolates such a source, so the step from 1 uA to dark
