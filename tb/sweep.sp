@@ -89,6 +89,10 @@ rshb shb_drive sh_inb 2k
 .control
 shell rm -f sweep.txt
 
+* Write ten digits, because the default six round the output to 10 uV, which is more than the
+* spread between pixels that the FPN figures measure.
+set csnumprec = 10
+
 * walk every point and log the Newton iterations
 dc vpoint 0 277 1
 rusage time totiter
