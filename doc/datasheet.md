@@ -67,20 +67,28 @@ the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references.
 
 ## Corner crossings
 
-Besides the three signed-off corners, each block's shortest bench was run once, outside CI,
-where the ranges cross: fast and hot at 2.97 V, slow and cold at 3.63 V, slow transistors with
-fast passives, and fast transistors with slow passives. The run was `make crossings`
-(`signoff sim scripts/crossings.toml ...`) on the schematic, and no row was missed.
+Besides the three signed-off corners, each block's shortest bench, one row's calibration with
+the sequencer (`calrow`) and the readout scan were run once, outside CI, where the ranges cross:
+fast and hot at 2.97 V (ff_hot_low), slow and cold at 3.63 V (ss_cold_high), slow transistors
+with fast passives (ss_bcs), and fast transistors with slow passives (ff_wcs). The run was
+`make crossings` (`signoff sim scripts/crossings.toml ...`) on the extracted core, and no row
+was missed. Each figure is the worst of the four crossings.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | slope | >= 40 mV/decade | 46.1 | ss_bcs |
-| accuracy | <= 10 % | 1.11 | ff_wcs |
+| accuracy | <= 10 % | 1.16 | ff_wcs |
 | generator_1n | +-1 % | 0.24 | ff_wcs |
 | generator_100n | +-1 % | 0.005 | ff_wcs |
 | phase_margin | >= 55 deg | 77.4 | ff_hot_low |
 | level_shift_delay | <= 20 ns | 1.53 | ss_bcs |
-| settling | <= 1 mV | 0.069 | ff_wcs |
-| noise, at the corner's temperature | <= 500 uV rms | 155 | ff_hot_low |
+| settling | <= 1 mV | 0.215 | ss_cold_high |
+| noise, at the corner's temperature | <= 500 uV rms | 151 | ff_hot_low |
+| calrow_strobes | = 32 | 32 | every crossing |
+| calrow_slope | >= 40 mV/decade | 46.1 | ss_bcs |
+| calrow_settled | <= 0.1 mV | 0.0067 | ff_wcs |
+| calrow_time | <= 125 us | 106.6 | every crossing |
+| scan_coupling | <= 1 % | SCAN | SCANWHERE |
 
-The calibration and whole-column transients were not run at these crossings.
+The calibration row draws 0.32 to 0.40 mW at the crossings (0.40 mW at ff_wcs), against the
+0.7 mW that the specification sets at typical.

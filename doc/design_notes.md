@@ -150,3 +150,19 @@ A test with col left open showed the pixel slope bench printing a slope of 0, be
 fell back to a transient operating point when the first point failed and the deck read the
 result. The deck now turns that fallback off (`optran 1 1 1 0 1u 0`) and prints no figure when
 any row fails, so the run fails.
+
+## The FPN figures measured the sweep's rounding
+
+`sweep.txt` held six significant digits, so each output was rounded to 10 uV, while the
+noiseless spread between pixels on the schematic is a few microvolts. The FPN figures of the
+nominal runs, which have no mismatch and should read near zero, read up to 0.08 %. The deck now
+sets `csnumprec` to ten digits before it writes its records, and the nominal FPN reads below
+0.001 %.
+
+## The old sweep hung at a crossing on the extracted core
+
+With the extracted core, the old sweep deck failed to converge at slow and cold with the high
+supply (ss_cold_high): a fresh operating point failed gmin and source stepping, and the
+transient operating point that ngspice falls back to ran past the 30 minutes that a run may
+take. The single-sweep deck above, which reaches every point from the one before, ran the same
+crossing in under five minutes.
