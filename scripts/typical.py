@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+from results import sources
+
 CONFIG = "signoff/mullion.toml"
 
 # bench, options, figures to show with their labels and units
@@ -49,21 +51,22 @@ def run_bench(bench, options):
 
 
 def main():
+    simulated = sources(CONFIG)
     rows = []
     missing = []
     for bench, options, wanted in RUNS:
         figures = run_bench(bench, options)
         for name, label, unit in wanted:
             if name in figures:
-                rows.append((label, f"{figures[name]:.4g}", unit, bench))
+                rows.append((label, f"{figures[name]:.4g}", unit, bench, simulated[bench]))
             else:
                 missing.append(f"{bench}.{name}")
 
     # print the summary table
     print()
-    print(f"{'figure at tt (schematic)':46} {'value':>10} {'unit':10} bench")
-    for label, value, unit, bench in rows:
-        print(f"{label:46} {value:>10} {unit:10} {bench}")
+    print(f"{'figure at tt':46} {'value':>10} {'unit':10} {'bench':8} simulated")
+    for label, value, unit, bench, source in rows:
+        print(f"{label:46} {value:>10} {unit:10} {bench:8} {source}")
     if missing:
         print("not measured: " + ", ".join(missing), file=sys.stderr)
         return 1
