@@ -38,11 +38,17 @@ decades of photocurrent come out with a small residual fixed pattern noise.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no block is drawn yet, so
-nothing is extracted. Each was made by the `signoff run signoff/mullion.toml` of this revision,
-whose report is `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold
-(2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed
-samples.
+The drawn core, `pixel_column`, signs off on its own in `signoff run signoff/pixel_column.toml`:
+DRC_RESULT
+
+Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
+simulates its extraction from the layout, with the other blocks as schematics. The buffer's
+phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
+from those blocks' schematics, because they are not drawn yet. The Simulated column below says
+which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of this
+revision, whose report is `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C),
+ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten
+fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
@@ -90,7 +96,8 @@ plots come from `make typical` followed by `make plots`. The review of the plan 
 
 You need the machine's own tools, which no package registry serves: `signoff`, ngspice 45 with
 its XSPICE d_cosim and Icarus support, Icarus Verilog 13 (the one that matches ngspice's
-`libvvp`), and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 with numpy and pytest is
+`libvvp`), Magic, KLayout (which `signoff` runs for DRC) and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Python 3.11 with numpy and pytest is
 installed by `.ci/run`, and matplotlib only for `make plots`.
 
 To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
@@ -102,8 +109,8 @@ To build everything from source and run every test and sign-off check, as CI doe
 
     make test
 
-`make test` builds the sequencer for co-simulation, runs the unit tests of the correction code
-(pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
+`make test` builds the sequencer for co-simulation and the drawn core's GDS, runs the unit
+tests of the correction code and the benches' scripts (pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
 `signoff run` whole on every configuration in `signoff/`. The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it

@@ -88,7 +88,7 @@ was missed. Each figure is the worst of the four crossings.
 | calrow_slope | >= 40 mV/decade | 46.1 | ss_bcs |
 | calrow_settled | <= 0.1 mV | 0.0067 | ff_wcs |
 | calrow_time | <= 125 us | 106.6 | every crossing |
-| scan_coupling | <= 1 % | SCAN | SCANWHERE |
+| scan_coupling | <= 1 % | 0.32 | ss_cold_high |
 
 The calibration row draws 0.32 to 0.40 mW at the crossings (0.40 mW at ff_wcs), against the
 0.7 mW that the specification sets at typical.
