@@ -162,9 +162,13 @@ select switch. calline runs in Metal2 at the left edge, vbn and col in Metal2 at
 and vdd and vss in Metal4 straps. The row lines run in Metal3 over the vdd Metal2 shield of the
 load, and each pd bar lies in Metal1 under a vss Metal2 strip beside the substrate ties. The
 photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
-`doc/pixel_column.png`.
+`doc/pixel_column.png` from the GDS.
 
-The extracted wiring capacitance of pd and its couplings are the same in every pixel:
+![Layout of the pixel column core, park load at the foot](doc/pixel_column.png)
+
+The wiring capacitance of pd and its couplings below were read from the extraction that
+`signoff extract signoff/pixel_column.toml` writes (`build/extracted/pixel_column.spice`), and
+they are the same in every pixel:
 
 | Net | Capacitance to pd |
 |---|---|
@@ -179,7 +183,9 @@ The extracted wiring capacitance of pd and its couplings are the same in every p
 | sel of the same row | 1.8 aF |
 | sel of other rows, col, park | none extracted |
 
-The cal couplings act only while a row calibrates, when the switch holds pd on calline.
+The cal lines move only during calibration, and each row's calibration points are taken while
+its own switch holds pd on calline. During readout only the select lines and col move, which
+the `scan` bench measures.
 
 ## Repository
 
