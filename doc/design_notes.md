@@ -166,3 +166,15 @@ supply (ss_cold_high): a fresh operating point failed gmin and source stepping, 
 transient operating point that ngspice falls back to ran past the 30 minutes that a run may
 take. The single-sweep deck above, which reaches every point from the one before, ran the same
 crossing in under five minutes.
+
+## The calibration points still fall back to gmin stepping
+
+On the extracted core a sweep run takes 150 to 220 CPU seconds, and its 32 calibration points
+are still most of that, each a gmin-stepping fallback. A padded walk was tried: the row that
+leaves calibration was lit to the calibration current, the next row was lit in decades and its
+switch closed first, and the old switch was opened by ramping its level shifter's input in
+25 mV steps. That showed the fallback comes from the level shifter's latch flipping through its
+weak pull-up, not from the current in the switch, and the ramp opened the calibration and park
+switches without a fallback. The steering did not follow the same ramp even in 6 mV steps, and
+at 70 C and at ss_cold and ff_hot closing a switch on a row at 1 nA still fell back. The walk
+halved the run at tt but made ff_hot half again slower, so it was not kept.
