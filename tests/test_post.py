@@ -2,45 +2,17 @@
 
 import csv
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from post_run import failed, figures, post
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PHOTO_A = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
 FPN_A = PHOTO_A[1:]
-
-
-def post(module, *arguments, signoff_dir=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, "-m", f"mullion.{module}", *map(str, arguments)]
-    print("running", " ".join(command[2:]))
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
-def failed(result, *words):
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-    for word in words:
-        assert word in result.stderr
-    return True
 
 
 def pixels():

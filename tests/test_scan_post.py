@@ -1,14 +1,12 @@
 """Readout scan figures."""
 
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
+
+from post_run import failed, figures, post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -67,35 +65,14 @@ def write_run(folder, offsets=None, frames=FRAMES, record=CASES / "scan_record.t
     return folder
 
 
-def post(folder):
-    command = [sys.executable, "-m", "mullion.scan_post", str(folder)]
-    print("running scan_post on", folder.name)
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
-def failed(result, *words):
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-    for word in words:
-        assert word in result.stderr
-    return True
+def post_scan(folder):
+    return post("scan_post", folder)
 
 
 # Known answers
 
 def test_scan_equal_to_static_rows(tmp_path):
-    values = figures(post(write_run(tmp_path)))
+    values = figures(post_scan(write_run(tmp_path)))
     assert values["error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert values["frames"] == FRAMES
     assert values["slope_mv_dec"] == pytest.approx(-1000 * GAIN * math.log(10), rel=1e-6)
@@ -103,7 +80,7 @@ def test_scan_equal_to_static_rows(tmp_path):
 
 def test_scan_known_error(tmp_path):
     # 0.2 mV up on a pixel of -20 mV per e-fold reads 1 % less current
-    result = post(write_run(tmp_path, {("alternating", 1, 4): 0.2e-3}))
+    result = post_scan(write_run(tmp_path, {("alternating", 1, 4): 0.2e-3}))
     values = figures(result)
     assert values["error_pct"] == pytest.approx(100 * (1 - math.exp(-0.01)), rel=1e-4)
     assert "worst of each frame 0.0000, 0.9950, 0.0000 %" in result.stdout
@@ -115,7 +92,7 @@ def test_scan_known_error(tmp_path):
 
 def test_scan_known_error_downwards(tmp_path):
     # 0.2 mV down reads 1 % more current, which tells a swapped sign from the case above
-    values = figures(post(write_run(tmp_path, {("uniform", 2, 15): -0.2e-3})))
+    values = figures(post_scan(write_run(tmp_path, {("uniform", 2, 15): -0.2e-3})))
     assert values["error_pct"] == pytest.approx(100 * (math.exp(0.01) - 1), rel=1e-4)
     assert values["worst_row"] == 15
     assert values["worst_frame"] == 2
@@ -123,7 +100,7 @@ def test_scan_known_error_downwards(tmp_path):
 
 @pytest.mark.parametrize("first, second", [("uniform", "alternating"), ("alternating", "uniform")])
 def test_scan_worst_in_both_orders(tmp_path, first, second):
-    values = figures(post(write_run(tmp_path, {(first, 0, 3): 0.3e-3, (second, 2, 9): 0.1e-3})))
+    values = figures(post_scan(write_run(tmp_path, {(first, 0, 3): 0.3e-3, (second, 2, 9): 0.1e-3})))
     assert values["error_mv"] == pytest.approx(0.3, rel=1e-4)
     assert values["worst_row"] == 3
     assert values["worst_frame"] == 0
@@ -131,9 +108,9 @@ def test_scan_worst_in_both_orders(tmp_path, first, second):
 
 
 def test_scan_worst_of_frames_in_both_orders(tmp_path):
-    early = figures(post(write_run(tmp_path, {("uniform", 0, 6): -0.4e-3, ("uniform", 2, 6): 0.1e-3})))
+    early = figures(post_scan(write_run(tmp_path, {("uniform", 0, 6): -0.4e-3, ("uniform", 2, 6): 0.1e-3})))
     assert early["worst_frame"] == 0
-    late = figures(post(write_run(tmp_path, {("uniform", 0, 6): 0.1e-3, ("uniform", 2, 6): -0.4e-3})))
+    late = figures(post_scan(write_run(tmp_path, {("uniform", 0, 6): 0.1e-3, ("uniform", 2, 6): -0.4e-3})))
     assert late["worst_frame"] == 2
     assert early["error_pct"] == pytest.approx(late["error_pct"], rel=1e-9)
 
@@ -143,32 +120,32 @@ def test_scan_worst_of_frames_in_both_orders(tmp_path):
 def test_scan_missing_record(tmp_path):
     write_run(tmp_path)
     (tmp_path / "scan.txt").unlink()
-    assert failed(post(tmp_path), "scan.txt")
+    assert failed(post_scan(tmp_path), "scan.txt")
 
 
 def test_scan_garbled_record(tmp_path):
-    assert failed(post(write_run(tmp_path, record=CASES / "scan_record_garbled.txt")), "not a number")
+    assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_garbled.txt")), "not a number")
 
 
 def test_scan_record_missing_row(tmp_path):
-    assert failed(post(write_run(tmp_path, record=CASES / "scan_record_missing_row.txt")), "rows [7]")
+    assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_missing_row.txt")), "rows [7]")
 
 
 def test_scan_record_never_scanned(tmp_path):
-    assert failed(post(write_run(tmp_path, record=CASES / "scan_record_no_scan.txt")), "never scanned")
+    assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_no_scan.txt")), "never scanned")
 
 
 def test_scan_missing_reference(tmp_path):
     write_run(tmp_path)
     (tmp_path / "reference_alternating_5_wave.txt").unlink()
-    assert failed(post(tmp_path), "reference_alternating_5_wave.txt")
+    assert failed(post_scan(tmp_path), "reference_alternating_5_wave.txt")
 
 
 def test_scan_missing_strobe(tmp_path):
     write_run(tmp_path)
     lights = scenes()["uniform"]
     write_wave(tmp_path / "scan_uniform_wave.txt", [static_volts(lights[0])] * (FRAMES * 16))
-    assert failed(post(tmp_path), "whole frames")
+    assert failed(post_scan(tmp_path), "whole frames")
 
 
 def test_scan_truncated_wave(tmp_path):
@@ -176,8 +153,8 @@ def test_scan_truncated_wave(tmp_path):
     path = tmp_path / "scan_alternating_wave.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 2)[0]]) + "\n")
-    assert failed(post(tmp_path), "columns")
+    assert failed(post_scan(tmp_path), "columns")
 
 
 def test_scan_without_a_second_light(tmp_path):
-    assert failed(post(write_run(tmp_path, record=CASES / "scan_record_one_light.txt")), "two photocurrents")
+    assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_one_light.txt")), "two photocurrents")
