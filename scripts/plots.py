@@ -48,7 +48,7 @@ def transfer():
     right.set_ylabel("calibrated error (%)")
     right.set_title("After two-point calibration")
     right.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (schematic)", fontsize=8)
+    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (extracted core)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "transfer.png", dpi=90)
 
@@ -67,7 +67,7 @@ def calrow():
         axis.set_ylabel("held output less last strobe (mV)")
         axis.set_title(f"Row 0 at {label}")
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml calrow --corner tt (schematic)", fontsize=8)
+    figure.suptitle("signoff sim signoff/mullion.toml calrow --corner tt (extracted core)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "calrow.png", dpi=90)
 
