@@ -34,6 +34,7 @@ foreach row 0 1 2 4 5
   alter vselb{$row} dc = 0
   alter @vselb{$row}[pwl] = [ 0 0 ]
   tran 2n 1005n 0 10n
+  let held = -1
   meas tran held find v(out) at=1000n
   set reference{$row} = "$&held"
   alter vsel{$row} dc = 0
@@ -81,29 +82,51 @@ alter vsel0 dc = $high
 alter vselb0 dc = 0
 tran 2n 24005n 0 10n
 
-* errors against the references, each read 1 us after its select
+* read 1 us after each select, or keep -1 where a read fails
+let held_up_long = -1
+let held_down_long = -1
+let held_down_1n = -1
+let held_up_15us = -1
+let held_down_100p = -1
+let held_up_1n_15us = -1
+let held_down_dark_3n = -1
+let held_down_dark_5n = -1
 meas tran held_up_long find v(out) at=2000n
+meas tran held_down_long find v(out) at=3000n
+meas tran held_down_1n find v(out) at=4000n
+meas tran held_up_15us find v(out) at=18000n
+meas tran held_down_100p find v(out) at=19000n
+meas tran held_up_1n_15us find v(out) at=20000n
+meas tran held_down_dark_3n find v(out) at=22000n
+meas tran held_down_dark_5n find v(out) at=24000n
+
+* Refuse the figures when a run or a read failed, or when out does not follow the rows. Rows 0 and 1
+* are four decades of light apart, so their references differ by far more than 10 mV on any column
+* that reads its rows, and a stuck out would otherwise pass as settled.
+let spread = abs($reference0 - $reference1)
+if $reference0 < 0 or $reference1 < 0 or $reference2 < 0 or $reference4 < 0 or $reference5 < 0
++ or held_up_long < 0 or held_down_long < 0 or held_down_1n < 0 or held_up_15us < 0
++ or held_down_100p < 0 or held_up_1n_15us < 0 or held_down_dark_3n < 0 or held_down_dark_5n < 0
++ or spread < 0.01
+  echo "error: out not read from every row"
+  quit 1
+end
+
+* errors against the references, each read 1 us after its select
 let error_up_long = 1000 * abs(held_up_long - $reference1)
 echo "error_up_long_mv = $&error_up_long"
-meas tran held_down_long find v(out) at=3000n
 let error_down_long = 1000 * abs(held_down_long - $reference2)
 echo "error_down_long_mv = $&error_down_long"
-meas tran held_down_1n find v(out) at=4000n
 let error_down_1n = 1000 * abs(held_down_1n - $reference0)
 echo "error_down_1n_mv = $&error_down_1n"
-meas tran held_up_15us find v(out) at=18000n
 let error_up_15us = 1000 * abs(held_up_15us - $reference1)
 echo "error_up_15us_mv = $&error_up_15us"
-meas tran held_down_100p find v(out) at=19000n
 let error_down_100p = 1000 * abs(held_down_100p - $reference0)
 echo "error_down_100p_mv = $&error_down_100p"
-meas tran held_up_1n_15us find v(out) at=20000n
 let error_up_1n_15us = 1000 * abs(held_up_1n_15us - $reference2)
 echo "error_up_1n_15us_mv = $&error_up_1n_15us"
-meas tran held_down_dark_3n find v(out) at=22000n
 let error_down_dark_3n = 1000 * abs(held_down_dark_3n - $reference4)
 echo "error_down_dark_3n_mv = $&error_down_dark_3n"
-meas tran held_down_dark_5n find v(out) at=24000n
 let error_down_dark_5n = 1000 * abs(held_down_dark_5n - $reference5)
 echo "error_down_dark_5n_mv = $&error_down_dark_5n"
 let error_mv = error_up_long
