@@ -178,3 +178,14 @@ weak pull-up, not from the current in the switch, and the ramp opened the calibr
 switches without a fallback. The steering did not follow the same ramp even in 6 mV steps, and
 at 70 C and at ss_cold and ff_hot closing a switch on a row at 1 nA still fell back. The walk
 halved the run at tt but made ff_hot half again slower, so it was not kept.
+
+## The settle bench passed a dead column
+
+Tests of the settle bench on behavioural stand-ins for the column showed two ways in which it
+printed a passing figure for a broken circuit. With out stuck at one level, every row read the
+same as its own reference, so the error read 0 mV. When the long transient stopped early, the
+reads after the stop failed, a failed `meas` kept no value, and the worst was taken over the
+steps that had been read, which left out the dark-to-dim steps, the slowest. Each read now
+starts at -1, and the bench stops with an error when any reference or read is missing or when
+the 1 uA and 100 pA references are less than 10 mV apart, four decades of light that a working
+column turns into at least 160 mV.
