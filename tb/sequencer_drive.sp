@@ -1,8 +1,8 @@
 * Sequencer drive
 * The column's logic inputs come from the co-simulated sequencer. Supplies ramp over 10 us, and
 * reset is released at 100 us, once the generator's 1 nA mirror has started (about 60 us). The
-* clock runs from the start for clock_cycles periods, then stops. It must run while reset is
-* held, because the simulated flops clear only on a clock edge when reset is low from time zero.
+* clock must run while reset is held, because the simulated flops clear only on a clock edge when
+* reset is low from time zero. It stops after clock_cycles periods from the start.
 .include $ROOT/tb/sequencer_cosim.sp
 
 * supplies
@@ -10,7 +10,12 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
 * clock, reset and read through a standard cell output resistance
-vclk clk_drive 0 pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n {clock_cycles})
+* The clock runs for eight periods, which clear the flops under reset, and pauses until eight
+* periods before reset release. The pause skips about 380 idle periods, whose edges reach no
+* analog node but cost a third of the transient's time points. Every edge from 98 us on falls
+* where an unbroken clock puts it.
+vclk_start clk_start 0 pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n 8)
+vclk clk_drive clk_start pulse(0 {vddd} 98.125u 0.2n 0.2n 124.8n 250n {clock_cycles - 392})
 rclk clk_drive clk 2k
 vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
 rrst rst_drive rst_n 2k
