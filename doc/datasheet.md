@@ -52,18 +52,34 @@ through the hold clock, so the column cannot move while the switch opens. Every 
 runs at its 3 uA read current all the time, so selecting a row draws no charge from its pd, and a
 row deselected for 15 us reads within 0.1 mV of its settled value. The slowest case is a dim row
 read after a dark one, because the column then slews down on the new row's sink alone while the
-follower is off. A 5 nA row read after a dark row holds within 0.25 mV of its settled value. In a
-scan of three frames, a 100 pA row reads within 0.11 % of current of the same row held
-statically, in a uniform scene and with rows alternating 100 pA and 1 uA. The buffer is a two-stage
-Miller op-amp in unity gain with a phase margin of 78 to 92 degrees into 1 pF. The readout
-noise at 1 nA and 70 C, estimated from `.noise` from 1 kHz to the buffer's bandwidth while the
-sample-and-hold tracks, is about 150 uV rms. ngspice has no periodic noise analysis, so the
-noise folded by the hold is not in that figure.
+follower is off. On the extracted core a 3 nA or 5 nA row read after a dark row holds within
+0.21 mV of its settled value 1 us after select, at every corner.
+
+The drawn core keeps the row lines and col off every pd (see Layout below). In a scan
+of three frames at the sequencer's timing, a 100 pA row reads within 0.27 % of current of the
+same row held statically, both in a uniform scene and with rows alternating 100 pA and 1 uA.
+
+The buffer is a two-stage Miller op-amp in unity gain with a phase margin of 78 to 92 degrees
+into 1 pF (its schematic, since the buffer is not drawn yet). The readout noise at 1 nA and 70 C,
+estimated from `.noise` from 1 kHz to the buffer's bandwidth while the sample-and-hold tracks,
+is about 150 uV rms. ngspice has no periodic noise analysis, so the noise folded by the hold is
+not in that figure.
 
 ## Power
 
 The column draws about 0.36 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
 the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references.
+
+## Layout
+
+The pixel column core is drawn in one orientation at a 10 um row pitch: the park load at the foot,
+a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. It measures 44.3 um by 190.2 um
+(8425 um2, `signoff run signoff/pixel_column.toml`), is clean in DRC and matches its schematic in
+LVS. Each pd bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal3 over
+the load's vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and
+nothing from col or any other select line. You attach each photodiode to its labelled pd pin.
+
+![Layout of the pixel column core, drawn by make layout-png](pixel_column.png)
 
 ## Corner crossings
 
