@@ -189,3 +189,26 @@ steps that had been read, which left out the dark-to-dim steps, the slowest. Eac
 starts at -1, and the bench stops with an error when any reference or read is missing or when
 the 1 uA and 100 pA references are less than 10 mV apart, four decades of light that a working
 column turns into at least 160 mV.
+
+## CI ran past its 30 minutes on the extracted core
+
+Magic extracts every finger of a pixel load as a device of its own, so the extracted core holds
+about 600 transistors where the schematic had 92, and each Newton iteration of a column bench
+costs about three times as much. The first CI run on the extracted core took 2632 s on 8 cores.
+The sweep's 36 runs took 150 to 220 CPU seconds each and ran before the calibration, whole-column
+and scan transients (11 to 18 minutes each), which then set the end. The faults took 224 s more,
+because the generator's ratio slip reran the accuracy row, a whole sweep, at every corner.
+
+The following cuts were made, none of which changes a figure's conditions:
+
+1. The sweep walks every point in one dc sweep (above), 2.4 times faster than the deck with one
+   `dc` a row.
+2. The co-simulated clock pauses from eight periods after the start until eight periods before
+   reset release, because its idle edges reached no analog node but cost a third of the time
+   points in `calrow` and `column`. Each run now has 19 % fewer points (45,350 against 55,901 in
+   `calrow` at tt) with the same figures to within 0.02 uV of drift.
+3. The generator's ratio slip is caught by the generator's own 1 nA row, in seconds, instead of
+   rerunning the sweep at every corner.
+
+The padded calibration walk above was not kept. The run time that remains is listed in
+`signoff/pending`.
