@@ -39,48 +39,52 @@ decades of photocurrent come out with a small residual fixed pattern noise.
 ## Results
 
 The drawn core, `pixel_column`, signs off on its own in `signoff run signoff/pixel_column.toml`:
-DRC_RESULT
+zero DRC errors in the kit's KLayout deck, an LVS match, and a smallest pixel slope at col
+(every drawn pixel through its own select, from 100 pA to 1 uA) of 46.1 mV/decade at ss_cold
+against at least 40, on the extraction. Its area is 8425.4 um2 (44.3 um by 190.2 um), and the
+planted layout fault is caught by LVS. Its verdict in that run was SIGNOFF PASS.
 
 Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
 simulates its extraction from the layout, with the other blocks as schematics. The buffer's
 phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
 from those blocks' schematics, because they are not drawn yet. The Simulated column below says
-which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of this
-revision, whose report is `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C),
-ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten
-fixed-seed samples.
+which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of revision
+2b29224, whose circuits, benches and scripts are those of this revision, and whose report is
+`build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C)
+and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
-| Row | Limit | Worst figure | Unit | Where | Status |
-|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.03399 | % | ss_cold sample 3 | pass |
-| fpn_uncalibrated | printed only | 18 | % |  | stretch |
-| slope | >= 40 | 46.13 | mV/decade | ss_cold | pass |
-| accuracy | <= 10 | 1.106 | % | ff_hot | pass |
-| law_10pA | <= 10 | 8.638 | % |  | stretch |
-| settling | <= 1 | 0.054 | mV | ff_hot | pass |
-| phase_margin | >= 55 | 77.88 | deg | ff_hot | pass |
-| noise | <= 500 | 158.9 | uV rms | ff_hot temp=70 | pass |
-| calrow_strobes | = 32 | 32 |  | tt | pass |
-| calrow_slope | >= 40 | 46.11 | mV/decade | ss_cold | pass |
-| calrow_settled | <= 0.1 | 0.00532 | mV | ff_hot | pass |
-| calrow_time | <= 125 | 106.6 | us | tt | pass |
-| power | <= 0.7 | 0.3605 | mW | tt | pass |
-| column_function | <= 10 | 0.5442 | % | tt | pass |
-| fpn_model | <= 2 | not measured | % |  | open, on the pending list |
-| calibration_time | <= 2 | not measured | ms |  | open, on the pending list |
-| model_agreement | <= 2 | not measured | mV |  | open, on the pending list |
-| logic_bench | <= 0 | 0 |  | tt | pass |
-| logic_reset | <= 0 | 0 |  | tt | pass |
-| flow_violations | <= 0 | not measured |  |  | open, on the pending list |
-| flow_setup | >= 0 | not measured | ns |  | open, on the pending list |
-| flow_hold | >= 0 | not measured | ns |  | open, on the pending list |
-| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | pass |
-| generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | pass |
-| generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | pass |
-| accuracy_mismatch | <= 10 | 3.357 | % | ss_cold sample 4 | pass |
-| level_shift_delay | <= 20 | 1.53 | ns | ss_cold | pass |
+| Row | Limit | Worst figure | Unit | Where | Simulated | Status |
+|---|---|---|---|---|---|---|
+| fpn | <= 1.5 | 0.1635 | % | tt sample 2 | extracted core | pass |
+| fpn_uncalibrated | printed only | 17.55 | % |  | extracted core | stretch |
+| slope | >= 40 | 46.11 | mV/decade | ss_cold | extracted core | pass |
+| accuracy | <= 10 | 1.155 | % | ff_hot | extracted core | pass |
+| law_10pA | <= 10 | 7.961 | % |  | extracted core | stretch |
+| settling | <= 1 | 0.206 | mV | ss_cold | extracted core | pass |
+| phase_margin | >= 55 | 77.88 | deg | ff_hot | schematic | pass |
+| noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted core | pass |
+| calrow_strobes | = 32 | 32 |  | tt | extracted core | pass |
+| calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
+| calrow_settled | <= 0.1 | 0.006429 | mV | ff_hot | extracted core | pass |
+| calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
+| power | <= 0.7 | 0.3605 | mW | tt | extracted core | pass |
+| column_function | <= 10 | 0.551 | % | tt | extracted core | pass |
+| fpn_model | <= 2 | not measured | % |  | not built | open, on the pending list |
+| calibration_time | <= 2 | not measured | ms |  | not built | open, on the pending list |
+| model_agreement | <= 2 | not measured | mV |  | not built | open, on the pending list |
+| logic_bench | <= 0 | 0 |  | tt | RTL | pass |
+| logic_reset | <= 0 | 0 |  | tt | RTL | pass |
+| flow_violations | <= 0 | not measured |  |  | not built | open, on the pending list |
+| flow_setup | >= 0 | not measured | ns |  | not built | open, on the pending list |
+| flow_hold | >= 0 | not measured | ns |  | not built | open, on the pending list |
+| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | schematic | pass |
+| generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
+| generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
+| accuracy_mismatch | <= 10 | 2.502 | % | ff_hot sample 8 | extracted core | pass |
+| scan_coupling | <= 1 | 0.2646 | % | ff_hot | extracted core | pass |
+| level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
 
 Verdict of that run: OPEN.
 
@@ -201,4 +205,7 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 890 s for `.ci/run` in a fresh clone on 8 cores, against a target of 30 minutes.
+CI wall time: 2285 s for `.ci/run` in a fresh clone of revision 2b29224 on 8 cores, against a
+target of 30 minutes (a `make typical` shared the machine for its last ten minutes). The sweep's
+36 runs come first and the calibration, whole-column and scan transients, 11 to 18 minutes each
+on the extracted core, then set the end. The overrun is on the pending list.
