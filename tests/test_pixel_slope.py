@@ -1,29 +1,20 @@
 """Smallest pixel slope computed by the pixel_slope deck."""
 
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from deck_run import ROOT, run_deck
+
 DECK = ROOT / "tb" / "pixel_slope.sp"
 CASES = ROOT / "tests" / "cases"
-OPTIONS = "method=gear reltol=1e-4 gmin=1e-15"
 
 
-def run_deck(tmp_path, stand_in, slopes):
+def run_slope_deck(tmp_path, stand_in, slopes):
     """Run the deck on a stand-in core and return the printed figures and the log."""
-    title, body = DECK.read_text().split("\n", 1)
     params = "".join(f".param slope_{row} = {value}\n" for row, value in enumerate(slopes))
-    deck = (f"{title}\n.options {OPTIONS}\n.param vdd = 3.3\n{params}.include {CASES / stand_in}\n"
-            + body.replace("$ROOT", str(ROOT)))
-    path = tmp_path / "pixel_slope.sp"
-    path.write_text(deck)
     print(f"running ngspice on {stand_in}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
+    _, log = run_deck(tmp_path, DECK, f".param vdd = 3.3\n{params}.include {CASES / stand_in}\n")
     figures = [float(value) for value in re.findall(r"^slope_mv_dec = (\S+)", log, re.M)]
     return figures, log
 
@@ -31,7 +22,7 @@ def run_deck(tmp_path, stand_in, slopes):
 def test_known_slope(tmp_path):
     slopes = [50.0] * 16
     slopes[6] = 45.0
-    figures, log = run_deck(tmp_path, "pixel_column_law.sp", slopes)
+    figures, log = run_slope_deck(tmp_path, "pixel_column_law.sp", slopes)
     assert figures == pytest.approx([45.0], abs=0.05), log
 
 
@@ -41,11 +32,11 @@ def test_smallest_in_either_order(tmp_path, worst):
     if worst == 15:
         slopes.reverse()
     slopes[worst] = 41.0
-    figures, log = run_deck(tmp_path, "pixel_column_law.sp", slopes)
+    figures, log = run_slope_deck(tmp_path, "pixel_column_law.sp", slopes)
     assert figures == pytest.approx([41.0], abs=0.05), log
 
 
 def test_undriven_col_gives_no_figure(tmp_path):
-    figures, log = run_deck(tmp_path, "pixel_column_open.sp", [50.0] * 16)
+    figures, log = run_slope_deck(tmp_path, "pixel_column_open.sp", [50.0] * 16)
     assert figures == [], log
     assert "error:" in log

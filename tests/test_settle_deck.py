@@ -1,17 +1,15 @@
 """Settling errors computed by the settle deck."""
 
 import math
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from deck_run import ROOT, run_deck
+
 DECK = ROOT / "tb" / "settle.sp"
 BENCH = ROOT / "tb" / "column_bench.sp"
 CASES = ROOT / "tests" / "cases"
-OPTIONS = "method=gear reltol=1e-4 gmin=1e-15"
 HOLD = 750e-9
 TAU = 125e-9
 
@@ -32,7 +30,7 @@ STEPS = [
 ]
 
 
-def run_deck(tmp_path, stand_in, levels, tau=TAU):
+def run_settle_deck(tmp_path, stand_in, levels, tau=TAU):
     """Run the deck on a stand-in column and return the printed figures and the log."""
     # swap the cells of the bench for the stand-in
     bench = [line for line in BENCH.read_text().splitlines() if not line.startswith(".include $ROOT/cells/")]
@@ -40,22 +38,15 @@ def run_deck(tmp_path, stand_in, levels, tau=TAU):
     bench_path = tmp_path / "column_bench.sp"
     bench_path.write_text("\n".join(bench).replace("$ROOT", str(ROOT)) + "\n")
 
-    # give the deck the project's options and the test's levels
-    title, body = DECK.read_text().split("\n", 1)
+    # give the deck the test's time constant and levels
     params = "".join(f".param level_{row} = {level}\n" for row, level in enumerate(levels))
-    body = body.replace(".include $ROOT/tb/column_bench.sp", f".include {bench_path}")
-    deck = (f"{title}\n.options {OPTIONS}\n.param vdd = 3.3\n.param vddd = 1.2\n"
-            f".param settle_tau = {tau}\n{params}" + body.replace("$ROOT", str(ROOT)))
-    path = tmp_path / "settle.sp"
-    path.write_text(deck)
-
     print(f"running ngspice on {stand_in} with tau = {tau * 1e9:g} ns")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
+    header = f".param vdd = 3.3\n.param vddd = 1.2\n.param settle_tau = {tau}\n{params}"
+    stand_in_bench = {".include $ROOT/tb/column_bench.sp": f".include {bench_path}"}
+    returncode, log = run_deck(tmp_path, DECK, header, stand_in_bench)
     figures = {name: float(value) for name, value in re.findall(r"^(error\w*_mv) = (\S+)$", log, re.M)}
-    print(f"exit {result.returncode}, figures {figures}")
-    return figures, result.returncode, log
+    print(f"exit {returncode}, figures {figures}")
+    return figures, returncode, log
 
 
 def expected_steps(levels, remaining):
@@ -69,7 +60,7 @@ def padded(levels):
 
 def test_known_error(tmp_path):
     levels = padded([1.0, 2.0, 1.5, 2.6, 1.2, 0.9, 2.4])
-    figures, returncode, log = run_deck(tmp_path, "column_settling.sp", levels)
+    figures, returncode, log = run_settle_deck(tmp_path, "column_settling.sp", levels)
     expected = expected_steps(levels, math.exp(-HOLD / TAU))
     print(f"expected {expected}")
     assert returncode == 0, log
@@ -86,14 +77,14 @@ def test_worst_in_either_order(tmp_path, worst):
         levels = padded([1.5, 1.0, 2.2, 1.6, 1.8, 1.0, 2.4])
     expected = expected_steps(levels, math.exp(-HOLD / TAU))
     assert max(expected, key=expected.get) == worst
-    figures, returncode, log = run_deck(tmp_path, "column_settling.sp", levels)
+    figures, returncode, log = run_settle_deck(tmp_path, "column_settling.sp", levels)
     assert returncode == 0, log
     assert figures["error_mv"] == pytest.approx(expected[worst], rel=TOLERANCE), log
 
 
 def test_unsettled_column_reports_whole_step(tmp_path):
     levels = padded([1.5, 1.0, 2.2, 1.6, 1.8, 1.4, 1.7])
-    figures, returncode, log = run_deck(tmp_path, "column_settling.sp", levels, tau=1.0)
+    figures, returncode, log = run_settle_deck(tmp_path, "column_settling.sp", levels, tau=1.0)
     # Out stays at row 0's level from the operating point, so every read is off by its row's whole
     # distance from row 0.
     worst = max(1000 * abs(levels[read] - levels[0]) for _, _, read in STEPS)
@@ -102,14 +93,14 @@ def test_unsettled_column_reports_whole_step(tmp_path):
 
 
 def test_stuck_out_gives_no_figure(tmp_path):
-    figures, returncode, log = run_deck(tmp_path, "column_stuck.sp", padded([]))
+    figures, returncode, log = run_settle_deck(tmp_path, "column_stuck.sp", padded([]))
     assert "error_mv" not in figures, log
     assert returncode != 0 and "error:" in log, log
 
 
 def test_aborted_run_gives_no_figure(tmp_path):
     levels = padded([1.0, 2.0, 1.5, 2.6, 1.2, 0.9, 2.4])
-    figures, returncode, log = run_deck(tmp_path, "column_abort.sp", levels)
+    figures, returncode, log = run_settle_deck(tmp_path, "column_abort.sp", levels)
     assert "simulation(s) aborted" in log, log
     assert "error_mv" not in figures, log
     assert returncode != 0 and "error:" in log, log
