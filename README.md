@@ -49,7 +49,7 @@ simulates its extraction from the layout, with the other blocks as schematics. T
 phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
 from those blocks' schematics, because they are not drawn yet. The Simulated column below says
 which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of revision
-2b29224, whose circuits, benches and scripts are those of this revision, and whose report is
+18026f2, whose circuits, benches, scripts and tests are those of this revision. Its report is
 `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C)
 and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed samples.
 
@@ -205,7 +205,6 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 2285 s for `.ci/run` in a fresh clone of revision 2b29224 on 8 cores, against a
-target of 30 minutes (a `make typical` shared the machine for its last ten minutes). The sweep's
-36 runs come first and the calibration, whole-column and scan transients, 11 to 18 minutes each
-on the extracted core, then set the end. The overrun is on the pending list.
+CI wall time: 1752 s for `.ci/run` in a fresh clone of revision 18026f2 on 8 cores with an
+empty HOME, within the 30-minute target. The sweep's 36 runs come first, and the calibration,
+whole-column and scan transients, 11 to 15 minutes each on the extracted core, then set the end.

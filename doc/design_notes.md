@@ -210,5 +210,6 @@ The following cuts were made, none of which changes a figure's conditions:
 3. The generator's ratio slip is caught by the generator's own 1 nA row, in seconds, instead of
    rerunning the sweep at every corner.
 
-The padded calibration walk above was not kept. With these cuts CI took 2285 s, still over the
-30 minutes, and the overrun is listed in `signoff/pending`.
+The padded calibration walk above was not kept. With these cuts CI took 2285 s on a machine
+that ran a `make typical` beside it for ten minutes, and 1752 s on its own, within the
+30 minutes.
