@@ -7,12 +7,16 @@ from pathlib import Path
 
 from .calibration import CalibrationError, RecordError
 
-DECADES_A = {
+POINTS_A = {
     "10p": 1e-11,
     "100p": 1e-10,
+    "316p": 3.16227766e-10,
     "1n": 1e-9,
+    "3.16n": 3.16227766e-9,
     "10n": 1e-8,
+    "31.6n": 3.16227766e-8,
     "100n": 1e-7,
+    "316n": 3.16227766e-7,
     "1u": 1e-6,
 }
 CURRENT_TOLERANCE = 1e-3
@@ -68,13 +72,13 @@ def to_float(word, where):
     return value
 
 
-def to_decade(word, where):
-    """Name of the nominal decade that a current in amperes sits on."""
+def to_point(word, where):
+    """Name of the nominal decade or half decade that a current in amperes sits on."""
     current = to_float(word, where)
-    for name, nominal in DECADES_A.items():
+    for name, nominal in POINTS_A.items():
         if abs(current / nominal - 1.0) <= CURRENT_TOLERANCE:
             return name, current
-    raise RecordError(f"{where}: current {word} is not a nominal decade")
+    raise RecordError(f"{where}: current {word} is not a nominal sweep point")
 
 
 def print_figures(figures):

@@ -5,12 +5,14 @@ import csv
 import numpy as np
 
 from . import calibration as cal
-from .records import input_path, print_figures, read_lines, run, to_decade, to_float, to_int
+from .records import input_path, print_figures, read_lines, run, to_float, to_int, to_point
 
 ROWS = 16
 CAL_POINTS = ("1n", "100n")
-PHOTO_POINTS = ("10p", "100p", "1n", "10n", "100n", "1u")
-FPN_DECADES = ("100p", "1n", "10n", "100n", "1u")
+DECADES = ("10p", "100p", "1n", "10n", "100n", "1u")
+HALF_DECADES = ("316p", "3.16n", "31.6n", "316n")
+PHOTO_POINTS = DECADES + HALF_DECADES
+FPN_DECADES = DECADES[1:]
 
 
 def read_sweep(path):
@@ -21,7 +23,7 @@ def read_sweep(path):
         row = to_int(row_word, where, 0, ROWS - 1)
         if kind not in ("cal", "photo"):
             raise cal.RecordError(f"{where}: kind {kind!r} is neither cal nor photo")
-        decade, current = to_decade(current_word, where)
+        decade, current = to_point(current_word, where)
         if decade not in (CAL_POINTS if kind == "cal" else PHOTO_POINTS):
             raise cal.RecordError(f"{where}: row {row} has no {kind} point at {current_word} A")
         key = (row, kind, decade)
@@ -52,8 +54,8 @@ def sweep_figures(points):
     fit = cal.fit_pixels(volts("cal", "100n"), volts("cal", "1n"), rows)
 
     # invert every photocurrent point
-    calibrated = {decade: cal.invert(volts("photo", decade), fit.a, fit.b) for decade in PHOTO_POINTS}
-    errors = {decade: cal.cal_error_pct(calibrated[decade], injected(decade)) for decade in PHOTO_POINTS}
+    calibrated = {decade: cal.invert(volts("photo", decade), fit.a, fit.b) for decade in DECADES}
+    errors = {decade: cal.cal_error_pct(calibrated[decade], injected(decade)) for decade in DECADES}
 
     # fit each pixel's slope over the four decades
     fitted = np.array(
@@ -88,7 +90,7 @@ def sweep_figures(points):
             "slope_mv_dec": float(cal.slope_mv_dec(fit.b[row])),
             "fitted_slope_mv_dec": float(fitted[row]),
         }
-        entry.update({f"error_{decade}_pct": float(errors[decade][row]) for decade in PHOTO_POINTS})
+        entry.update({f"error_{decade}_pct": float(errors[decade][row]) for decade in DECADES})
         table.append(entry)
     return figures, table
 

@@ -6,13 +6,15 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * point counter
-* One dc sweep of vpoint walks all 278 points, so that a point starts from the solution of the
-* one before wherever Newton can reach it from there. Row r owns points 16r to 16r+15 (the last
-* row only the first six). Its photocurrent decades from 10 pA to 1 uA are points 16r to 16r+5.
-* The points after them, which are not read, take the row back down to 10 pA, light the next row
-* at 100 fA, 1 pA and 10 pA, select both rows and then the next row alone. Points 246+r and
-* 262+r are row r's 100 nA and 1 nA calibration points at dark.
-vpoint point 0 0
+* One dc sweep of vpoint walks all 342 points, so that a point starts from the solution of the
+* one before wherever Newton can reach it from there. Row r owns points 20r to 20r+19 (the last
+* row only the first ten). Its photocurrent rises from 10 pA to 1 uA in half decades above
+* 100 pA at points 20r to 20r+9. The points after them, which are not read, take the row back
+* down to 10 pA, light the next row at 100 fA, 1 pA and 10 pA, select both rows and then the
+* next row alone. Points 310+r and 326+r are row r's 100 nA and 1 nA calibration points at dark.
+* Its ac value only serves as the input that a noise analysis must name. Every drive is a step
+* function of the point, so no signal reaches the circuit from it.
+vpoint point 0 dc 0 ac 1
 .func inside(x, first, last) {x > first - 0.5 && x < last + 0.5}
 
 * convergence
@@ -30,27 +32,30 @@ vpoint point 0 0
 * next row through a point with both rows selected at the same 10 pA, so that col never floats
 * and never jumps. A direct move failed at 70 C.
 .subckt sweep_row point pd sel_in sel_inb cal_in cal_inb index=0
-.param first = {16 * index}
-bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 14, 245)})
-+ || inside(v(point), {246 + index}, {246 + index})
-+ || inside(v(point), {262 + index}, {262 + index}))
+.param first = {20 * index}
+bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 18, 309)})
++ || inside(v(point), {310 + index}, {310 + index})
++ || inside(v(point), {326 + index}, {326 + index}))
 rsel sel_drive sel_in 2k
 bselb selb_drive 0 v = {vddd} - v(sel_drive)
 rselb selb_drive sel_inb 2k
-bcal cal_drive 0 v = {vddd} * (inside(v(point), {246 + index}, {246 + index})
-+ || inside(v(point), {262 + index}, {262 + index}))
+bcal cal_drive 0 v = {vddd} * (inside(v(point), {310 + index}, {310 + index})
++ || inside(v(point), {326 + index}, {326 + index}))
 rcal cal_drive cal_in 2k
 bcalb calb_drive 0 v = {vddd} - v(cal_drive)
 rcalb calb_drive cal_inb 2k
-bphoto pd 0 i = (v(point) < 245.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
+bphoto pd 0 i = (v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
 + + 1e-12 * inside(v(point), {first - 4}, {first - 4})
-+ + 1e-11 * (inside(v(point), {first - 3}, {first})
-+ + inside(v(point), {first + 10}, {first + 15}))
-+ + 1e-10 * (inside(v(point), {first + 1}, {first + 1}) + inside(v(point), {first + 9}, {first + 9}))
-+ + 1e-9 * (inside(v(point), {first + 2}, {first + 2}) + inside(v(point), {first + 8}, {first + 8}))
-+ + 1e-8 * (inside(v(point), {first + 3}, {first + 3}) + inside(v(point), {first + 7}, {first + 7}))
-+ + 1e-7 * (inside(v(point), {first + 4}, {first + 4}) + inside(v(point), {first + 6}, {first + 6}))
-+ + 1e-6 * inside(v(point), {first + 5}, {first + 5}))
++ + 1e-11 * (inside(v(point), {first - 3}, {first}) + inside(v(point), {first + 14}, {first + 19}))
++ + 1e-10 * (inside(v(point), {first + 1}, {first + 1}) + inside(v(point), {first + 13}, {first + 13}))
++ + 3.16227766e-10 * inside(v(point), {first + 2}, {first + 2})
++ + 1e-9 * (inside(v(point), {first + 3}, {first + 3}) + inside(v(point), {first + 12}, {first + 12}))
++ + 3.16227766e-9 * inside(v(point), {first + 4}, {first + 4})
++ + 1e-8 * (inside(v(point), {first + 5}, {first + 5}) + inside(v(point), {first + 11}, {first + 11}))
++ + 3.16227766e-8 * inside(v(point), {first + 6}, {first + 6})
++ + 1e-7 * (inside(v(point), {first + 7}, {first + 7}) + inside(v(point), {first + 10}, {first + 10}))
++ + 3.16227766e-7 * inside(v(point), {first + 8}, {first + 8})
++ + 1e-6 * inside(v(point), {first + 9}, {first + 9}))
 .ends sweep_row
 
 xrow0 point pd0 sel_in0 sel_inb0 cal_in0 cal_inb0 sweep_row index=0
@@ -73,11 +78,11 @@ xrow15 point pd15 sel_in15 sel_inb15 cal_in15 cal_inb15 sweep_row index=15
 * steering, park and hold
 * Park is on for the photocurrent points and off for the calibration points, hi is low only at
 * the 1 nA points, and sh always tracks.
-bhi hi_drive 0 v = {vddd} * (v(point) < 261.5)
+bhi hi_drive 0 v = {vddd} * (v(point) < 325.5)
 rhi hi_drive hi_in 2k
 bhib hib_drive 0 v = {vddd} - v(hi_drive)
 rhib hib_drive hi_inb 2k
-bpark park_drive 0 v = {vddd} * (v(point) < 245.5)
+bpark park_drive 0 v = {vddd} * (v(point) < 309.5)
 rpark park_drive park_in 2k
 bparkb parkb_drive 0 v = {vddd} - v(park_drive)
 rparkb parkb_drive park_inb 2k
@@ -87,33 +92,39 @@ vshb shb_drive 0 0
 rshb shb_drive sh_inb 2k
 
 .control
-shell rm -f sweep.txt
+shell rm -f sweep.txt sweep_col.txt
 
 * Write ten digits, because the default six round the output to 10 uV, which is more than the
 * spread between pixels that the FPN figures measure.
 set csnumprec = 10
 
 * walk every point and log the Newton iterations
-dc vpoint 0 277 1
+dc vpoint 0 341 1
 rusage time totiter
 
 * check that the sweep reached its last point
 let points = length(v(out))
-if points < 278
-  echo "sweep: stopped after $&points of 278 points"
+if points < 342
+  echo "sweep: stopped after $&points of 342 points"
   quit 1
 end
 
-* write each row's points
+* write each row's points at out and on the column line
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let high_point = v(out)[246 + $r]
-  let low_point = v(out)[262 + $r]
-  echo "$r cal 1e-7 $&high_point" >> sweep.txt
-  echo "$r cal 1e-9 $&low_point" >> sweep.txt
-  let point = 16 * $r
-  foreach light 1e-11 1e-10 1e-9 1e-8 1e-7 1e-6
+  let high_out = v(out)[310 + $r]
+  let low_out = v(out)[326 + $r]
+  let high_col = v(xcolumn.col)[310 + $r]
+  let low_col = v(xcolumn.col)[326 + $r]
+  echo "$r cal 1e-7 $&high_out" >> sweep.txt
+  echo "$r cal 1e-9 $&low_out" >> sweep.txt
+  echo "$r cal 1e-7 $&high_col" >> sweep_col.txt
+  echo "$r cal 1e-9 $&low_col" >> sweep_col.txt
+  let point = 20 * $r
+  foreach light 1e-11 1e-10 3.16227766e-10 1e-9 3.16227766e-9 1e-8 3.16227766e-8 1e-7 3.16227766e-7 1e-6
     let held = v(out)[point]
+    let column = v(xcolumn.col)[point]
     echo "$r photo $light $&held" >> sweep.txt
+    echo "$r photo $light $&column" >> sweep_col.txt
     let point = point + 1
   end
 end

@@ -12,6 +12,7 @@ from post_run import failed, figures, post
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PHOTO_A = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
+HALF_A = [3.16227766e-10, 3.16227766e-9, 3.16227766e-8, 3.16227766e-7]
 FPN_A = PHOTO_A[1:]
 
 
@@ -32,6 +33,8 @@ def sweep_lines(offsets, gains, log_error=None):
         for decade, current in enumerate(PHOTO_A):
             volts = offsets[row] + gains[row] * (math.log(current) + log_error[row, decade])
             lines.append(f"{row} photo {current:g} {volts:.12e}")
+        for current in HALF_A:
+            lines.append(f"{row} photo {current:.9g} {offsets[row] + gains[row] * math.log(current):.12e}")
     return lines
 
 
@@ -135,7 +138,7 @@ def test_sweep_repeated_point(tmp_path):
     [
         ("4 photo 1e-09 0.7x", "not a number"),
         ("4 photo 1e-09 nan", "non-finite"),
-        ("4 photo 3e-09 0.7", "not a nominal decade"),
+        ("4 photo 3e-09 0.7", "not a nominal sweep point"),
         ("4 dark 1e-09 0.7", "neither cal nor photo"),
         ("16 photo 1e-09 0.7", "outside 0 to 15"),
         ("4 photo 1e-09", "expected 4 fields"),
