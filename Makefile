@@ -6,10 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest typical plots crossings clean
 
-all: rtl layout
+all: rtl layout model
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Run the unit tests of the correction code
 pytest:

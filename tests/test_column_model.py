@@ -1,0 +1,338 @@
+"""Real-number column model run by the sequencer in Icarus."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LAW = ROOT / "tests" / "cases" / "model" / "law.txt"
+ROWS = 16
+DRAWS = 200
+PERIOD = 250e-9
+KNOTS = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
+SUMMARY = "model finished with 0 errors"
+
+
+@pytest.fixture(scope="session")
+def model():
+    print("compiling the column model (make model)")
+    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "model" / "column_model.vvp"
+
+
+def case_lines(path=LAW):
+    return [line.split() for line in path.read_text().splitlines() if line.strip()]
+
+
+def write_case(path, lines):
+    path.write_text("".join(" ".join(words) + "\n" for words in lines))
+    return path
+
+
+def replace_lines(lines, keyword, make):
+    """Lines with every KEYWORD line replaced by MAKE(words)."""
+    return [make(words) if words[0] == keyword else words for words in lines]
+
+
+def parameters(lines):
+    """The values of a parameter file, by keyword and row."""
+    values = {"scene": [], "pixel": {}, "deviation": {}, "generator": {}}
+    for words in lines:
+        numbers = [float(word) for word in words[1:] if word not in ("high", "low")]
+        if words[0] == "readout":
+            values["offset"], values["gain"] = numbers
+        elif words[0] == "settle":
+            values["settle"] = numbers[0]
+        elif words[0] == "scene":
+            values["scene"].append(numbers[0])
+        elif words[0] in ("pixel", "deviation", "generator"):
+            values[words[0]][int(words[1])] = numbers[1:]
+    return values
+
+
+def run_model(vvp, folder, params, *options):
+    """Run the model bench; returns the exit code and the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={folder}", *options]
+    print(f"running the model on {Path(params).name} {' '.join(options)}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    verdict = [line for line in log.splitlines() if line.startswith(("FATAL", "ERROR", "model finished"))]
+    print(f"exit {result.returncode}: {verdict[0] if verdict else 'no verdict'}")
+    return result.returncode, log
+
+
+def run_passing(vvp, folder, params, *options):
+    returncode, log = run_model(vvp, folder, params, *options)
+    assert returncode == 0, log
+    assert SUMMARY in log.splitlines(), log
+    return folder
+
+
+def read_strobes(folder):
+    """Hold times (s), rows, points, noiseless outputs and the draws of every calibration strobe."""
+    lines = (folder / "strobes.txt").read_text().split("\n")
+    rows = [line.split() for line in lines if line]
+    assert all(len(words) == 4 + DRAWS for words in rows)
+    time = np.array([float(words[0]) * 1e-9 for words in rows])
+    row = np.array([int(words[1]) for words in rows])
+    point = np.array([words[2] for words in rows])
+    out = np.array([float(words[3]) for words in rows])
+    draws = np.array([[float(word) for word in words[4:]] for words in rows])
+    return time, row, point, out, draws
+
+
+def read_readout(folder):
+    return [(float(light), int(row), float(out))
+            for light, row, out in (line.split() for line in (folder / "readout.txt").read_text().splitlines())]
+
+
+def law(values, row, current):
+    a, b, leak, _ = values["pixel"][row]
+    return values["offset"] + values["gain"] * (a + b * math.log(current + leak))
+
+
+def catmull_rom(deviation, current):
+    """Catmull-Rom in ln(I) from its control-point form, with mirrored end points."""
+    points = [2 * deviation[0] - deviation[1], *deviation, 2 * deviation[-1] - deviation[-2]]
+    position = (math.log(min(max(current, KNOTS[0]), KNOTS[-1])) - math.log(KNOTS[0])) / math.log(10)
+    k = min(int(position), len(KNOTS) - 2)
+    t = position - k
+    p0, p1, p2, p3 = points[k:k + 4]
+    return 0.5 * (2 * p1 + (p2 - p0) * t + (2 * p0 - 5 * p1 + 4 * p2 - p3) * t ** 2
+                  + (3 * p1 - p0 - 3 * p2 + p3) * t ** 3)
+
+
+def settle_current(start, target, charge, duration):
+    inverse = 1 / target + (1 / start - 1 / target) * math.exp(-duration * target / charge)
+    return 1 / inverse
+
+
+@pytest.fixture(scope="session")
+def law_run(model, tmp_path_factory):
+    return run_passing(model, tmp_path_factory.mktemp("law"), LAW)
+
+
+def test_calibration_strobes_follow_the_law(law_run):
+    values = parameters(case_lines())
+    time, row, point, out, _ = read_strobes(law_run)
+    assert len(out) == ROWS * 64
+    assert list(row[::64]) == list(range(ROWS))
+    for r in range(ROWS):
+        high, low = values["generator"][r]
+        mine = row == r
+        assert np.count_nonzero(mine & (point == "high")) == 32
+        assert np.count_nonzero(mine & (point == "low")) == 32
+        assert out[mine & (point == "high")][-1] == pytest.approx(law(values, r, high), abs=1e-6)
+        assert out[mine & (point == "low")][-1] == pytest.approx(law(values, r, low), abs=1e-6)
+    print(f"row 0: high {out[31]:.6f} V, low {out[63]:.6f} V")
+
+
+def test_readout_follows_the_law_in_row_order(law_run):
+    values = parameters(case_lines())
+    readout = read_readout(law_run)
+    assert len(readout) == ROWS * len(values["scene"])
+    for index, (light, row, out) in enumerate(readout):
+        assert light == pytest.approx(values["scene"][index // ROWS], rel=1e-9)
+        assert row == index % ROWS
+        assert out == pytest.approx(law(values, row, light), abs=1e-6), (light, row)
+    # offsets of the rows rise and fall along the column, so a wrong row cannot match
+    darkest = [out for light, _, out in readout[ROWS:2 * ROWS]]
+    assert any(np.diff(darkest) > 0.005) and any(np.diff(darkest) < -0.005)
+    print(f"{len(readout)} readout values within 1 uV")
+
+
+def test_calibration_time(law_run):
+    lines = dict(line.split() for line in (law_run / "calibration.txt").read_text().splitlines())
+    duration = float(lines["cal_done_ns"]) - float(lines["reset_release_ns"])
+    print(f"calibration took {duration / 1e6:.4f} ms")
+    assert 1.69e6 <= duration <= 1.71e6
+
+
+def test_lines_in_any_order(model, law_run, tmp_path):
+    lines = case_lines()
+    scenes = [words for words in lines if words[0] == "scene"]
+    others = [words for words in lines if words[0] != "scene"]
+    shuffled = write_case(tmp_path / "shuffled.txt", others[::-1][:40] + scenes + others[::-1][40:])
+    folder = run_passing(model, tmp_path / "run", shuffled)
+    assert (folder / "readout.txt").read_text() == (law_run / "readout.txt").read_text()
+
+
+def test_deviation_is_catmull_rom(model, tmp_path):
+    def deviation(words):
+        row = int(words[1])
+        return ["deviation", words[1]] + [f"{1e-3 * (k + 1) * (-1) ** k * (1 + 0.1 * row):.6e}" for k in range(6)]
+
+    lines = replace_lines(case_lines(), "deviation", deviation)
+    values = parameters(lines)
+    folder = run_passing(model, tmp_path / "run", write_case(tmp_path / "deviation.txt", lines))
+
+    checked = 0
+    for light, row, out in read_readout(folder):
+        expected = law(values, row, light) + values["gain"] * catmull_rom(values["deviation"][row], light)
+        knot = [k for k, current in enumerate(KNOTS) if abs(light / current - 1) < 1e-9]
+        if knot:
+            assert expected == pytest.approx(law(values, row, light)
+                                             + values["gain"] * values["deviation"][row][knot[0]], abs=1e-12)
+        assert out == pytest.approx(expected, abs=1e-6), (light, row)
+        checked += 1
+    print(f"{checked} readout values on the interpolated deviation")
+
+    # the half decades lie off the straight line between knots
+    middle = catmull_rom(values["deviation"][5], 10 ** -8.5)
+    assert abs(middle - 0.5 * sum(values["deviation"][5][2:4])) > 1e-4
+
+    _, row, point, out, _ = read_strobes(folder)
+    for r in range(ROWS):
+        high, low = values["generator"][r]
+        assert out[(row == r) & (point == "high")][-1] == pytest.approx(
+            law(values, r, high) + values["gain"] * values["deviation"][r][4], abs=1e-6)
+        assert out[(row == r) & (point == "low")][-1] == pytest.approx(
+            law(values, r, low) + values["gain"] * values["deviation"][r][2], abs=1e-6)
+
+
+def test_low_point_settles_in_closed_form(model, tmp_path):
+    charge = 5e-14
+
+    def slow(words):
+        return words[:5] + [f"{charge:g}"]
+
+    lines = replace_lines(case_lines(), "pixel", slow)
+    lines = [words for words in lines if words[0] != "scene"]
+    values = parameters(lines)
+    folder = run_passing(model, tmp_path / "run", write_case(tmp_path / "slow.txt", lines))
+    time, row, point, out, _ = read_strobes(folder)
+
+    for r in range(ROWS):
+        a, b, leak, _ = values["pixel"][r]
+        high, low = values["generator"][r]
+        high_times = time[(row == r) & (point == "high")]
+        low_times = time[(row == r) & (point == "low")]
+        low_outs = out[(row == r) & (point == "low")]
+        held = (out[(row == r) & (point == "high")][-1] - values["offset"]) / values["gain"]
+
+        # hi falls one clock after the last high hold
+        current = math.exp((held - a) / b)
+        current = settle_current(current, high + leak, charge, PERIOD)
+        current = settle_current(current, low + leak, charge, low_times[0] - high_times[-1] - PERIOD)
+        expected = values["offset"] + values["gain"] * (a + b * math.log(current))
+        assert low_outs[0] == pytest.approx(expected, abs=1e-6)
+        assert low_outs[0] - law(values, r, low) > 5e-3
+
+        # each later strobe from the one before
+        for k in range(1, len(low_outs)):
+            current = math.exp(((low_outs[k - 1] - values["offset"]) / values["gain"] - a) / b)
+            current = settle_current(current, low + leak, charge, low_times[k] - low_times[k - 1])
+            assert low_outs[k] == pytest.approx(values["offset"] + values["gain"] * (a + b * math.log(current)),
+                                                abs=1e-6)
+    print(f"row 0 first low strobe {low_outs[0] - law(values, 0, low):+.4f} V from its settled value")
+
+
+def noise_case(tmp_path, pole_sigma, pole_tau, white_sigma):
+    def noise(words):
+        return words[:3] + [f"{pole_sigma:g}", f"{pole_tau:g}", f"{white_sigma:g}"]
+
+    lines = replace_lines(case_lines(), "noise", noise)
+    return write_case(tmp_path / "noise.txt", [words for words in lines if words[0] != "scene"])
+
+
+def test_white_noise(model, tmp_path):
+    folder = run_passing(model, tmp_path / "run", noise_case(tmp_path, 0.0, 1e-6, 1e-3))
+    _, row, point, out, draws = read_strobes(folder)
+    noise = draws - out[:, None]
+    for name in ("high", "low"):
+        for k in range(32):
+            sample = np.concatenate([noise[(row == r) & (point == name)][k] for r in range(ROWS)])
+            assert sample.var() == pytest.approx(1e-6, rel=0.1), (name, k)
+            assert abs(sample.mean()) < 1e-4
+    # strobes of one point are independent
+    low = noise[point == "low"]
+    correlation = np.mean(low[:-1] * low[1:]) / np.mean(low ** 2)
+    print(f"white noise variance {noise.var():.4e} V^2, adjacent correlation {correlation:+.4f}")
+    assert abs(correlation) < 0.02
+
+
+def test_pole_noise_correlation(model, tmp_path):
+    tau = 2e-6
+    folder = run_passing(model, tmp_path / "run", noise_case(tmp_path, 1e-3, tau, 0.0))
+    time, row, point, out, draws = read_strobes(folder)
+    noise = draws - out[:, None]
+    for name, spacing in (("high", 2 * PERIOD), ("low", 4 * PERIOD)):
+        strobes = np.stack([noise[(row == r) & (point == name)] for r in range(ROWS)])
+        times = np.stack([time[(row == r) & (point == name)] for r in range(ROWS)])
+        assert np.allclose(np.diff(times, axis=1), spacing)
+        correlation = np.sum(strobes[:, :-1] * strobes[:, 1:]) / math.sqrt(
+            np.sum(strobes[:, :-1] ** 2) * np.sum(strobes[:, 1:] ** 2))
+        expected = math.exp(-spacing / tau)
+        print(f"{name}: correlation {correlation:.4f}, expected {expected:.4f}")
+        assert correlation == pytest.approx(expected, rel=0.03)
+        # stationary from the first strobe on
+        assert strobes[:, 0].var() == pytest.approx(1e-6, rel=0.1)
+        assert strobes.var() == pytest.approx(1e-6, rel=0.1)
+
+
+def test_seed_fixes_the_draws(model, tmp_path):
+    params = noise_case(tmp_path, 1e-3, 2e-6, 1e-3)
+    first = run_passing(model, tmp_path / "default", params)
+    again = run_passing(model, tmp_path / "seed1", params, "+seed=1")
+    other = run_passing(model, tmp_path / "seed2", params, "+seed=2")
+    assert (first / "strobes.txt").read_text() == (again / "strobes.txt").read_text()
+    assert (first / "strobes.txt").read_text() != (other / "strobes.txt").read_text()
+    assert np.array_equal(read_strobes(first)[3], read_strobes(other)[3])
+
+
+def drop_row(lines, row):
+    return [words for words in lines if words[0] in ("readout", "settle", "scene") or words[1] != str(row)]
+
+
+def garble(lines, keyword, index, text):
+    changed = [list(words) for words in lines]
+    next(words for words in changed if words[0] == keyword)[index] = text
+    return changed
+
+
+FAILURES = {
+    "missing row": (lambda lines: drop_row(lines, 7), "no pixel line for row 7"),
+    "missing low noise": (lambda lines: [words for words in lines if words[:3] != ["noise", "9", "low"]],
+                          "no low noise line for row 9"),
+    "missing readout": (lambda lines: [words for words in lines if words[0] != "readout"], "no readout line"),
+    "second pixel line": (lambda lines: lines + [["pixel", "3", "1.0", "0.02", "1e-13", "1e-17"]],
+                          "second pixel line for row 3"),
+    "garbled value": (lambda lines: garble(lines, "pixel", 3, "0.02x"), "'0.02x' is not a number"),
+    "double point": (lambda lines: garble(lines, "pixel", 2, "1.0.5"), "'1.0.5' is not a number"),
+    "word for a value": (lambda lines: garble(lines, "generator", 2, "high"), "'high' is not a number"),
+    "extra value": (lambda lines: garble(lines, "deviation", 7, "0 0"), "deviation takes 7 values, found 8"),
+    "row out of range": (lambda lines: garble(lines, "generator", 1, "16"), "row 16 is outside"),
+    "unknown keyword": (lambda lines: lines + [["gain", "1.0"]], "unknown keyword 'gain'"),
+    "zero leak": (lambda lines: garble(lines, "pixel", 4, "0"), "'0' must be positive"),
+}
+
+
+@pytest.mark.parametrize("name", FAILURES)
+def test_bad_parameter_file_fails(model, tmp_path, name):
+    change, message = FAILURES[name]
+    params = write_case(tmp_path / "bad.txt", change(case_lines()))
+    returncode, log = run_model(model, tmp_path / "run", params)
+    assert returncode != 0
+    assert "FATAL" in log and message in log and SUMMARY not in log
+
+
+def test_missing_parameter_file_fails(model, tmp_path):
+    returncode, log = run_model(model, tmp_path / "run", tmp_path / "absent.txt")
+    assert returncode != 0 and "cannot open" in log and SUMMARY not in log
+
+    result = subprocess.run(["vvp", "-n", str(model), f"+out={tmp_path}"], capture_output=True, text=True)
+    print(f"without +params: exit {result.returncode}")
+    assert result.returncode != 0 and SUMMARY not in result.stdout
+
+
+def test_late_calibration_counts_and_fails(model, tmp_path):
+    lines = [words for words in case_lines() if words[0] != "scene"]
+    params = write_case(tmp_path / "late.txt", lines)
+    returncode, log = run_model(model, tmp_path / "run", params, "+cal_limit_ns=1000000")
+    assert returncode != 0
+    assert "model finished with 1 errors" in log.splitlines()
