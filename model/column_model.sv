@@ -55,7 +55,7 @@ module column_model #(
 
     localparam int MAX_WORDS = 16;
 
-    // Icarus compares a byte with "\t" wrongly, so the blanks are given by code.
+    // Icarus misreads the escaped literals "\t" and "\r" against a byte, so blanks are compared by code.
     localparam byte SPACE = 8'd32;
     localparam byte TAB = 8'd9;
     localparam byte NEWLINE = 8'd10;
@@ -379,7 +379,25 @@ module column_model #(
         return radius * $cos(angle);
     endfunction
 
-    // Start settled in the dark
+    // Step the correlated noise of every draw
+    function automatic void draw_noise(int row, int point);
+        real correlation, innovation;
+        if (pole_started[row][point])
+            correlation = $exp(-(now() - last_hold[row][point]) / pole_tau[row][point]);
+        else
+            correlation = 0.0;
+        innovation = $sqrt(1.0 - correlation**2) * pole_sigma[row][point];
+
+        for (int d = 0; d < DRAWS; d++) begin
+            pole[row][point][d] = correlation * pole[row][point][d] + innovation * normal();
+            draws[d] = out + pole[row][point][d] + white_sigma[row][point] * normal();
+        end
+
+        pole_started[row][point] = 1'b1;
+        last_hold[row][point] = now();
+    endfunction
+
+    // Start every pixel settled
     initial begin
         errors = 0;
         col = 0.0;
@@ -402,6 +420,8 @@ module column_model #(
             for (int row = 0; row < ROWS; row++) begin
                 advance(row);
                 target[row] = target_of(row);
+
+                // Inputs that settle at time 0 leave every pixel settled, as the load did.
                 if ($realtime == 0.0)
                     current[row] = target[row];
             end
@@ -447,22 +467,5 @@ module column_model #(
                 draw_noise(selected, hi ? HIGH : LOW);
         end
     end
-
-    function automatic void draw_noise(int row, int point);
-        real correlation, innovation;
-        if (pole_started[row][point])
-            correlation = $exp(-(now() - last_hold[row][point]) / pole_tau[row][point]);
-        else
-            correlation = 0.0;
-        innovation = $sqrt(1.0 - correlation**2) * pole_sigma[row][point];
-
-        for (int d = 0; d < DRAWS; d++) begin
-            pole[row][point][d] = correlation * pole[row][point][d] + innovation * normal();
-            draws[d] = out + pole[row][point][d] + white_sigma[row][point] * normal();
-        end
-
-        pole_started[row][point] = 1'b1;
-        last_hold[row][point] = now();
-    endfunction
 
 endmodule
