@@ -28,7 +28,7 @@ module column_model #(
     real a[ROWS], b[ROWS], leak[ROWS], charge[ROWS];
     real deviation[ROWS][KNOTS];
     real generator[ROWS][2];
-    real pole_sigma[ROWS][2], pole_tau[ROWS][2], white_sigma[ROWS][2];
+    real offset_sigma[ROWS][2], pole_sigma[ROWS][2], pole_tau[ROWS][2], white_sigma[ROWS][2];
     bit  loaded = 1'b0;
 
     // Pixel state
@@ -42,7 +42,8 @@ module column_model #(
     bit  noisy;
     real draws[DRAWS];
 
-    // Correlated noise, one process per row, point and draw
+    // Correlated noise, one offset and one process per row, point and draw
+    real wander[ROWS][2][DRAWS];
     real pole[ROWS][2][DRAWS];
     real last_hold[ROWS][2];
     bit  pole_started[ROWS][2];
@@ -233,7 +234,7 @@ module column_model #(
             generator[row][HIGH] = not_negative(2);
             generator[row][LOW] = not_negative(3);
         end else if (keyword == "noise") begin
-            expect_count(6);
+            expect_count(7);
             row = row_number(1);
             point_name = words[2];
             if (point_name == "high")
@@ -244,9 +245,10 @@ module column_model #(
                 refuse($sformatf("'%s' is not a point (high or low)", point_name));
             refuse_second(seen_noise[row][point], $sformatf("%s noise line for row %0d", point_name, row));
             seen_noise[row][point] = 1'b1;
-            pole_sigma[row][point] = not_negative(3);
-            pole_tau[row][point] = positive(4);
-            white_sigma[row][point] = not_negative(5);
+            offset_sigma[row][point] = not_negative(3);
+            pole_sigma[row][point] = not_negative(4);
+            pole_tau[row][point] = positive(5);
+            white_sigma[row][point] = not_negative(6);
         end else begin
             refuse($sformatf("unknown keyword '%s'", keyword));
         end
@@ -380,17 +382,23 @@ module column_model #(
     endfunction
 
     // Step the correlated noise of every draw
+    // The offset stands for noise too slow to change within a point's strobes (flicker above the
+    // band's 1 kHz edge), so it is drawn at the point's first hold and kept.
     function automatic void draw_noise(int row, int point);
         real correlation, innovation;
-        if (pole_started[row][point])
-            correlation = $exp(-(now() - last_hold[row][point]) / pole_tau[row][point]);
-        else
+        bit  first;
+        first = !pole_started[row][point];
+        if (first)
             correlation = 0.0;
+        else
+            correlation = $exp(-(now() - last_hold[row][point]) / pole_tau[row][point]);
         innovation = $sqrt(1.0 - correlation**2) * pole_sigma[row][point];
 
         for (int d = 0; d < DRAWS; d++) begin
+            if (first)
+                wander[row][point][d] = offset_sigma[row][point] * normal();
             pole[row][point][d] = correlation * pole[row][point][d] + innovation * normal();
-            draws[d] = out + pole[row][point][d] + white_sigma[row][point] * normal();
+            draws[d] = out + wander[row][point][d] + pole[row][point][d] + white_sigma[row][point] * normal();
         end
 
         pole_started[row][point] = 1'b1;

@@ -232,9 +232,9 @@ def test_low_point_settles_in_closed_form(model, tmp_path):
     print(f"row 0 first low strobe {low_outs[0] - law(values, 0, low):+.4f} V from its settled value")
 
 
-def noise_case(tmp_path, pole_sigma, pole_tau, white_sigma):
+def noise_case(tmp_path, pole_sigma, pole_tau, white_sigma, offset_sigma=0.0):
     def noise(words):
-        return words[:3] + [f"{pole_sigma:g}", f"{pole_tau:g}", f"{white_sigma:g}"]
+        return words[:3] + [f"{offset_sigma:g}", f"{pole_sigma:g}", f"{pole_tau:g}", f"{white_sigma:g}"]
 
     lines = replace_lines(case_lines(), "noise", noise)
     return write_case(tmp_path / "noise.txt", [words for words in lines if words[0] != "scene"])
@@ -273,6 +273,22 @@ def test_pole_noise_correlation(model, tmp_path):
         # stationary from the first strobe on
         assert strobes[:, 0].var() == pytest.approx(1e-6, rel=0.1)
         assert strobes.var() == pytest.approx(1e-6, rel=0.1)
+
+
+def test_offset_noise_holds_within_a_point(model, tmp_path):
+    folder = run_passing(model, tmp_path / "run", noise_case(tmp_path, 0.0, 1e-6, 0.0, offset_sigma=2e-3))
+    _, row, point, out, draws = read_strobes(folder)
+    noise = draws - out[:, None]
+    for name in ("high", "low"):
+        strobes = np.stack([noise[(row == r) & (point == name)] for r in range(ROWS)])
+        # one draw per row and point, the same in each of its strobes
+        assert np.allclose(strobes, strobes[:, :1, :], atol=1e-12)
+        print(f"{name}: offset variance {strobes[:, 0].var():.4e} V^2")
+        assert strobes[:, 0].var() == pytest.approx(4e-6, rel=0.1)
+    # the high and low offsets of a row are drawn apart
+    high = np.stack([noise[(row == r) & (point == "high")][0] for r in range(ROWS)])
+    low = np.stack([noise[(row == r) & (point == "low")][0] for r in range(ROWS)])
+    assert abs(np.mean(high * low)) / np.mean(high ** 2) < 0.05
 
 
 def test_seed_fixes_the_draws(model, tmp_path):
