@@ -93,6 +93,10 @@ foreach level 0.7 0.8 1.3 2.0
     quit 1
   end
   echo "input $level V: ugf $&ugf Hz, phase margin $&pm deg, gain $&gain dB, offset $offset mV"
+
+  * keep the loop response for the datasheet
+  set loop_file = loop_{$level}.txt
+  wrdata $loop_file loop_db loop_deg
   if pm < $pm_worst
     set pm_worst = "$&pm"
   end
