@@ -10,6 +10,7 @@ all: rtl layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Run the unit tests of the correction code
 pytest:

@@ -100,14 +100,20 @@ plots come from `make typical` followed by `make plots`. The review of the plan 
 
 You need the machine's own tools, which no package registry serves: `signoff`, ngspice 45 with
 its XSPICE d_cosim and Icarus support, Icarus Verilog 13 (the one that matches ngspice's
-`libvvp`), Magic, KLayout (which `signoff` runs for DRC) and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Python 3.11 with numpy and pytest is
+`libvvp`), Magic, KLayout (which `signoff` runs for DRC), OpenROAD and Yosys with the
+OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 with numpy and pytest is
 installed by `.ci/run`, and matplotlib only for `make plots`.
 
 To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
 with the sequencer in co-simulation and shows the buffer's phase margin, ending with a table:
 
     make typical
+
+To place and route the sequencer through the PDK's stock OpenROAD flow, at the slow and fast
+Liberty corners, and print its routing and antenna violations, worst setup and hold slack and
+its power at the typical corner (about 2 minutes, on two threads, in `build/flow`):
+
+    make flow
 
 To build everything from source and run every test and sign-off check, as CI does:
 
@@ -198,6 +204,7 @@ the `scan` bench measures.
 | `cells/` | one SPICE subcircuit per block |
 | `layout/` | the Magic script of the drawn pixel column |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
 | `mullion/` | correction code and the benches' post scripts |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -213,3 +213,35 @@ The following cuts were made, none of which changes a figure's conditions:
 The padded calibration walk above was not kept. With these cuts CI took 2285 s on a machine
 that ran a `make typical` beside it for ten minutes, and 1752 s on its own, within the
 30 minutes.
+
+## The sequencer's power script found no technology
+
+The first typical-corner power run read the flow's final Verilog netlist into OpenROAD and
+stopped with ORD-2010 (no technology has been read), because OpenROAD links a Verilog netlist
+only against LEF. The power script now reads the final database, which holds the technology
+and the placed cells, with the typical Liberty and the flow's extracted SPEF.
+
+## The clock root drove 16 buffers
+
+The first flow with `CTS_BUF_DISTANCE = 100` met its rows, but the final report listed the
+clock root buffer at a fanout of 16 against the Liberty limit of 8. On this 170 um die every
+branch of the H-tree is shorter than 100 um, so the tree builder put no buffer between its four
+levels and hung all 16 leaf buffers on the root. At 50 um the tree has one buffer at each level,
+a depth of 3, and no net over the limit. The typical power rose from 28.9 to 33.3 uW with the
+four added buffers and their wires.
+
+## The flow's reports gave no slack per corner
+
+With `CORNERS = slow fast`, the flow's final report and its metrics give one worst setup and
+one worst hold slack over both corners, and this OpenROAD's `report_worst_slack` takes no
+corner. A short hook (`POST_FINAL_REPORT_TCL`) now writes `report_checks -format end` for each
+corner, with the flow's own parasitics, to `6_corner_slack.rpt`, and the flow script takes the
+worst of the two from it.
+
+## A clean route left empty violation reports
+
+On a clean route the detailed router's violation report and the antenna report are empty
+files, which cannot be told from a report that was never written. The flow script takes both
+counts from the route step's metrics (`detailedroute__route__drc_errors` and
+`detailedroute__antenna__violating__nets`, after the flow's antenna repair) and fails when
+either is missing.
