@@ -11,6 +11,7 @@ all: rtl layout model
 include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/flow.mk
 
 # Run the unit tests of the correction code
 pytest:
