@@ -18,7 +18,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test, then sign off every configuration
-test: rtl layout pytest logic
+test: rtl layout model pytest logic
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

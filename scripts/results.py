@@ -29,7 +29,9 @@ def sources(config):
     found = {}
     for bench in data.get("bench", []):
         if "deck" not in bench:
-            found[bench["name"]] = "RTL"
+            command = bench["command"]
+            found[bench["name"]] = ("model" if "model_bench" in command
+                                    else "routed sequencer" if "flow/" in command else "RTL")
             continue
         deck = Path(bench["deck"]).read_text()
         holds_core = "column_bench.sp" in deck or any(name in deck for name in drawn)
