@@ -81,14 +81,23 @@ this project that covers it.
      - serious
      - The model must carry each pixel's deviation from its two-point fit at every decade, from
        the same mismatch sample, and reproduce the sweep's FPN without noise.
-     - Not built yet: the model is on the pending list with this rule.
+     - ``model`` bench at every corner and on three mismatch samples: each pixel's law through its
+       1 nA and 100 nA points, its leakage from 10 pA and its own deviation at every decade from
+       10 pA to 1 uA, all from the bench's own sweep of the extracted core. Project row
+       ``model_reproduces_sweep`` holds the model's noiseless FPN at each decade within 0.01
+       points of the sweep's (about 1e-5 in the run), and ``model_agreement`` holds the model
+       within 2 mV of the transistors at the half decades that it was not set from.
    * - 9
      - The model's calibration noise came from a run with a silent bench photocurrent, which
        leaves out the generator's own shot and flicker noise at 1 nA.
      - moderate
      - The model's calibration noise must come from .noise runs with the generator feeding the
        pixel through calline and the calibration switch, at both currents.
-     - Not built yet: the model is on the pending list with this rule.
+     - ``model`` bench: ``.noise`` at out with the generator feeding rows 0, 8 and 15 through
+       calline and the calibration switch, at 100 nA and at 1 nA, fitted as an offset, a
+       first-order part and a white part at whole-clock lags. Project row ``model_noise`` holds
+       the variance of a 32-strobe mean on the model within 10 % of the one computed from the
+       spectrum (about 4 % in the run).
    * - 10
      - pd sits near 80 fF with a time constant of about 21 us at 100 pA. 20 aF from a select
        line to pd lifts pd by 0.83 mV when the row is selected, and 92 % of it is still there
@@ -123,4 +132,6 @@ this project that covers it.
      - moderate
      - The flow's power report at the typical corner gives the sequencer's power, which the
        datasheet adds to the column's.
-     - Not built yet: the flow is on the pending list.
+     - ``flow`` bench, ``power_uw``: about 33 uW at 1.2 V and 25 C with the 4 MHz clock and 0.1
+       transitions a clock on data nets, from the routed layout with its extracted parasitics.
+       With the column's 0.36 mW the macro draws about 0.39 mW against 0.7 mW.

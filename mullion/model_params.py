@@ -28,6 +28,9 @@ FINE_STEP_HZ = 200.0
 # Least leakage a pixel law may take, below every photodiode dark current in the corner range
 LEAST_LEAK_A = 1e-15
 
+# A generator current is sought within this factor of its nominal value
+SEARCH_RANGE = 1e3
+
 SCENES = ("100p", "316p", "1n", "3.16n", "10n", "31.6n", "100n", "316n", "1u")
 SETTLE_S = 3e-3
 
@@ -65,11 +68,11 @@ class PixelLaw:
         return self.a + self.b * math.log(photo + self.leak) + deviation_at(self.deviations, photo)
 
     def current(self, volts, nominal):
-        """Photocurrent near NOMINAL that gives VOLTS, by bisection in ln I."""
-        low, high = math.log(nominal / 2.0), math.log(nominal * 2.0)
+        """Photocurrent within three decades of NOMINAL that gives VOLTS, by bisection in ln I."""
+        low, high = math.log(nominal / SEARCH_RANGE), math.log(nominal * SEARCH_RANGE)
         residual = lambda log_current: self.level(math.exp(log_current)) - volts
         if residual(low) * residual(high) > 0:
-            raise CalibrationError(f"no current within a factor of 2 of {nominal:g} A gives {volts:.6f} V")
+            raise CalibrationError(f"no current within three decades of {nominal:g} A gives {volts:.6f} V")
         for _ in range(200):
             middle = 0.5 * (low + high)
             if residual(low) * residual(middle) <= 0:
@@ -115,7 +118,8 @@ def fit_law(levels):
 def read_spectrum(path):
     """Frequencies (Hz) and output noise density (V^2/Hz) written by wrdata."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        text = Path(path).read_text()
+        data = np.loadtxt(text.splitlines(), ndmin=2) if text.strip() else np.empty((0, 2))
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: cannot read a spectrum ({error})") from None
     if data.shape[1] != 2 or data.shape[0] < 100:

@@ -140,6 +140,13 @@ def model_figures(folder, draws):
     }
     figures.update({f"fpn_{name}_pct": float(np.max(noisy[index])) for index, name in enumerate(FPN_DECADES)})
 
+    # keep the FPN at each decade for the datasheet
+    lines = ["decade_a,sweep_pct,model_noiseless_pct,model_median_draw_pct,model_worst_draw_pct"]
+    for index, name in enumerate(FPN_DECADES):
+        lines.append(f"{POINTS_A[name]:g},{sweep_fpn[index]:.6g},{noiseless[index]:.6g},"
+                     f"{np.median(noisy[index]):.6g},{np.max(noisy[index]):.6g}")
+    (folder / "model_fpn.csv").write_text("\n".join(lines) + "\n")
+
     # check the strobe noise against the spectrum
     gaps = []
     for point in POINTS:

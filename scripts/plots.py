@@ -12,8 +12,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 RUNS = Path("build/signoff")
-SWEEP = RUNS / "mullion.sim.sweep/spec/sweep/tt"
+MODEL = RUNS / "mullion.sim.model/spec/model/tt_sample_1"
 CALROW = RUNS / "mullion.sim.calrow/spec/calrow/tt"
+STAB = RUNS / "mullion.sim.stab/spec/stab/tt"
 DOC = Path("doc")
 
 
@@ -24,33 +25,77 @@ def need(path):
 
 
 def transfer():
-    """Output against photocurrent, every row, and the calibrated error."""
-    records = [line.split() for line in need(SWEEP / "sweep.txt").read_text().splitlines() if line.strip()]
+    """Output against photocurrent, every row with mismatch, and the calibrated error."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from mullion import calibration
+    from mullion.sweep_post import read_sweep
+
+    points = read_sweep(need(MODEL / "sweep.txt"))
+    rows = range(16)
+    fit = calibration.fit_pixels([points[(row, "cal", "100n")][1] for row in rows],
+                                 [points[(row, "cal", "1n")][1] for row in rows], rows)
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
-    for row in range(16):
-        points = sorted((float(c), float(v)) for r, kind, c, v in records if int(r) == row and kind == "photo")
-        currents, volts = zip(*points)
+    for row in rows:
+        photo = sorted(value for key, value in points.items() if key[0] == row and key[1] == "photo")
+        currents = np.array([current for current, _ in photo])
+        volts = np.array([volt for _, volt in photo])
         left.semilogx(currents, volts, marker=".", linewidth=0.8)
+        error = 100 * (calibration.invert(volts, fit.a[row], fit.b[row]) / currents - 1)
+        right.semilogx(currents, error, marker=".", linewidth=0.8)
     left.set_xlabel("photocurrent (A)")
     left.set_ylabel("buffer output (V)")
-    left.set_title("Transfer, sixteen rows without mismatch")
+    left.set_title("Before calibration, sixteen rows")
     left.grid(True, which="both", linewidth=0.3)
-
-    with open(need(SWEEP / "sweep_fit.csv")) as stream:
-        rows = list(csv.DictReader(stream))
-    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
-    decades = [name for name in rows[0] if name.startswith("error_")]
-    currents = [float(name[6:-4][:-1]) * scale[name[6:-4][-1]] for name in decades]
-    for row in rows:
-        right.semilogx(currents, [float(row[name]) for name in decades], marker=".", linewidth=0.8)
     right.axhspan(-10, 10, color="0.92", zorder=0)
     right.set_xlabel("photocurrent (A)")
     right.set_ylabel("calibrated error (%)")
     right.set_title("After two-point calibration")
     right.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (extracted core)", fontsize=8)
+    figure.suptitle("signoff sim signoff/mullion.toml model --corner tt --samples 2, sample 1 "
+                    "(extracted core with mismatch)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "transfer.png", dpi=90)
+
+
+def fpn():
+    """FPN at each decade, extracted without noise and on the model with noise."""
+    with open(need(MODEL / "model_fpn.csv")) as stream:
+        table = list(csv.DictReader(stream))
+    currents = [float(entry["decade_a"]) for entry in table]
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for column, label, style in (
+            ("sweep_pct", "extracted sweep, no noise", "o-"),
+            ("model_noiseless_pct", "model, no noise", "x--"),
+            ("model_median_draw_pct", "model, median of 200 noise draws", "s-"),
+            ("model_worst_draw_pct", "model, worst of 200 noise draws", "^-")):
+        axis.loglog(currents, [float(entry[column]) for entry in table], style, label=label, linewidth=0.8)
+    axis.axhline(2.0, color="0.5", linewidth=0.8)
+    axis.axhline(1.5, color="0.7", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("photocurrent (A)")
+    axis.set_ylabel("residual FPN (%)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("signoff sim signoff/mullion.toml model --corner tt --samples 2, sample 1", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "fpn.png", dpi=90)
+
+
+def loop():
+    """Buffer loop gain and phase into 1 pF at an input of 1.3 V."""
+    data = np.loadtxt(need(STAB / "loop_1.3.txt"))
+    frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.semilogx(frequency, gain, linewidth=0.9)
+    top.axhline(0, color="0.5", linewidth=0.6)
+    top.set_ylabel("loop gain (dB)")
+    top.grid(True, which="both", linewidth=0.3)
+    bottom.semilogx(frequency, phase, linewidth=0.9)
+    bottom.set_ylabel("loop phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(True, which="both", linewidth=0.3)
+    figure.suptitle("signoff sim signoff/mullion.toml stab --corner tt (schematic), input 1.3 V", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "loop.png", dpi=90)
 
 
 def calrow():
@@ -74,8 +119,10 @@ def calrow():
 
 def main():
     transfer()
+    fpn()
     calrow()
-    print("plots: wrote doc/transfer.png and doc/calrow.png")
+    loop()
+    print("plots: wrote doc/transfer.png, fpn.png, calrow.png and loop.png")
 
 
 if __name__ == "__main__":

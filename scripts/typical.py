@@ -28,6 +28,13 @@ RUNS = [
         ("pm_deg", "buffer phase margin into 1 pF", "deg"),
         ("ugf_mhz", "buffer loop unity-gain frequency", "MHz"),
     ]),
+    ("model", ["--samples", "2"], [
+        ("cal_ms", "sixteen rows calibrated, on the model", "ms"),
+        ("fpn_pct", "FPN, worst of 200 noise draws, worst sample", "%"),
+        ("fpn_noiseless_pct", "FPN without noise, worst sample", "%"),
+        ("agree_mv", "model against the extracted sweep", "mV"),
+        ("noise_gap_pct", "strobe-mean variance, model against spectrum", "%"),
+    ]),
 ]
 
 
@@ -38,11 +45,14 @@ def run_bench(bench, options):
     print(result.stdout, end="")
     figures = {}
     for line in result.stdout.splitlines():
-        match = re.match(rf"{bench} tt: (.*)$", line)
+        match = re.match(rf"{bench} tt( mismatch)?: (.*)$", line)
         if match:
-            # a figure printed more than once shows as a range, and is left out
-            for pair in match.group(1).split(", "):
+            # a figure printed more than once shows as a range; over mismatch samples the
+            # larger end is kept, otherwise the figure is left out
+            for pair in match.group(2).split(", "):
                 name, _, value = pair.partition("=")
+                if match.group(1) and ".." in value:
+                    value = value.split("..")[1].split("(")[0]
                 try:
                     figures[name] = float(value)
                 except ValueError:

@@ -71,8 +71,10 @@ def test_generator_current_from_its_level():
     for nominal in (1e-9, 1e-7):
         current = nominal * 1.013
         assert law.current(law.level(current), nominal) == pytest.approx(current, rel=1e-9)
-    with pytest.raises(CalibrationError, match="factor of 2"):
-        law.current(law.level(5e-9), 1e-9)
+    # a generator ten times too weak is still found
+    assert law.current(law.level(1e-10), 1e-9) == pytest.approx(1e-10, rel=1e-9)
+    with pytest.raises(CalibrationError, match="three decades"):
+        law.current(law.level(1e-9) + 1.0, 1e-9)
 
 
 # Noise

@@ -47,8 +47,11 @@ planted layout fault is caught by LVS. Its verdict in that run was SIGNOFF PASS.
 Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
 simulates its extraction from the layout, with the other blocks as schematics. The buffer's
 phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
-from those blocks' schematics, because they are not drawn yet. The Simulated column below says
-which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of revision
+from those blocks' schematics, because they are not drawn yet. The model rows come from the
+real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
+mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
+the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
+OpenROAD flow. The Simulated column below says which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of revision
 18026f2, whose circuits, benches, scripts and tests are those of this revision. Its report is
 `build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C)
 and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed samples.
@@ -105,9 +108,12 @@ OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROO
 installed by `.ci/run`, and matplotlib only for `make plots`.
 
 To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
-with the sequencer in co-simulation and shows the buffer's phase margin, ending with a table:
+with the sequencer in co-simulation, shows the buffer's phase margin and runs the real-number
+model on two mismatch samples, ending with a table (about 20 minutes):
 
     make typical
+
+`make plots` then redraws the datasheet's plots from those runs (it needs matplotlib).
 
 To place and route the sequencer through the PDK's stock OpenROAD flow, at the slow and fast
 Liberty corners, and print its routing and antenna violations, worst setup and hold slack and
@@ -119,7 +125,7 @@ To build everything from source and run every test and sign-off check, as CI doe
 
     make test
 
-`make test` builds the sequencer for co-simulation and the drawn core's GDS, runs the unit
+`make test` builds the sequencer for co-simulation, the model and the drawn core's GDS, runs the unit
 tests of the correction code and the benches' scripts (pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
 `signoff run` whole on every configuration in `signoff/`. The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -128,23 +134,17 @@ uses and then calls `make test`.
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| vdd, vss | supply | 3.3 V +-10 % | analog supply and ground |
-| vddd | supply | 1.2 V | logic supply of the sequencer |
-| pd0 to pd15 | analog | 1.9 to 2.9 V | photodiode cathode of each pixel |
-| iref | current in | 1 uA | generator reference, sourced into the pin |
-| ibias | current in | 1 uA | column bias reference, sourced into the pin |
-| out | analog out | 0.9 to 2.0 V | buffer output, up to 1 pF |
-| sel_in, sel_inb (16 each) | logic in | 1.2 V | row select, true and complement |
-| cal_in, cal_inb (16 each) | logic in | 1.2 V | calibration switch, true and complement |
-| hi_in, hi_inb | logic in | 1.2 V | 1 steers 100 nA, 0 steers 1 nA onto calline |
-| sh_in, sh_inb | logic in | 1.2 V | 1 tracks, 0 holds |
-| park_in, park_inb | logic in | 1.2 V | park load on calline when no row calibrates |
+The analog pins, the supplies and the sequencer's own pins are in the pin table of the
+datasheet. The column's logic inputs, which the sequencer drives through the level shifters,
+are:
 
-The sequencer (`rtl/sequencer.sv`) has `clk` (4 MHz), `rst_n` (asynchronous assert, synchronous
-release) and `read` (from the clock domain), and drives the logic inputs above together with
-`strobe`, `row` and `cal_done`.
+| Port | Level | Function |
+|---|---|---|
+| sel_in, sel_inb (16 each) | 1.2 V | row select, true and complement |
+| cal_in, cal_inb (16 each) | 1.2 V | calibration switch, true and complement |
+| hi_in, hi_inb | 1.2 V | 1 steers 100 nA, 0 steers 1 nA onto calline |
+| sh_in, sh_inb | 1.2 V | 1 tracks, 0 holds |
+| park_in, park_inb | 1.2 V | park load on calline when no row calibrates |
 
 ## Operation
 
@@ -204,6 +204,7 @@ the `scan` bench measures.
 | `cells/` | one SPICE subcircuit per block |
 | `layout/` | the Magic script of the drawn pixel column |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model of the column and its testbench |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
 | `mullion/` | correction code and the benches' post scripts |

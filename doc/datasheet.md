@@ -1,11 +1,51 @@
 # Mullion-Log datasheet
 
-Mullion-Log is one column of a logarithmic image sensor in IHP SG13G2. Each pixel converts
-photocurrent to a voltage that falls by about 51 mV for every decade of light at 27 C, and a
-two-point electronic calibration against an on-chip generator removes each pixel's offset and
-gain. The signed-off figures, with the run that made them, are in the table of results in the
-README. This page gives the operating conditions, the behaviour that you need to design the
-column in, and the main curves.
+Mullion-Log is one column of a logarithmic image sensor in IHP SG13G2. Sixteen weak-inversion
+pixels convert photocurrent to a voltage that falls by about 51 mV for every decade of light at
+27 C. At reset release the column's own start-up sequencer injects two known currents from an
+on-chip generator into every pixel, and the correction code fits each pixel's offset and gain, so
+four decades of photocurrent come out with a residual fixed pattern noise (FPN) well under 1 %.
+
+## Features
+
+- Sixteen logarithmic pixels with a 10 um pitch, 100 pA to 1 uA after calibration
+- Two-point electronic calibration at 100 nA and 1 nA, 32 held samples at each, all sixteen rows
+  in 1.70 ms
+- Sample-and-hold on a 1 pF MIM capacitor and a unity-gain Miller buffer into 1 pF
+- One 3.3 V analog supply, sg13_hv devices throughout, level shifters from the 1.2 V logic
+- SystemVerilog sequencer, placed and routed through the PDK's stock OpenROAD flow
+- Python correction code, and a real-number SystemVerilog model of the whole column set from
+  the transistor-level simulations at each corner
+
+## Block diagram
+
+```
+ light --> pd0..pd15 --> pixel_column --col--> sample_hold --held--> buffer --> out
+                           ^     ^  ^                ^
+              calline -----+     |  | sel, cal, park | sh
+ iref --> calgen (100 nA, 1 nA)  |  +--- drivers <---+--- sequencer (4 MHz) --> strobe, row, cal_done
+ ibias --> colload --vbn---------+        (35 level shifters)
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.3 V +-10 % | analog supply and ground |
+| vddd | supply | 1.2 V | logic supply of the sequencer and the level shifters' inputs |
+| pd0 to pd15 | analog | 1.9 to 2.9 V | photodiode cathode of each pixel |
+| iref | current in | 1 uA | generator reference, sourced into the pin |
+| ibias | current in | 1 uA | column bias reference, sourced into the pin |
+| out | analog out | 0.9 to 2.0 V | buffer output, up to 1 pF |
+| clk | logic in | 1.2 V | 4 MHz sequencer clock |
+| rst_n | logic in | 1.2 V | asynchronous assert, released synchronously |
+| read | logic in | 1.2 V | scan the rows while high, from the clk domain |
+| strobe | logic out | 1.2 V | the held sample is valid |
+| row | logic out | 1.2 V, 4 bits | row of the sample that strobe marks |
+| cal_done | logic out | 1.2 V | all sixteen rows are calibrated |
+
+The column's logic inputs (`sel_in`, `cal_in`, `hi_in`, `sh_in`, `park_in` and their
+complements) are driven by the sequencer and are listed in the README.
 
 ## Operating conditions
 
@@ -21,39 +61,73 @@ column in, and the main curves.
 | Clock | | 4 | | MHz |
 | Reset release after the supply is up | 100 | | | us |
 
+## Electrical characteristics
+
+Each figure is the least, typical (tt) and greatest of the `signoff run signoff/mullion.toml`
+of the CI run named in the README, over the corners tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
+ff_hot (3.63 V, 70 C), and over the fixed-seed mismatch samples where the row has them (where tt
+has only samples, typical is their median). The Simulated column says whether the figure comes
+from the extracted core (with the other blocks as schematics), from schematics alone, from the
+real-number model, from the RTL or from the routed sequencer.
+
+<!-- characteristics: written by scripts/datasheet_table.py from build/signoff/mullion/spec/values.csv -->
+<!-- end of characteristics -->
+
 ## Transfer
 
 The output falls with photocurrent. Each pixel follows V = a + b·ln(I) with b near −22 mV per
 e-fold at 27 C, so the slope is 51 mV per decade at tt, 46 mV at ss_cold and 58 mV at ff_hot.
 The pixel load runs in deep weak inversion (W/L 280), so the two-point fit at 1 nA and 100 nA
-leaves under 1 % of error from 100 pA to 1 uA before mismatch. Below 100 pA the dark current
-(30 fA at 27 C, doubling every 10 K) and junction leakage start to show, and at 10 pA and 70 C
-the error is about 8 %.
+leaves about 1 % of error at 1 uA and less in between. Below 100 pA the dark current (30 fA at
+27 C, doubling every 10 K) and junction leakage start to show, and at 10 pA and 70 C the error is
+about 8 %. Mismatch moves each pixel's offset by tens of millivolts, which is an FPN of about
+17 % before calibration and under 0.2 % after it.
 
-![Transfer of the sixteen rows and calibrated error](transfer.png)
+![Transfer of the sixteen rows with mismatch, before and after calibration](transfer.png)
 
 ## Calibration
 
-The generator steers 100 nA or 1 nA onto calline, and a replica pixel takes the output that is
-not in use, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of twenty
-parallel units and an output stack of five units in series. Its mismatch is the largest error
-that calibration cannot remove, because it is common to the sixteen pixels of a column: with
-ten fixed-seed samples it moves a calibrated 100 pA by up to about 3 %.
+After reset release the sequencer selects each row in turn and closes its calibration switch.
+The generator steers 100 nA onto calline for a wait of 32 clocks and 32 strobes of 2 clocks,
+then 1 nA for a wait of 200 clocks and 32 strobes of 4 clocks. A row takes 424 clocks (106 us),
+and cal_done rises 6787 clocks (1.70 ms) after reset release. A replica pixel takes the output
+that is not in use, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of
+twenty parallel units and an output stack of five units in series. Its mismatch is the largest
+error that calibration cannot remove, because it is common to the sixteen pixels of a column:
+with ten fixed-seed samples it moves a calibrated 100 pA by up to about 3 %.
 
-Each calibration point is the mean of 32 held samples. The 1 nA point is settled to a few
-microvolts by the time its strobes start, 50 us after the switch from 100 nA.
+| Step | Clocks | Time at 4 MHz |
+|---|---|---|
+| 100 nA settle | 32 | 8 us |
+| 100 nA strobes, one each 2 clocks | 64 | 16 us |
+| 1 nA settle | 200 | 50 us |
+| 1 nA strobes, one each 4 clocks | 128 | 32 us |
+| one row | 424 | 106 us |
+| sixteen rows, reset release to cal_done | 6787 | 1.70 ms |
+
+Each calibration point is the mean of its 32 held samples. The 1 nA point is settled to a few
+microvolts by the time its strobes start. The pixel's own noise at 1 nA is correlated over about
+3 us, so the 1 nA strobes are spread over 32 us. The residual FPN with noise comes from the
+real-number model, which is set at each corner and mismatch sample from the sweep and the
+`.noise` runs of the extracted core, and calibrates all sixteen rows with the project's own
+sequencer 200 times with fixed-seed noise. The worst draw is about 0.77 % at 100 pA, and the
+model without noise reproduces the sweep's FPN within 1e-5 points of a percent.
+
+![Residual FPN at each decade, extracted and on the model](fpn.png)
 
 ![Held output at each strobe of row 0](calrow.png)
 
 ## Readout
 
-A row is read in 1 us. Its held sample is taken 750 ns after select, and the row stays selected
-through the hold clock, so the column cannot move while the switch opens. Every pixel's follower
-runs at its 3 uA read current all the time, so selecting a row draws no charge from its pd, and a
-row deselected for 15 us reads within 0.1 mV of its settled value. The slowest case is a dim row
-read after a dark one, because the column then slews down on the new row's sink alone while the
-follower is off. On the extracted core a 3 nA or 5 nA row read after a dark row holds within
-0.21 mV of its settled value 1 us after select, at every corner.
+While `read` is high after cal_done, the rows are scanned in order, one every 4 clocks (1 us).
+A row's held sample is taken 750 ns after select, and the row stays selected through the hold
+clock, so the column cannot move while the switch opens. The strobe and the row number come one
+clock after the hold. Every pixel's follower runs at its 3 uA read current all the time, so
+selecting a row draws no charge from its pd, and a row deselected for 15 us reads within 0.1 mV
+of its settled value. The slowest case is a dim row read after a dark one, because the column
+then slews down on the new row's sink alone while the follower is off. On the extracted core a
+3 nA or 5 nA row read after a dark row holds within 0.21 mV of its settled value 1 us after
+select, at every corner.
 
 The drawn core keeps the row lines and col off every pd (see Layout below). In a scan
 of three frames at the sequencer's timing, a 100 pA row reads within 0.27 % of current of the
@@ -65,10 +139,18 @@ estimated from `.noise` from 1 kHz to the buffer's bandwidth while the sample-an
 is about 150 uV rms. ngspice has no periodic noise analysis, so the noise folded by the hold is
 not in that figure.
 
+![Buffer loop gain and phase into 1 pF](loop.png)
+
 ## Power
 
 The column draws about 0.36 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
-the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references.
+the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references. The sequencer
+co-simulated in ngspice draws nothing from vddd, so its own power comes from the OpenROAD flow:
+about 33 uW from vddd at the typical corner (1.2 V, 25 C) with the 4 MHz clock, from the routed
+layout with its extracted parasitics and 0.1 transitions per clock on every data net. That
+activity is about three times the registers' average during calibration, and most of the power
+is the clock tree and the registers' clock pins, so it changes little with activity. Column and
+logic together draw about 0.39 mW against the 0.7 mW that the specification allows.
 
 ## Layout
 

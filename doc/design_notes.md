@@ -245,3 +245,44 @@ files, which cannot be told from a report that was never written. The flow scrip
 counts from the route step's metrics (`detailedroute__route__drc_errors` and
 `detailedroute__antenna__violating__nets`, after the flow's antenna repair) and fails when
 either is missing.
+
+## KLU did not hold the sweep at ss_cold
+
+KLU walked the sixteen-row sweep on the extracted core in 111 s against 168 s for Sparse at tt,
+with every figure within a few parts per million of Sparse's. At ss_cold the same deck stopped at
+a 1 nA calibration point (timestep too small in a photodiode junction during the gmin fallback),
+where Sparse converges, so the sweep keeps Sparse. KLU also runs no noise analysis at all in this
+ngspice, and a `calrow` transient with KLU took 11.8 minutes at tt, no faster than with Sparse.
+
+## The model's noise has a slow part that no single pole fits
+
+The first noise fit was one pole for the pixel and a white floor, as the plan had it. The
+spectrum at 100 nA is dominated below about 30 kHz by flicker noise, which a 32-strobe mean does
+not average away, and a Lorentzian fitted to it puts a plateau below 1 kHz that the band of the
+estimate leaves out. The model's noise is now fitted to the covariance of the output at whole
+clock lags from 250 ns to 32 us, computed from the `.noise` spectrum between 1 kHz and 1 GHz:
+an offset held through each point's strobes, one first-order part and a white part. The fit is
+within 1.6 % of the covariance at every lag, and the variance of a 32-strobe mean on the model
+agrees with the one computed from the spectrum within 4 % at both points.
+
+## Noise runs at every row cost as much as the sweep
+
+A noise analysis at a calibration point starts from a fresh operating point, which falls back to
+gmin stepping each time and takes about 4 s on the extracted core. Thirty-two of them would have
+doubled the model bench. The spectra at rows 0 and 7 agreed to three digits at both currents, so
+the bench takes them at rows 0, 8 and 15 (the ends and the middle of calline), averages their
+power, and gives each pixel its own time constant by scaling the fitted 1 nA pole with the
+pixel's own slope.
+
+## Planted faults that the model's rows did not see
+
+The model's FPN with noise is set by the pixel's own noise at 1 nA, whose 32-strobe mean
+cannot grow past the node's kT/C once the pixel's time constant passes the 32 us of strobes.
+A generator slip that gave 12 nA and 0.12 nA for 100 nA and 1 nA (the reference diode drawn
+4 um long for 40 um) moved the 1 nA time constant from 3 to 21 us and the model's worst FPN only
+from 0.77 % to 1.05 % at tt, so it was not kept as the model's fault. The pixel load drawn with
+fewer fingers cannot go below four of the 28 without the pd stubs landing on drain columns (two
+fingers shorted vdd to pd), and at four fingers it stays in weak inversion at 1 uA. The planted
+fault is now a layout slip that leaves both dummies' calibration switches on, so every
+calibration point shares the generator's current with the dummies' loads. At tt the rows then
+got 22 to 40 % of the current, and the model's worst FPN was 28 to 47 % on three samples.
