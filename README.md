@@ -51,10 +51,15 @@ from those blocks' schematics, because they are not drawn yet. The model rows co
 real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
-OpenROAD flow. The Simulated column below says which. Each figure was made by the `signoff run signoff/mullion.toml` of the CI run of revision
-18026f2, whose circuits, benches, scripts and tests are those of this revision. Its report is
-`build/signoff/mullion/report.json`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C)
-and ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of ten fixed-seed samples.
+OpenROAD flow. The Simulated column below says which. The table below was written by `scripts/results.py` from the CI run of revision 18026f2, before
+the model and the flow were built, so it shows their rows as not built. In a clean-clone run of
+`.ci/run` on revision b81ae6e, which added the model, the flow and their faults,
+`signoff run signoff/mullion.toml` passed all 28 rows of the specification check in 2180 s,
+the model and flow rows included. That run had not finished its planted faults when this page
+was written, so its verdict is not given here, and the table has not been rewritten from it.
+The model and flow figures of the development runs are in the datasheet (`make typical` shows
+the model's at tt). The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V,
+70 C). Figures with mismatch are the worst of ten fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
@@ -213,6 +218,7 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 1752 s for `.ci/run` in a fresh clone of revision 18026f2 on 8 cores with an
-empty HOME, within the 30-minute target. The sweep's 36 runs come first, and the calibration,
-whole-column and scan transients, 11 to 15 minutes each on the extracted core, then set the end.
+CI wall time: the clean-clone run of revision b81ae6e on 8 cores with an empty HOME needed
+2180 s for the specification check of `signoff/mullion.toml` alone, past the 30-minute aim,
+because the model bench adds nine runs of about four minutes and its planted fault nine more.
+The earlier run of revision 18026f2, without the model and the flow, took 1752 s in all.
