@@ -286,3 +286,11 @@ fingers shorted vdd to pd), and at four fingers it stays in weak inversion at 1 
 fault is now a layout slip that leaves both dummies' calibration switches on, so every
 calibration point shares the generator's current with the dummies' loads. At tt the rows then
 got 22 to 40 % of the current, and the model's worst FPN was 28 to 47 % on three samples.
+
+## CI past 30 minutes with the model
+
+The clean-clone run of revision b81ae6e needed 2180 s for the specification check of
+`signoff/mullion.toml` alone, against 1752 s for the whole of CI before the model. The model bench
+adds nine runs of about four minutes, and its planted fault reruns them. Each run spends most of
+its time in the sweep's 32 calibration points, which still fall back to gmin stepping. This stays
+on the pending list until the sweep is faster.
