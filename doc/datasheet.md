@@ -71,6 +71,10 @@ from the extracted core (with the other blocks as schematics), from schematics a
 real-number model, from the RTL or from the routed sequencer.
 
 <!-- characteristics: written by scripts/datasheet_table.py from build/signoff/mullion/spec/values.csv -->
+
+The table has not been written yet, because no complete sign-off run of this revision had
+finished. Until then the signed-off figures are in the README.
+
 <!-- end of characteristics -->
 
 ## Transfer
