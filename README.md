@@ -51,24 +51,19 @@ from those blocks' schematics, because they are not drawn yet. The model rows co
 real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
-OpenROAD flow. The Simulated column below says which. The table below was written by `scripts/results.py` from the CI run of revision 18026f2, before
-the model and the flow were built, so it shows their rows as not built. In a clean-clone run of
-`.ci/run` on revision b81ae6e, which added the model, the flow and their faults,
-`signoff run signoff/mullion.toml` passed all 28 rows of the specification check in 2180 s,
-the model and flow rows included. That run had not finished its planted faults when this page
-was written, so its verdict is not given here, and the table has not been rewritten from it.
-The model and flow figures of the development runs are in the datasheet (`make typical` shows
-the model's at tt). The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V,
-70 C). Figures with mismatch are the worst of ten fixed-seed samples.
+OpenROAD flow. The Simulated column below says which. Each figure below was made by the `signoff run signoff/mullion.toml` of the clean-clone CI run
+of revision b81ae6e (exit 0, both configurations SIGNOFF PASS); later revisions changed only
+documents and the pending list. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
+ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.1635 | % | tt sample 2 | extracted core | pass |
+| fpn | <= 1.5 | 0.009773 | % | ss_cold sample 1 | extracted core | pass |
 | fpn_uncalibrated | printed only | 17.55 | % |  | extracted core | stretch |
 | slope | >= 40 | 46.11 | mV/decade | ss_cold | extracted core | pass |
-| accuracy | <= 10 | 1.155 | % | ff_hot | extracted core | pass |
+| accuracy | <= 10 | 0.8497 | % | ff_hot | extracted core | pass |
 | law_10pA | <= 10 | 7.961 | % |  | extracted core | stretch |
 | settling | <= 1 | 0.206 | mV | ss_cold | extracted core | pass |
 | phase_margin | >= 55 | 77.88 | deg | ff_hot | schematic | pass |
@@ -79,22 +74,24 @@ the model's at tt). The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and 
 | calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
 | power | <= 0.7 | 0.3605 | mW | tt | extracted core | pass |
 | column_function | <= 10 | 0.551 | % | tt | extracted core | pass |
-| fpn_model | <= 2 | not measured | % |  | not built | open, on the pending list |
-| calibration_time | <= 2 | not measured | ms |  | not built | open, on the pending list |
-| model_agreement | <= 2 | not measured | mV |  | not built | open, on the pending list |
+| fpn_model | <= 2 | 0.7756 | % | ss_cold sample 3 | model | pass |
+| calibration_time | <= 2 | 1.697 | ms | tt sample 1 | model | pass |
+| model_agreement | <= 2 | 0.05721 | mV | ff_hot sample 1 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
-| flow_violations | <= 0 | not measured |  |  | not built | open, on the pending list |
-| flow_setup | >= 0 | not measured | ns |  | not built | open, on the pending list |
-| flow_hold | >= 0 | not measured | ns |  | not built | open, on the pending list |
+| flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
+| flow_setup | >= 0 | 196.2 | ns | tt | routed sequencer | pass |
+| flow_hold | >= 0 | 0.1167 | ns | tt | routed sequencer | pass |
 | generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | schematic | pass |
 | generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
 | generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
-| accuracy_mismatch | <= 10 | 2.502 | % | ff_hot sample 8 | extracted core | pass |
+| accuracy_mismatch | <= 10 | 2.402 | % | ff_hot sample 3 | extracted core | pass |
 | scan_coupling | <= 1 | 0.2646 | % | ff_hot | extracted core | pass |
 | level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
+| model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 1 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 6.549e-06 | % | ss_cold sample 1 | model | pass |
 
-Verdict of that run: OPEN.
+Verdict of that run: PASS.
 
 <!-- end of results -->
 
@@ -218,7 +215,6 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: the clean-clone run of revision b81ae6e on 8 cores with an empty HOME needed
-2180 s for the specification check of `signoff/mullion.toml` alone, past the 30-minute aim,
-because the model bench adds nine runs of about four minutes and its planted fault nine more.
-The earlier run of revision 18026f2, without the model and the flow, took 1752 s in all.
+CI wall time: 3807 s for `.ci/run` in a fresh clone of revision b81ae6e on 8 cores with an
+empty HOME, past the 30-minute aim (2180 s of it the specification check), because the model
+bench adds nine runs of about four minutes and its planted fault nine more.
