@@ -24,7 +24,8 @@ class Difference(NamedTuple):
 
 
 def read_scan_record(path):
-    """Photocurrent of every row and the row selected at the start of each scene's scan."""
+    """Photocurrent of every row, the row selected at the start of each scene's scan, and the
+    photocurrent of each slope reference: a row held statically with only its own light changed."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -32,6 +33,7 @@ def read_scan_record(path):
 
     lights = {}
     starts = {}
+    slopes = {}
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
@@ -47,13 +49,21 @@ def read_scan_record(path):
             if row in scene_lights:
                 raise cal.RecordError(f"{where}: scene {scene}, row {row} lit twice")
             scene_lights[row] = current
+        elif kind == "slope" and len(words) == 3:
+            row = to_int(words[1], where, 0, ROWS - 1)
+            current = to_float(words[2], where)
+            if current <= 0:
+                raise cal.RecordError(f"{where}: photocurrent {words[2]} is not positive")
+            if row in slopes:
+                raise cal.RecordError(f"{where}: slope reference of row {row} given twice")
+            slopes[row] = current
         elif kind == "scan" and len(words) == 3:
             if scene in starts:
                 raise cal.RecordError(f"{where}: scene {scene} scanned twice")
             starts[scene] = to_int(words[2], where, 0, ROWS - 1)
         else:
-            raise cal.RecordError(f"{where}: expected 'light SCENE ROW AMPERES' or 'scan SCENE ROW', "
-                                  f"got {' '.join(words)!r}")
+            raise cal.RecordError(f"{where}: expected 'light SCENE ROW AMPERES', 'slope ROW AMPERES' or "
+                                  f"'scan SCENE ROW', got {' '.join(words)!r}")
 
     if not lights:
         raise cal.RecordError(f"{path}: no scene lit")
@@ -67,7 +77,7 @@ def read_scan_record(path):
         if scene not in lights:
             raise cal.RecordError(f"{path}: scene {scene} was scanned but never lit")
     lights = {scene: [values[row] for row in range(ROWS)] for scene, values in lights.items()}
-    return lights, starts
+    return lights, starts, slopes
 
 
 def wave_samples(path):
@@ -92,11 +102,15 @@ def scan_rows(samples, start, where):
     return [(k // ROWS, (start + 1 + k) % ROWS, volts) for k, volts in enumerate(samples[1:])]
 
 
-def gain_per_efold(lights, static):
-    """Smallest-magnitude slope dV/dln I over rows seen at two photocurrents."""
+def gain_per_efold(lights, static, slopes=None, slope_static=None):
+    """Smallest-magnitude slope dV/dln I over rows seen at two photocurrents, in the scenes or in
+    a slope reference."""
+    slopes = slopes or {}
     gains = []
     for row in range(ROWS):
         points = {lights[scene][row]: static[scene][row] for scene in lights}
+        if row in slopes:
+            points[slopes[row]] = slope_static[row]
         if len(points) < 2:
             continue
         low, high = min(points), max(points)
@@ -111,9 +125,9 @@ def gain_per_efold(lights, static):
     return float(gains[np.argmin(np.abs(gains))])
 
 
-def scan_figures(lights, static, scans):
+def scan_figures(lights, static, scans, slopes=None, slope_static=None):
     """Worst difference between a scanned row and the same row held statically."""
-    gain = gain_per_efold(lights, static)
+    gain = gain_per_efold(lights, static, slopes, slope_static)
     differences = []
     for scene in sorted(scans):
         for frame, row, volts in scans[scene]:
@@ -147,10 +161,11 @@ def main(argv):
         raise cal.RecordError("no input: give a folder or set SIGNOFF_DIR to the folder holding scan.txt")
 
     # read the scenes and their static rows
-    lights, starts = read_scan_record(folder / "scan.txt")
+    lights, starts, slopes = read_scan_record(folder / "scan.txt")
     static = {scene: [static_value(folder / f"reference_{scene}_{row}_wave.txt") for row in range(ROWS)]
               for scene in lights}
-    print(f"scan_post: static rows of {len(lights)} scenes from {folder}")
+    slope_static = {row: static_value(folder / f"slope_{row}_wave.txt") for row in slopes}
+    print(f"scan_post: static rows of {len(lights)} scenes and {len(slopes)} slope references from {folder}")
 
     # read each scan
     scans = {}
@@ -159,7 +174,7 @@ def main(argv):
         scans[scene] = scan_rows(wave_samples(path), start, path)
         print(f"scan_post: {len(scans[scene])} rows read in the {scene} scan")
 
-    figures, worst, by_frame = scan_figures(lights, static, scans)
+    figures, worst, by_frame = scan_figures(lights, static, scans, slopes, slope_static)
     print("scan_post: worst of each frame " + ", ".join(f"{value:.4f}" for value in by_frame) + " %")
     print(f"scan_post: worst in the {worst.scene} scene, frame {worst.frame}, row {worst.row}: "
           f"{1000.0 * worst.volts:+.4f} mV, {worst.percent:+.4f} % of current")

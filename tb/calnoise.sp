@@ -6,7 +6,7 @@
 .control
 shell rm -f calnoise_*.txt
 
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach r 0 8 15
   * spectrum at out with 100 nA in the row
   let high_point = 310 + $r
   alter vpoint dc = $&high_point

@@ -1,4 +1,7 @@
 * Readout scan against static rows
+* One scene a run: scene 0 lights every pixel at 100 pA, scene 1 lights even rows at 100 pA and
+* odd rows at 1 uA. Each run holds every row statically, holds each odd row once more at the other
+* scene's photocurrent for the slope, and scans its scene for three frames.
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/static_logic.sp
 
@@ -8,11 +11,17 @@ rstrobe strobe_drive strobe 2k
 cstrobe strobe 0 5f
 
 .csparam logic_high = {vddd}
+.csparam scene = {scene}
 
 .control
 set high = "$&logic_high"
-shell rm -f scan.txt scan_*_wave.txt reference_*_wave.txt
+shell rm -f scan.txt scan_*_wave.txt reference_*_wave.txt slope_*_wave.txt
 save v(strobe) v(out) v(vddd)
+if scene = 0
+  set name = uniform
+else
+  set name = alternating
+end
 
 * Hold once at 750 ns, the select-to-hold time of the scan, with the row selected from the
 * operating point.
@@ -20,15 +29,18 @@ alter @vsh[pwl] = [ 0 $high 750n $high 750.15n 0 1000n 0 1000.15n $high ]
 alter @vshb[pwl] = [ 0 0 750n 0 750.15n $high 1000n $high 1000.15n 0 ]
 alter @vstrobe[pwl] = [ 0 0 750n 0 750.15n $high 1000n $high 1000.15n 0 ]
 
-* static rows of the uniform scene, every pixel at 100 pA
+* the scene's photocurrents
 let row = 0
 while row < 16
   set index = "$&row"
-  alter vlight{$index} dc = 1e-10
-  alter @vlight{$index}[pwl] = [ 0 1e-10 ]
-  echo "light uniform $&row 1e-10" >> scan.txt
+  let light = 1e-10 + scene * (row - 2 * floor(row / 2)) * (1e-6 - 1e-10)
+  alter vlight{$index} dc = $&light
+  alter @vlight{$index}[pwl] = [ 0 $&light ]
+  echo "light $name $&row $&light" >> scan.txt
   let row = row + 1
 end
+
+* every row held statically
 let row = 0
 while row < 16
   set index = "$&row"
@@ -37,7 +49,7 @@ while row < 16
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
   tran 2n 1005n 0 10n
-  wrdata reference_uniform_{$index}_wave.txt v(strobe) v(out) v(vddd)
+  wrdata reference_{$name}_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
   alter vselb{$index} dc = $high
@@ -46,31 +58,30 @@ while row < 16
   let row = row + 1
 end
 
-* static rows of the alternating scene, even rows at 100 pA and odd rows at 1 uA
-let row = 0
+* Each odd row held statically once more at the other scene's photocurrent, 1 uA in scene 0 and
+* 100 pA in scene 1, which gives the slope that turns a difference in volts into one in current.
+let row = 1
 while row < 16
   set index = "$&row"
-  let light = 1e-10 + (row - 2 * floor(row / 2)) * (1e-6 - 1e-10)
+  let light = 1e-6 - scene * (1e-6 - 1e-10)
+  let scene_light = 1e-10 + scene * (1e-6 - 1e-10)
   alter vlight{$index} dc = $&light
   alter @vlight{$index}[pwl] = [ 0 $&light ]
-  echo "light alternating $&row $&light" >> scan.txt
-  let row = row + 1
-end
-let row = 0
-while row < 16
-  set index = "$&row"
+  echo "slope $&row $&light" >> scan.txt
   alter vsel{$index} dc = $high
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
   tran 2n 1005n 0 10n
-  wrdata reference_alternating_{$index}_wave.txt v(strobe) v(out) v(vddd)
+  wrdata slope_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
   alter vselb{$index} dc = $high
   alter @vselb{$index}[pwl] = [ 0 $high ]
+  alter vlight{$index} dc = $&scene_light
+  alter @vlight{$index}[pwl] = [ 0 $&scene_light ]
   destroy all
-  let row = row + 1
+  let row = row + 2
 end
 
 * Scan three frames at the sequencer's timing, 4 MHz and four clocks a row. Row 15 is selected
@@ -266,22 +277,9 @@ alter @vselb15[pwl] = [ 0 0 1000n 0 1000.15n $high 16000n $high 16000.15n 0 1700
 alter vsel15 dc = $high
 alter vselb15 dc = 0
 
-* scan the alternating scene
+* scan the scene
 tran 2n 49005n 0 10n
-wrdata scan_alternating_wave.txt v(strobe) v(out) v(vddd)
-echo "scan alternating 15" >> scan.txt
-destroy all
-
-* scan the uniform scene
-let row = 0
-while row < 16
-  set index = "$&row"
-  alter vlight{$index} dc = 1e-10
-  alter @vlight{$index}[pwl] = [ 0 1e-10 ]
-  let row = row + 1
-end
-tran 2n 49005n 0 10n
-wrdata scan_uniform_wave.txt v(strobe) v(out) v(vddd)
-echo "scan uniform 15" >> scan.txt
+wrdata scan_{$name}_wave.txt v(strobe) v(out) v(vddd)
+echo "scan $name 15" >> scan.txt
 .endc
 .end

@@ -50,11 +50,19 @@ def scenes():
     return {"uniform": uniform, "alternating": alternating}
 
 
-def write_run(folder, offsets=None, frames=FRAMES, record=CASES / "scan_record.txt"):
-    """A bench folder whose scans read every row at its static value plus OFFSETS[(scene, frame, row)]."""
+def write_run(folder, offsets=None, frames=FRAMES, record=CASES / "scan_record.txt", only=None):
+    """A bench folder whose scans read every row at its static value plus OFFSETS[(scene, frame, row)].
+    With ONLY, the folder holds that one scene and the slope references of its odd rows at the
+    other scene's photocurrent."""
     offsets = offsets or {}
     shutil.copy(record, folder / "scan.txt")
     for scene, lights in scenes().items():
+        if only and scene != only:
+            continue
+        if only:
+            other = scenes()["alternating" if scene == "uniform" else "uniform"]
+            for row in range(1, 16, 2):
+                write_wave(folder / f"slope_{row}_wave.txt", [static_volts(other[row])])
         for row in range(16):
             write_wave(folder / f"reference_{scene}_{row}_wave.txt", [static_volts(lights[row])])
         held = [static_volts(lights[START])]
@@ -115,6 +123,33 @@ def test_scan_worst_of_frames_in_both_orders(tmp_path):
     assert early["error_pct"] == pytest.approx(late["error_pct"], rel=1e-9)
 
 
+@pytest.mark.parametrize("scene", ["uniform", "alternating"])
+def test_one_scene_with_slope_references(tmp_path, scene):
+    # each scene runs on its own, with its slope from odd rows held at the other scene's light
+    record = CASES / f"scan_record_{scene}.txt"
+    (tmp_path / "equal").mkdir()
+    equal = figures(post_scan(write_run(tmp_path / "equal", record=record, only=scene)))
+    assert equal["error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert equal["slope_mv_dec"] == pytest.approx(-1000 * GAIN * math.log(10), rel=1e-6)
+    (tmp_path / "known").mkdir()
+    values = figures(post_scan(write_run(tmp_path / "known", {(scene, 1, 4): 0.2e-3}, record=record, only=scene)))
+    assert values["error_pct"] == pytest.approx(100 * (1 - math.exp(-0.01)), rel=1e-4)
+    assert values["worst_row"] == 4
+    assert values[f"{scene}_error_pct"] == pytest.approx(values["error_pct"], rel=1e-9)
+
+
+def test_slope_reference_sets_the_gain(tmp_path):
+    # the slope references alone give the gain: one at twice the light bends it by a known factor
+    folder = write_run(tmp_path, {("uniform", 0, 2): 0.2e-3}, record=CASES / "scan_record_uniform.txt",
+                       only="uniform")
+    for row in range(1, 16, 2):
+        write_wave(folder / f"slope_{row}_wave.txt", [OFFSET + 2 * GAIN * math.log(1e-6)
+                                                       - GAIN * math.log(1e-10)])
+    values = figures(post_scan(folder))
+    assert values["slope_mv_dec"] == pytest.approx(-2000 * GAIN * math.log(10), rel=1e-6)
+    assert values["error_pct"] == pytest.approx(100 * (1 - math.exp(-0.005)), rel=1e-4)
+
+
 # Bad input
 
 def test_scan_missing_record(tmp_path):
@@ -158,3 +193,20 @@ def test_scan_truncated_wave(tmp_path):
 
 def test_scan_without_a_second_light(tmp_path):
     assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_one_light.txt")), "two photocurrents")
+
+
+def test_scan_missing_slope_reference(tmp_path):
+    write_run(tmp_path, record=CASES / "scan_record_uniform.txt", only="uniform")
+    (tmp_path / "slope_9_wave.txt").unlink()
+    assert failed(post_scan(tmp_path), "slope_9_wave.txt")
+
+
+def test_scan_garbled_slope_record(tmp_path):
+    assert failed(post_scan(write_run(tmp_path, record=CASES / "scan_record_slope_garbled.txt", only="uniform")),
+                  "not a number")
+
+
+def test_one_scene_without_slope_references(tmp_path):
+    # one scene alone sees each row at one photocurrent, so it has no slope
+    record = CASES / "scan_record_uniform_no_slope.txt"
+    assert failed(post_scan(write_run(tmp_path, record=record, only="uniform")), "two photocurrents")

@@ -274,6 +274,17 @@ the bench takes them at rows 0, 8 and 15 (the ends and the middle of calline), a
 power, and gives each pixel its own time constant by scaling the fitted 1 nA pole with the
 pixel's own slope.
 
+The deck's noise loop still walked all sixteen rows, of which the bench read three, so each run
+spent about 100 s on 26 spectra that nothing used. The loop now runs rows 0, 8 and 15 only. A
+model run at tt on three samples gave the same figures as before to the printed digits (FPN
+0.76647 to 0.76904 %, noise gap 3.678 to 3.691 %).
+
+## The model bench's first run found no bench files
+
+The composed model deck includes the column fixture through `$ROOT`, which ngspice reads from
+its environment. The first run of the command bench started ngspice without it, and every
+`.include` failed. The bench now passes the project's root to ngspice as `ROOT`.
+
 ## Planted faults that the model's rows did not see
 
 The model's FPN with noise is set by the pixel's own noise at 1 nA, whose 32-strobe mean
@@ -286,6 +297,37 @@ fingers shorted vdd to pd), and at four fingers it stays in weak inversion at 1 
 fault is now a layout slip that leaves both dummies' calibration switches on, so every
 calibration point shares the generator's current with the dummies' loads. At tt the rows then
 got 22 to 40 % of the current, and the model's worst FPN was 28 to 47 % on three samples.
+
+## The scan ran both scenes in one run
+
+The scan bench held all 32 rows statically and then scanned both scenes in one ngspice run, 674 s
+at tt and 917 s at ss_cold in the clean-clone CI, which made it the last bench to finish. The
+slope that turns the scan's volts into current came from the odd rows, which the two scenes light
+at 100 pA and 1 uA, so neither scene could run alone. Each run now takes one scene (the row's
+`at = {scene = [0, 1]}`), holds its sixteen rows, and holds each odd row once more at the other
+scene's photocurrent for the slope. The two scenes run side by side, each with eight more static
+runs of 1 us than before.
+
+## The calibration points' fallbacks, tried again
+
+Three more ways to keep the sweep's 32 calibration points from falling back to gmin stepping
+were tried on the extracted core at tt, each counting the fallbacks of the whole sweep or of a
+short walk through the points in question:
+
+1. Options alone. `gminfactor` from 1e3 to 1e9 changed the run by no more than the spread of
+   repeated runs (182 to 219 s under the same load). `itl2` at 100 left 31 fallbacks and at 300
+   left 24; at 400 a failing step spent its 400 iterations and then fell back anyway, so those
+   steps do not converge at all from the point before.
+2. Spice3 gmin stepping in 3 to 8 steps (`gminsteps`) failed at the first point and went on to
+   source stepping, which failed too.
+3. Other walks. Lighting the next row in decades before its switch closes, closing the new
+   switch before the old one opens, and handing the select over through both rows each
+   converged on their own, but every point where a calibration switch changed with park off
+   still fell back, as did every change of `hi` and every return of park. Entering a
+   calibration point from the same row lit at the calibration current, with the switch closing
+   as park opens, was the one change that converged.
+
+None of these removes the fallbacks, so the sweep keeps its walk.
 
 ## CI past 30 minutes with the model
 
