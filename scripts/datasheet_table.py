@@ -26,13 +26,19 @@ def read_values(path):
     return values
 
 
-def typical(entries):
-    """The value at tt alone, else the median of the tt samples."""
+def typical(entries, row):
+    """The value at tt alone, else the median of the tt samples, else the worst of the row's
+    conditions at tt (a row that sets a parameter must hold at each of its values)."""
     plain = [value for where, value in entries if where == "tt"]
     if plain:
         return plain[0]
-    samples = [value for where, value in entries if where.split()[0] == "tt"]
-    return statistics.median(samples) if samples else None
+    samples = [value for where, value in entries if where.split()[:2] == ["tt", "sample"]]
+    if samples:
+        return statistics.median(samples)
+    conditions = [value for where, value in entries if where.split()[0] == "tt"]
+    if not conditions:
+        return None
+    return max(conditions) if "max" in row else min(conditions) if "min" in row else None
 
 
 def main():
@@ -49,7 +55,7 @@ def main():
         if not entries:
             continue
         numbers = [value for _, value in entries]
-        middle = typical(entries)
+        middle = typical(entries, row)
         shown = [f"{min(numbers):.4g}", f"{middle:.4g}" if middle is not None else "", f"{max(numbers):.4g}"]
         source = simulated.get(row["figure"].split(".")[0], "")
         about = row.get("about", row["name"])

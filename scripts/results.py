@@ -71,7 +71,7 @@ def main():
         value = figures.get(f"spec.{name}")
         where = ""
         if item:
-            match = re.search(rf" at ((?:{corners})(?: sample \d+| temp=[0-9.]+)?)", item["text"])
+            match = re.search(rf" at ((?:{corners})(?: sample \d+| \w+=[0-9.]+)*)", item["text"])
             where = match.group(1) if match else ""
         status = item["status"] if item else ("stretch" if row.get("stretch") else "not run")
         if status == "fail" and name in pending:
