@@ -26,19 +26,28 @@ def read_values(path):
     return values
 
 
-def typical(entries, row):
-    """The value at tt alone, else the median of the tt samples, else the worst of the row's
-    conditions at tt (a row that sets a parameter must hold at each of its values)."""
+# parameters that choose a test scene rather than an operating condition: a row holds at the
+# worst of its scenes, so each corner shows that worst
+SCENES = ("scene",)
+
+
+def worst_of_scenes(entries, row):
+    """(where, value) with the scene parameters taken out, keeping the worst scene at each place."""
+    places = {}
+    for where, value in entries:
+        place = " ".join(word for word in where.split() if word.split("=")[0] not in SCENES)
+        places.setdefault(place, []).append(value)
+    pick = max if "max" in row else min
+    return [(place, pick(found)) for place, found in places.items()]
+
+
+def typical(entries):
+    """The value at tt alone, else the median of the tt samples."""
     plain = [value for where, value in entries if where == "tt"]
     if plain:
         return plain[0]
-    samples = [value for where, value in entries if where.split()[:2] == ["tt", "sample"]]
-    if samples:
-        return statistics.median(samples)
-    conditions = [value for where, value in entries if where.split()[0] == "tt"]
-    if not conditions:
-        return None
-    return max(conditions) if "max" in row else min(conditions) if "min" in row else None
+    samples = [value for where, value in entries if where.split()[0] == "tt"]
+    return statistics.median(samples) if samples else None
 
 
 def main():
@@ -54,8 +63,9 @@ def main():
         entries = values.get(row["name"])
         if not entries:
             continue
+        entries = worst_of_scenes(entries, row)
         numbers = [value for _, value in entries]
-        middle = typical(entries, row)
+        middle = typical(entries)
         shown = [f"{min(numbers):.4g}", f"{middle:.4g}" if middle is not None else "", f"{max(numbers):.4g}"]
         source = simulated.get(row["figure"].split(".")[0], "")
         about = row.get("about", row["name"])

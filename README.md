@@ -52,8 +52,8 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the `signoff run signoff/mullion.toml` of the clean-clone CI run
-of revision b81ae6e (exit 0, both configurations SIGNOFF PASS); later revisions changed only
-documents and the pending list. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
+of revision 5aa63df (exit 0, both configurations SIGNOFF PASS); later revisions changed only
+documents, the scripts that write their tables, and the pending list. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
 ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
@@ -86,7 +86,7 @@ ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed s
 | generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
 | generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
 | accuracy_mismatch | <= 10 | 2.402 | % | ff_hot sample 3 | extracted core | pass |
-| scan_coupling | <= 1 | 0.2646 | % | ff_hot | extracted core | pass |
+| scan_coupling | <= 1 | 0.2646 | % | ff_hot scene=1 | extracted core | pass |
 | level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
 | model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 1 | model | pass |
 | model_reproduces_sweep | <= 0.01 | 6.549e-06 | % | ss_cold sample 1 | model | pass |
@@ -215,6 +215,9 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 3807 s for `.ci/run` in a fresh clone of revision b81ae6e on 8 cores with an
-empty HOME, past the 30-minute aim (2180 s of it the specification check), because the model
-bench adds nine runs of about four minutes and its planted fault nine more.
+CI wall time: 2988 s for `.ci/run` in a fresh clone of revision 5aa63df on 8 cores with an
+empty HOME (2155 s of it the specification check and 754 s the planted faults), past the
+30-minute aim. The sixteen-row sweep, run 36 times for the mismatch and temperature rows and
+once more inside each of the model bench's nine runs, is about half of the simulation time, and
+most of each sweep is its 32 calibration points, which fall back to gmin stepping; the attempts
+to remove those fallbacks are in `doc/design_notes.md`.

@@ -100,7 +100,7 @@ real-number model, from the RTL or from the routed sequencer.
 | 1 nA output against nominal, into a pixel-like load | generator_1n | -0.0956 | 0.033 | 0.239 | >= -1 and <= 1 | % | schematic |
 | error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -3.02 | -0.1545 | 2.795 | >= -5 and <= 5 | % | schematic |
 | calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.7259 | 1.584 | 2.402 | <= 10 | % | extracted core |
-| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene and of rows alternating 100 pA and 1 uA | scan_coupling | 0.2462 | 0.264 | 0.2646 | <= 1 | % | extracted core |
+| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2462 | 0.264 | 0.2646 | <= 1 | % | extracted core |
 | slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.122 | 1.254 | 1.53 | <= 20 | ns | schematic |
 | variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.542 | 3.687 | 3.796 | >= -10 and <= 10 | % | model |
 | noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 7.703e-07 | 1.912e-06 | 6.549e-06 | <= 0.01 | % | model |
