@@ -336,13 +336,13 @@ The clean-clone run of revision b81ae6e needed 2180 s for the specification chec
 all. The model bench added nine runs of about four minutes, and its planted fault reran them on
 two cores, because the faults share the machine's cores between them (1561 s).
 
-Two cuts followed, neither of which changes a figure: the calibration-point noise runs only at
-the three rows that the model reads (above), and the scan runs one scene a run (above). The
-clean-clone run of revision 5aa63df took 2988 s: 2155 s for the specification check and 754 s
-for the faults. Every figure in its table equals the one before, the scan's included. Its
-sweeps ran 30 to 50 % slower than in the run before on the same decks, so the two runs'
-totals are not a clean measure of the cuts. The specification check now keeps all 8 cores busy
-(16,077 s of single-threaded runs in 2155 s), so reordering the benches would not shorten it; only less work
+Two cuts followed, neither of which changes a figure: the calibration-point noise runs only at the
+three rows that the model reads (above), and the scan runs one scene a run (above). The
+clean-clone run of revision 5aa63df took 2988 s: 2155 s for the specification check and 754 s for
+the faults. Every figure in its table equals the one before, the scan's included. Its sweeps ran
+30 to 50 % slower than in the run before on the same decks, so the two runs' totals are not a
+clean measure of the cuts. The specification check now keeps all 8 cores busy (16,077 s of
+single-threaded runs in 2155 s), so reordering the benches would not shorten it; only less work
 would. The sweep is about half of that work (36 runs, and one inside each model run), and the
-attempts above to remove its calibration fallbacks, the padded walk, KLU, options and other
-walks, did not remove them at every corner. The CI time stays on the pending list with this figure.
+attempts above to remove its calibration fallbacks, the padded walk, KLU, options and other walks,
+did not remove them at every corner. The CI time stays on the pending list with this figure.
