@@ -345,4 +345,7 @@ clean measure of the cuts. The specification check now keeps all 8 cores busy (1
 single-threaded runs in 2155 s), so reordering the benches would not shorten it; only less work
 would. The sweep is about half of that work (36 runs, and one inside each model run), and the
 attempts above to remove its calibration fallbacks, the padded walk, KLU, options and other walks,
-did not remove them at every corner. The CI time stays on the pending list with this figure.
+did not remove them at every corner. A second clean-clone run, of revision 549a1e7 with the same
+decks, took 3545 s with every figure equal to the last digit: its planted faults took 1235 s,
+because the same model runs took up to twice as long as in the run before. The CI time stays on
+the pending list with both figures.
