@@ -102,10 +102,9 @@ def scan_rows(samples, start, where):
     return [(k // ROWS, (start + 1 + k) % ROWS, volts) for k, volts in enumerate(samples[1:])]
 
 
-def gain_per_efold(lights, static, slopes=None, slope_static=None):
+def gain_per_efold(lights, static, slopes, slope_static):
     """Smallest-magnitude slope dV/dln I over rows seen at two photocurrents, in the scenes or in
     a slope reference."""
-    slopes = slopes or {}
     gains = []
     for row in range(ROWS):
         points = {lights[scene][row]: static[scene][row] for scene in lights}
@@ -125,7 +124,7 @@ def gain_per_efold(lights, static, slopes=None, slope_static=None):
     return float(gains[np.argmin(np.abs(gains))])
 
 
-def scan_figures(lights, static, scans, slopes=None, slope_static=None):
+def scan_figures(lights, static, scans, slopes, slope_static):
     """Worst difference between a scanned row and the same row held statically."""
     gain = gain_per_efold(lights, static, slopes, slope_static)
     differences = []

@@ -6,6 +6,7 @@
 .control
 shell rm -f calnoise_*.txt
 
+* the rows that the model reads, NOISE_ROWS in mullion/model_params.py
 foreach r 0 8 15
   * spectrum at out with 100 nA in the row
   let high_point = 310 + $r

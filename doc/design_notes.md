@@ -308,6 +308,13 @@ at 100 pA and 1 uA, so neither scene could run alone. Each run now takes one sce
 scene's photocurrent for the slope. The two scenes run side by side, each with eight more static
 runs of 1 us than before.
 
+The datasheet's table first gave the split row a Min of 0.18 %, the uniform scene alone at one
+corner, which the row never judges by itself; it now takes the worst scene at each corner, and
+shows 0.2462 to 0.2646 % as before. Starting the scan's operating points with `noopiter` and
+`gminfactor=1e5`, as the sweep does, was also tried: its 32 static runs at tt took 340 s beside
+other simulations, against 207 s in CI without the option. The run was stopped there, the load
+was not the same, and the option was not kept.
+
 ## The calibration points' fallbacks, tried again
 
 Three more ways to keep the sweep's 32 calibration points from falling back to gmin stepping
