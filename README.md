@@ -218,8 +218,9 @@ the `scan` bench measures.
 CI wall time: 2988 s for `.ci/run` in a fresh clone of revision 5aa63df on 8 cores with an
 empty HOME (2155 s of it the specification check and 754 s the planted faults), and 3545 s for
 a fresh clone of revision 549a1e7, whose decks are the same and whose figures were equal to the
-last digit (2225 s and 1235 s; the same model runs took up to twice as long). Both are past the
-30-minute aim. The sixteen-row sweep, run 36 times for the mismatch and temperature rows and
+last digit (2225 s and 1235 s; the same model runs took up to twice as long), and 3984 s for
+revision 3a15156, again with the same figures (2696 s and 1185 s). All three are past the
+30-minute aim, and the spread between them is the machine's speed on the same decks. The sixteen-row sweep, run 36 times for the mismatch and temperature rows and
 once more inside each of the model bench's nine runs, is about half of the simulation time, and
 most of each sweep is its 32 calibration points, which fall back to gmin stepping; the attempts
 to remove those fallbacks are in `doc/design_notes.md`.

@@ -355,4 +355,5 @@ attempts above to remove its calibration fallbacks, the padded walk, KLU, option
 did not remove them at every corner. A second clean-clone run, of revision 549a1e7 with the same
 decks, took 3545 s with every figure equal to the last digit: its planted faults took 1235 s,
 because the same model runs took up to twice as long as in the run before. The CI time stays on
-the pending list with both figures.
+the pending list with these figures and a third: 3984 s for revision 3a15156 (2696 s and
+1185 s), whose decks differ from 5aa63df's by a comment and whose figures were again equal.
