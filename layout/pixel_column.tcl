@@ -46,6 +46,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Name an inner net with the schematic's flattened name, so probes reach it
+proc name {net layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
 # Draw the rail, ties, load, calibration switch and shields that every row has
 proc row_base {y0 gate_line} {
     global width
@@ -101,15 +107,17 @@ proc row_base {y0 gate_line} {
 }
 
 # Draw a pixel: follower, sink and select switch beside the load
-proc pixel {y0 cal sel pd} {
+proc pixel {y0 cal sel pd instance} {
     global width
     row_base $y0 $cal
 
     # pd to the follower gate
     rect metal1 28.5 [expr {$y0 + 1.1}] 32.3 [expr {$y0 + 1.4}]
     rect metal1 29.9 [expr {$y0 + 1.1}] 32.3 [expr {$y0 + 1.955}]
-    if {$pd ne ""} {
+    if {[string match xpix* $instance]} {
         pin $pd metal1 15.0 [expr {$y0 + 1.1}] 15.4 [expr {$y0 + 1.4}]
+    } else {
+        name $pd metal1 15.0 [expr {$y0 + 1.1}] 15.4 [expr {$y0 + 1.4}]
     }
 
     # follower, 2 fingers of 2 um, drains on vdd
@@ -129,6 +137,7 @@ proc pixel {y0 cal sel pd} {
     rect metal1 31.0 [expr {$y0 + 4.0}] 31.26 [expr {$y0 + 4.8}]
     rect metal1 33.62 [expr {$y0 + 4.0}] 33.88 [expr {$y0 + 4.8}]
     rect metal1 31.0 [expr {$y0 + 4.5}] 41.28 [expr {$y0 + 4.8}]
+    name ${instance}_src metal1 36.5 [expr {$y0 + 4.5}] 36.9 [expr {$y0 + 4.8}]
 
     # select switch onto col
     mos pixel_select 41.565 [expr {$y0 + 4.8}]
@@ -162,11 +171,12 @@ snap internal
 
 # Place the park load at the foot, then the dummies around sixteen pixels
 row_base 0 park
-pixel $pitch "" "" ""
+name park_src metal1 15.0 1.1 15.4 1.4
+pixel $pitch "" "" pd_dummy_bottom xdummy_bottom
 for {set i 0} {$i < 16} {incr i} {
-    pixel [expr {$pitch * ($i + 2)}] cal$i sel$i pd$i
+    pixel [expr {$pitch * ($i + 2)}] cal$i sel$i pd$i xpix$i
 }
-pixel [expr {$pitch * 18}] "" "" ""
+pixel [expr {$pitch * 18}] "" "" pd_dummy_top xdummy_top
 
 # Run the column lines and the supply straps
 set top [expr {$pitch * $rows}]

@@ -1,13 +1,22 @@
-# Pixel column layout
+# Drawn blocks and their extractions
 
-MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := pixel_column
 
 .PHONY: layout layout-png
+.SECONDARY: $(foreach cell,$(DRAWN),build/layout/$(cell)_magic.spice)
 
-layout: build/layout/pixel_column.gds
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
 
-build/layout/pixel_column.gds: layout/pixel_column.tcl
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pixel_column.tcl </dev/null
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< </dev/null
+
+# Extract with Magic, then merge each device's fingers, which Magic lists one by one
+build/layout/%_magic.spice: build/layout/%.gds layout/extract.tcl
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/layout/$*_extract.log
+
+build/layout/%.spice: build/layout/%_magic.spice cells/%.sp mullion/extraction.py
+	$(PYTHON) -m mullion.extraction $* $< cells/$*.sp $@
 
 # Draw the layout picture for the documents
 layout-png: doc/pixel_column.png
