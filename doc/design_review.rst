@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reading and arithmetic, against the
 specification and the locked limits. A second review of the plan added cases 6 to 9, and a review
-of the landed netlists, benches and sequencer, before the core was drawn, added cases 10 to 12.
+of the landed netlists, benches and sequencer, before the core was drawn, added cases 10 to 12,
+and a review of the plan for the work beyond the specification added case 13.
 Each row gives the failing case that was worked through, its severity, the fix, and the test or run in
 this project that covers it.
 
@@ -135,3 +136,17 @@ this project that covers it.
      - ``flow`` bench, ``power_uw``: about 33 uW at 1.2 V and 25 C with the 4 MHz clock and 0.1
        transitions a clock on data nets, from the routed layout with its extracted parasitics.
        With the column's 0.36 mW the macro draws about 0.39 mW against 0.7 mW.
+   * - 13
+     - CI may run on two cores with two hours, so it must fit in 7,200 s of CPU. The clean-clone
+       run of the signed-off column took 17,350 s, because Magic lists every finger of the
+       nineteen loads as a device (532 of the core's 623) and every bench on the core pays for
+       them. Merging fingers redraws the fixed-seed mismatch, and a merge that dropped an
+       attofarad coupling onto pd would pass the sign-off's floor of half of Magic's
+       capacitance.
+     - moderate
+     - The project extracts the core with Magic itself and merges each device's fingers, with a
+       test that every net's capacitance and every coupling onto pd equal Magic's own
+       extraction. The co-simulated transients and the scan take a 25 ns step limit. Mismatch
+       samples are redrawn and hold their limits.
+     - ``tests/test_extraction.py``, and the CPU time of the clean-clone CI run recorded in the
+       README, which ``.ci/run`` holds to 7,200 s.

@@ -38,13 +38,16 @@ RUNS = [
 ]
 
 
-def run_bench(bench, options):
+def start_bench(bench, options):
+    """Start one bench; each writes its own folder, so the four run side by side."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *options]
     print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stdout, end="")
+    return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def read_figures(bench, output):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = re.match(rf"{bench} tt( mismatch)?: (.*)$", line)
         if match:
             # a figure printed more than once shows as a range; over mismatch samples the
@@ -64,8 +67,12 @@ def main():
     simulated = sources(CONFIG)
     rows = []
     missing = []
-    for bench, options, wanted in RUNS:
-        figures = run_bench(bench, options)
+    started = [(bench, wanted, start_bench(bench, options)) for bench, options, wanted in RUNS]
+    for bench, wanted, process in started:
+        output, _ = process.communicate()
+        print(f"--- {bench}")
+        print(output, end="")
+        figures = read_figures(bench, output)
         for name, label, unit in wanted:
             if name in figures:
                 rows.append((label, f"{figures[name]:.4g}", unit, bench, simulated[bench]))

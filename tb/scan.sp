@@ -278,7 +278,8 @@ alter vsel15 dc = $high
 alter vselb15 dc = 0
 
 * scan the scene
-tran 2n 49005n 0 10n
+* A 25 ns step limit moved no held sample by more than 0.3 uV against 10 ns.
+tran 2n 49005n 0 25n
 wrdata scan_{$name}_wave.txt v(strobe) v(out) v(vddd)
 echo "scan $name 15" >> scan.txt
 .endc

@@ -357,3 +357,30 @@ decks, took 3545 s with every figure equal to the last digit: its planted faults
 because the same model runs took up to twice as long as in the run before. The CI time stays on
 the pending list with these figures and a third: 3984 s for revision 3a15156 (2696 s and
 1185 s), whose decks differ from 5aa63df's by a comment and whose figures were again equal.
+
+## Magic listed every load finger as a device
+
+Magic's extraction of the core held 623 transistors where the schematic has 92, because it lists
+each of the 28 fingers of the nineteen loads as a device of its own (532 of the 623). Every
+Newton iteration of a column bench paid for them, and the sweep at tt took 125 s of analysis
+time. `make layout` now extracts the GDS with Magic itself, with the settings that `signoff`
+uses (flat, capacitance only, `cthresh 0`), and `mullion/extraction.py` merges every set of
+parallel fingers (same model, length, gate, bulk and channel nets) into one device with their
+summed width, finger count, junction areas and perimeters, turning each finger to the first
+one's orientation. Capacitors between the same two nets are added up and those of zero value
+dropped, as in `signoff`'s own netlist. The configurations take the result as the core's
+`extracted` netlist, which `signoff` matches against the schematic in LVS (92 devices, 54 ports).
+
+The inner nets of the core (each pixel's follower source, the dummies' pd nodes and the park
+load's source) are labelled in the layout with the schematic's flattened names, so both
+extractions name every net alike. `tests/test_extraction.py` runs `signoff extract` on the same
+GDS and checks that every net's total capacitance, every coupling onto a pd node, and the width,
+fingers and junctions on every net of every device kind equal those of Magic's own netlist.
+
+The merged sweep at tt took the same 20,182 Newton iterations in 35 s of analysis time against
+125 s, and `calrow` at tt 290 s against about 970 s. The outputs moved by 3.4 uV on average and
+by at most 36 uV, at the 10 pA points, where a pixel carries so little current that Newton's
+current tolerance (1 pA) leaves its node loose; every other point moved by under 3 uV. The kit draws
+mismatch for each instance, so the merged loads have the spread of their fingers averaged in
+threshold and mobility and the schematic's spread in length, and every fixed-seed sample is a
+new draw.
