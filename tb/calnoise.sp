@@ -9,7 +9,7 @@ shell rm -f calnoise_*.txt
 * the rows that the model reads, NOISE_ROWS in mullion/model_params.py
 foreach r 0 8 15
   * spectrum at out with 100 nA in the row
-  let high_point = 310 + $r
+  let high_point = 310 + 21 * $r
   alter vpoint dc = $&high_point
   noise v(out) vpoint dec 20 1k 1g
   setplot previous
@@ -18,7 +18,7 @@ foreach r 0 8 15
   setplot const
 
   * spectrum at out with 1 nA in the row
-  let low_point = 326 + $r
+  let low_point = 941 - 21 * $r
   alter vpoint dc = $&low_point
   noise v(out) vpoint dec 20 1k 1g
   setplot previous

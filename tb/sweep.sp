@@ -6,21 +6,50 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * point counter
-* One dc sweep of vpoint walks all 342 points, so that a point starts from the solution of the
+* One dc sweep of vpoint walks all 942 points, so that a point starts from the solution of the
 * one before wherever Newton can reach it from there. Row r owns points 20r to 20r+19 (the last
 * row only the first ten). Its photocurrent rises from 10 pA to 1 uA in half decades above
 * 100 pA at points 20r to 20r+9. The points after them, which are not read, take the row back
 * down to 10 pA, light the next row at 100 fA, 1 pA and 10 pA, select both rows and then the
-* next row alone. Points 310+r and 326+r are row r's 100 nA and 1 nA calibration points at dark.
-* Its ac value only serves as the input that a noise analysis must name. Every drive is a step
-* function of the point, so no signal reaches the circuit from it.
+* next row alone. Points 310+21r and 941-21r are row r's 100 nA and 1 nA calibration points at
+* dark, with rows 0 to 15 at 100 nA and then rows 15 to 0 at 1 nA. Its ac value only serves as
+* the input that a noise analysis must name. Every drive is a step function of the point, so no
+* signal reaches the circuit from it.
 vpoint point 0 dc 0 ac 1
 .func inside(x, first, last) {x > first - 0.5 && x < last + 0.5}
 
+* calibration handover
+* A calibration switch that carries current does not open from the point before, because the
+* model has no voltage limiting and the 3.3 V gate step throws Newton far off. The twenty points
+* after a calibration point light its row and the next one together up to 1 mA, close the next
+* switch as both rows are selected, and open the old switch as the old row is deselected. At
+* 1 mA both pixel nodes sit within a few millivolts of calline, so the old switch opens with
+* almost no current. Both rows then go dark through 10 uA. The steps above 1 nA are half decades,
+* because decade steps of the row on calline fell back in the 1 nA block of an ss_cold mismatch
+* sample.
+.func handover(x, start) {1e-13 * inside(x, start + 1, start + 1)
++ + 1e-12 * inside(x, start + 2, start + 2)
++ + 1e-11 * inside(x, start + 3, start + 3)
++ + 1e-10 * inside(x, start + 4, start + 4)
++ + 1e-9 * inside(x, start + 5, start + 5)
++ + 3.16227766e-9 * inside(x, start + 6, start + 6)
++ + 1e-8 * inside(x, start + 7, start + 7)
++ + 3.16227766e-8 * inside(x, start + 8, start + 8)
++ + 1e-7 * inside(x, start + 9, start + 9)
++ + 3.16227766e-7 * inside(x, start + 10, start + 10)
++ + 1e-6 * inside(x, start + 11, start + 11)
++ + 3.16227766e-6 * inside(x, start + 12, start + 12)
++ + 1e-5 * (inside(x, start + 13, start + 13) + inside(x, start + 20, start + 20))
++ + 3.16227766e-5 * inside(x, start + 14, start + 14)
++ + 1e-4 * inside(x, start + 15, start + 15)
++ + 3.16227766e-4 * inside(x, start + 16, start + 16)
++ + 1e-3 * inside(x, start + 17, start + 19)}
+
 * convergence
-* Each calibration point falls back to gmin stepping, because turning off a switch that carries
-* the generator's current throws Newton far off. Those fallbacks start with no plain iteration
-* and step gmin down in larger factors, which takes about 520 iterations instead of 760.
+* The first calibration point and the change of hi still fall back to gmin stepping, because the
+* park load and the generator's 100 nA replica move between no current and the full current, and
+* no photocurrent can hold them. Those fallbacks start with no plain iteration and step gmin down
+* in larger factors, which takes about 520 iterations instead of 760.
 .option noopiter gminfactor=1e5
 
 * row drive and photocurrent
@@ -33,14 +62,19 @@ vpoint point 0 dc 0 ac 1
 * and never jumps. A direct move failed at 70 C.
 .subckt sweep_row point pd sel_in sel_inb cal_in cal_inb index=0
 .param first = {20 * index}
+.param high = {310 + 21 * index}
+.param low = {941 - 21 * index}
+* handovers with the previous and the next row
+.param with_previous = {index > 0}
+.param with_next = {index < 15}
 bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 18, 309)})
-+ || inside(v(point), {310 + index}, {310 + index})
-+ || inside(v(point), {326 + index}, {326 + index}))
++ || inside(v(point), {max(high - 3, 310)}, {high + 18})
++ || inside(v(point), {low - 3}, {low + 18}))
 rsel sel_drive sel_in 2k
 bselb selb_drive 0 v = {vddd} - v(sel_drive)
 rselb selb_drive sel_inb 2k
-bcal cal_drive 0 v = {vddd} * (inside(v(point), {310 + index}, {310 + index})
-+ || inside(v(point), {326 + index}, {326 + index}))
+bcal cal_drive 0 v = {vddd} * (inside(v(point), {max(high - 3, 310)}, {high + 18})
++ || inside(v(point), {low - 3}, {low + 18}))
 rcal cal_drive cal_in 2k
 bcalb calb_drive 0 v = {vddd} - v(cal_drive)
 rcalb calb_drive cal_inb 2k
@@ -56,6 +90,8 @@ bphoto pd 0 i = (v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {fir
 + + 1e-7 * (inside(v(point), {first + 7}, {first + 7}) + inside(v(point), {first + 10}, {first + 10}))
 + + 3.16227766e-7 * inside(v(point), {first + 8}, {first + 8})
 + + 1e-6 * inside(v(point), {first + 9}, {first + 9}))
++ + {with_previous} * (handover(v(point), {high - 21}) + handover(v(point), {low}))
++ + {with_next} * (handover(v(point), {high}) + handover(v(point), {low - 21}))
 .ends sweep_row
 
 xrow0 point pd0 sel_in0 sel_inb0 cal_in0 cal_inb0 sweep_row index=0
@@ -76,9 +112,9 @@ xrow14 point pd14 sel_in14 sel_inb14 cal_in14 cal_inb14 sweep_row index=14
 xrow15 point pd15 sel_in15 sel_inb15 cal_in15 cal_inb15 sweep_row index=15
 
 * steering, park and hold
-* Park is on for the photocurrent points and off for the calibration points, hi is low only at
-* the 1 nA points, and sh always tracks.
-bhi hi_drive 0 v = {vddd} * (v(point) < 325.5)
+* Park is on for the photocurrent points and off for the calibration points, hi is low from the
+* first 1 nA point on, and sh always tracks.
+bhi hi_drive 0 v = {vddd} * (v(point) < 625.5)
 rhi hi_drive hi_in 2k
 bhib hib_drive 0 v = {vddd} - v(hi_drive)
 rhib hib_drive hi_inb 2k
@@ -99,22 +135,22 @@ shell rm -f sweep.txt sweep_col.txt
 set csnumprec = 10
 
 * walk every point and log the Newton iterations
-dc vpoint 0 341 1
+dc vpoint 0 941 1
 rusage time totiter
 
 * check that the sweep reached its last point
 let points = length(v(out))
-if points < 342
-  echo "sweep: stopped after $&points of 342 points"
+if points < 942
+  echo "sweep: stopped after $&points of 942 points"
   quit 1
 end
 
 * write each row's points at out and on the column line
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let high_out = v(out)[310 + $r]
-  let low_out = v(out)[326 + $r]
-  let high_col = v(xcolumn.col)[310 + $r]
-  let low_col = v(xcolumn.col)[326 + $r]
+  let high_out = v(out)[310 + 21 * $r]
+  let low_out = v(out)[941 - 21 * $r]
+  let high_col = v(xcolumn.col)[310 + 21 * $r]
+  let low_col = v(xcolumn.col)[941 - 21 * $r]
   echo "$r cal 1e-7 $&high_out" >> sweep.txt
   echo "$r cal 1e-9 $&low_out" >> sweep.txt
   echo "$r cal 1e-7 $&high_col" >> sweep_col.txt

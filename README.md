@@ -111,7 +111,7 @@ installed by `.ci/run`, and matplotlib only for `make plots`.
 
 To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
 with the sequencer in co-simulation, shows the buffer's phase margin and runs the real-number
-model on two mismatch samples, ending with a table (about 20 minutes):
+model on two mismatch samples, side by side, ending with a table (about 4 minutes on 8 cores):
 
     make typical
 
@@ -176,11 +176,20 @@ load, and each pd bar lies in Metal1 under a vss Metal2 strip beside the substra
 photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
 `doc/pixel_column.png` from the GDS.
 
+`make layout` also extracts the GDS with Magic (flat, capacitance only, every coupling kept)
+and merges each device's parallel fingers into one device with their summed width, finger
+count and junctions (`mullion/extraction.py`), because Magic lists every one of a load's 28
+fingers as a device. The result, `build/layout/pixel_column.spice`, is the core's `extracted`
+netlist in both configurations, and `signoff` matches it against the schematic in LVS. The
+inner nets (each pixel's follower source, the dummies' pd and the park load's source) carry
+labels with the schematic's flattened names, such as `xpix1_src`. `tests/test_extraction.py`
+checks that every net's capacitance and every coupling onto pd equal those of the extraction
+that `signoff extract` makes from the same GDS.
+
 ![Layout of the pixel column core, park load at the foot](doc/pixel_column.png)
 
-The wiring capacitance of pd and its couplings below were read from the extraction that
-`signoff extract signoff/pixel_column.toml` writes (`build/extracted/pixel_column.spice`), and
-they are the same in every pixel:
+The wiring capacitance of pd and its couplings below were read from the extraction, and they
+are the same in every pixel:
 
 | Net | Capacitance to pd |
 |---|---|

@@ -384,3 +384,52 @@ current tolerance (1 pA) leaves its node loose; every other point moved by under
 mismatch for each instance, so the merged loads have the spread of their fingers averaged in
 threshold and mobility and the schematic's spread in length, and every fixed-seed sample is a
 new draw.
+
+## The calibration points reached without gmin stepping
+
+Every calibration point of the sweep fell back to gmin stepping (above), about 16,600 of the
+20,182 Newton iterations of a run at tt. The walk now hands calibration from one row to the next
+through twenty points that are not read. The row under calibration and the next row are lit
+together from 100 fA up to 1 mA, in decades up to 1 nA and half decades above. At 1 mA the next
+row's switch closes with both rows selected, and the old switch opens as the old row is
+deselected. Both rows then go to 10 uA and to dark, where the next calibration point is read. At
+1 mA both pixel nodes sit within a few millivolts of calline and each switch can pass about ten
+times the generator's current, so the old switch opens carrying almost none of it, and a
+difference of -10 to +35 mV between the two rows' nodes (pixel mismatch is about 1 mV) still
+converged at tt. The 1 nA points now run from row 15 down to row 0, so that `hi` changes on
+row 15 alone. Row r's 100 nA and 1 nA points are points 310+21r and 941-21r of 942.
+
+Two fallbacks remain in each run: the first calibration point, where the park load's node goes
+from the full current to none, and the change of `hi`, where the generator's 100 nA replica
+does the same. No photocurrent can hold either node. Mismatch sample 1 at ss_cold has three more,
+because in that draw row 12's select level shifter falls back every time it turns on, even at
+10 pA in the photocurrent walk (the old deck showed it too). The fallbacks, iterations and
+analysis time of nominal runs, old walk against new, run side by side:
+
+| Corner | Fallbacks | Newton iterations | Analysis time |
+|---|---|---|---|
+| tt | 32 to 2 | 20,182 to 10,897 | 41.3 to 28.5 s |
+| ss_cold | 32 to 2 | 27,194 to 10,829 | 84.4 to 43.7 s |
+| ff_hot | 32 to 2 | 23,941 to 9,456 | 51.6 to 27.4 s |
+
+Every read point of `sweep.txt` and `sweep_col.txt` equals the old walk's to one step of the
+tenth digit (1 nV) at tt, ss_cold, ff_hot and at 70 C, and in three mismatch samples at ss_cold
+and at ff_hot. The spectra of the calibration-point noise runs agree to a relative 3e-9. The
+ways that did not work:
+
+1. Swapping at the calibration current. The next row was lit to 100 nA with its switch open, and
+   on one point its switch closed and the old one opened with the photocurrents exchanged, so no
+   pixel node moved. Closing converged in 32 iterations, but every opening still fell back,
+   because the opening switch still carries current and its gate step drives calline, a
+   high-impedance node, far off.
+2. Opening against a dark row with no current. The old row was lit until its node sat at
+   calline's level (about 30 to 40 uA at tt). The opening converged, but only within about -2 to
+   +9 mV of offset between the rows, because calline hangs on the other row's switch in
+   subthreshold saturation. That is too narrow for the switches' mismatch.
+3. Both rows lit to 1 mA in whole decades. This converged at the three nominal corners but left
+   18 fallbacks in ss_cold mismatch sample 1, where decade steps of the row on calline failed
+   between 100 nA and 10 uA in the 1 nA block. Half decades mended it. Going from 10 uA to 1 mA
+   in one step failed, and so did skipping the 10 nA decade on the way up.
+4. Opening park with or without row 0 lit first, and changing `hi` with the calibrating row at
+   99 nA or at 1 mA, always fell back. Closing the next row's switch just above 100 nA failed in
+   mismatch sample 1.
