@@ -194,6 +194,8 @@ a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. It measures 44.3 um 
 LVS. Each pd bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal3 over
 the load's vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and
 nothing from col or any other select line. You attach each photodiode to its labelled pd pin.
+The column's benches simulate the core as `make layout` extracts it: Magic's netlist of the GDS
+with every coupling kept and each device's fingers merged into one device.
 
 ![Layout of the pixel column core, drawn by make layout-png](pixel_column.png)
 
@@ -204,7 +206,8 @@ the sequencer (`calrow`) and the readout scan were run once, outside CI, where t
 fast and hot at 2.97 V (ff_hot_low), slow and cold at 3.63 V (ss_cold_high), slow transistors
 with fast passives (ss_bcs), and fast transistors with slow passives (ff_wcs). The run was
 `make crossings` (`signoff sim scripts/crossings.toml ...`) on the extracted core, and no row
-was missed. Each figure is the worst of the four crossings.
+was missed. That run took Magic's extraction with every load finger as a device of its own, and
+it was not repeated on the merged extraction that the signed-off rows now use. Each figure is the worst of the four crossings.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
