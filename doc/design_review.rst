@@ -146,7 +146,9 @@ this project that covers it.
      - moderate
      - The project extracts the core with Magic itself and merges each device's fingers, with a
        test that every net's capacitance and every coupling onto pd equal Magic's own
-       extraction. The co-simulated transients and the scan take a 25 ns step limit. Mismatch
-       samples are redrawn and hold their limits.
-     - ``tests/test_extraction.py``, and the CPU time of the clean-clone CI run recorded in the
-       README, which ``.ci/run`` holds to 7,200 s.
+       extraction. The sweep hands calibration from row to row without gmin stepping, and the
+       co-simulated transients and the scan take a 25 ns step limit. Mismatch samples are
+       redrawn and hold their limits.
+     - ``tests/test_extraction.py``, and the CPU time of the clean-clone CI run, which
+       ``.ci/run`` holds to 7,200 s: 4,758 s (871 s of wall time on 8 cores) for revision
+       fac082d, with SIGNOFF PASS on both configurations.

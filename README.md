@@ -45,38 +45,40 @@ against at least 40, on the extraction. Its area is 8425.4 um2 (44.3 um by 190.2
 planted layout fault is caught by LVS. Its verdict in that run was SIGNOFF PASS.
 
 Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
-simulates its extraction from the layout, with the other blocks as schematics. The buffer's
+simulates its extraction from the layout (Magic's, with each device's fingers merged), with the
+other blocks as schematics. The buffer's
 phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
 from those blocks' schematics, because they are not drawn yet. The model rows come from the
 real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
-OpenROAD flow. The Simulated column below says which. Each figure below was made by the `signoff run signoff/mullion.toml` of the clean-clone CI run
-of revision 5aa63df (exit 0, both configurations SIGNOFF PASS); later revisions changed only
-documents, the scripts that write their tables, and the pending list. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
-ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed samples.
+OpenROAD flow. The Simulated column below says which. Each figure below was made by the
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision fac082d (exit 0, both
+configurations SIGNOFF PASS); later revisions changed only documents and a comment. The corners
+are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
+the worst of their fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.009773 | % | ss_cold sample 1 | extracted core | pass |
-| fpn_uncalibrated | printed only | 17.55 | % |  | extracted core | stretch |
-| slope | >= 40 | 46.11 | mV/decade | ss_cold | extracted core | pass |
-| accuracy | <= 10 | 0.8497 | % | ff_hot | extracted core | pass |
-| law_10pA | <= 10 | 7.961 | % |  | extracted core | stretch |
-| settling | <= 1 | 0.206 | mV | ss_cold | extracted core | pass |
+| fpn | <= 1.5 | 0.009529 | % | ss_cold sample 4 | extracted core | pass |
+| fpn_uncalibrated | printed only | 20.3 | % |  | extracted core | stretch |
+| slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
+| accuracy | <= 10 | 0.8506 | % | ff_hot | extracted core | pass |
+| law_10pA | <= 10 | 8.092 | % |  | extracted core | stretch |
+| settling | <= 1 | 0.199 | mV | tt | extracted core | pass |
 | phase_margin | >= 55 | 77.88 | deg | ff_hot | schematic | pass |
 | noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted core | pass |
 | calrow_strobes | = 32 | 32 |  | tt | extracted core | pass |
 | calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
-| calrow_settled | <= 0.1 | 0.006429 | mV | ff_hot | extracted core | pass |
+| calrow_settled | <= 0.1 | 0.006338 | mV | ff_hot | extracted core | pass |
 | calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
 | power | <= 0.7 | 0.3605 | mW | tt | extracted core | pass |
-| column_function | <= 10 | 0.551 | % | tt | extracted core | pass |
-| fpn_model | <= 2 | 0.7756 | % | ss_cold sample 3 | model | pass |
+| column_function | <= 10 | 0.5658 | % | tt | extracted core | pass |
+| fpn_model | <= 2 | 0.7772 | % | ss_cold sample 1 | model | pass |
 | calibration_time | <= 2 | 1.697 | ms | tt sample 1 | model | pass |
-| model_agreement | <= 2 | 0.05721 | mV | ff_hot sample 1 | model | pass |
+| model_agreement | <= 2 | 0.05454 | mV | ff_hot sample 1 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
 | flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
@@ -85,11 +87,12 @@ ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed s
 | generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | schematic | pass |
 | generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
 | generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
-| accuracy_mismatch | <= 10 | 2.402 | % | ff_hot sample 3 | extracted core | pass |
-| scan_coupling | <= 1 | 0.2646 | % | ff_hot scene=1 | extracted core | pass |
+| accuracy_mismatch | <= 10 | 2.751 | % | ss_cold sample 4 | extracted core | pass |
+| scan_coupling | <= 1 | 0.266 | % | tt scene=1 | extracted core | pass |
 | level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
-| model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 1 | model | pass |
-| model_reproduces_sweep | <= 0.01 | 6.549e-06 | % | ss_cold sample 1 | model | pass |
+| model_noise | >= -10 and <= 10 | 3.785 | % | ss_cold sample 3 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 8.586e-06 | % | ss_cold sample 1 | model | pass |
+| fpn_model_tt | <= 2 | 0.7716 | % | tt sample 1 | model | pass |
 
 Verdict of that run: PASS.
 
@@ -224,12 +227,12 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI wall time: 2988 s for `.ci/run` in a fresh clone of revision 5aa63df on 8 cores with an
-empty HOME (2155 s of it the specification check and 754 s the planted faults), and 3545 s for
-a fresh clone of revision 549a1e7, whose decks are the same and whose figures were equal to the
-last digit (2225 s and 1235 s; the same model runs took up to twice as long), and 3984 s for
-revision 3a15156, again with the same figures (2696 s and 1185 s). All three are past the
-30-minute aim, and the spread between them is the machine's speed on the same decks. The sixteen-row sweep, run 36 times for the mismatch and temperature rows and
-once more inside each of the model bench's nine runs, is about half of the simulation time, and
-most of each sweep is its 32 calibration points, which fall back to gmin stepping; the attempts
-to remove those fallbacks are in `doc/design_notes.md`.
+CI time: the clean-clone `.ci/run` of revision fac082d on 8 cores with an empty HOME took 871 s
+of wall time and 4,758 s of CPU (4,710 s user and 48 s system), against 7,200 s of CPU, which
+is what two cores give in two hours. `.ci/run` prints its CPU time at the end and fails past
+7,200 s. The run before it, of revision 1f5be2d, took 1,539 s and 6,964 s of CPU, because its
+planted model fault reran the model at every corner (about 1,200 s of CPU) and because the
+machine ran slower: its specification check took 776 s of wall time against 608 s. The run of
+revision 55f1c24, before the core's extraction merged its fingers and the sweep's calibration
+points stopped falling back to gmin stepping, took 17,350 s of CPU. The cuts are in
+`doc/design_notes.md`.

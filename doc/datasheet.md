@@ -74,23 +74,23 @@ real-number model, from the RTL or from the routed sequencer.
 
 | Parameter | Row | Min | Typ | Max | Limit | Unit | Simulated |
 |---|---|---|---|---|---|---|---|
-| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003918 | 0.006304 | 0.009773 | <= 1.5 | % | extracted core |
-| FPN before calibration, printed only | fpn_uncalibrated | 9.626 | 14.65 | 19.87 | printed only | % | extracted core |
-| logarithmic slope at the buffer output, smallest of the sixteen pixels | slope | 46.11 | 51.12 | 58.64 | >= 40 | mV/decade | extracted core |
-| calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6173 | 0.7136 | 0.8497 | <= 10 | % | extracted core |
-| logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.802 | 7.495 | 7.961 | <= 10 | % | extracted core |
-| buffer output error 1 us after row select, worst of both step directions | settling | 0.176 | 0.202 | 0.206 | <= 1 | mV | extracted core |
+| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003418 | 0.00614 | 0.009529 | <= 1.5 | % | extracted core |
+| FPN before calibration, printed only | fpn_uncalibrated | 10.62 | 16.21 | 21.88 | printed only | % | extracted core |
+| logarithmic slope at the buffer output, smallest of the sixteen pixels | slope | 46.12 | 51.12 | 58.64 | >= 40 | mV/decade | extracted core |
+| calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6184 | 0.7146 | 0.8506 | <= 10 | % | extracted core |
+| logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.944 | 7.632 | 8.092 | <= 10 | % | extracted core |
+| buffer output error 1 us after row select, worst of both step directions | settling | 0.176 | 0.199 | 0.199 | <= 1 | mV | extracted core |
 | buffer loop phase margin into 1 pF | phase_margin | 77.88 | 85.4 | 91.73 | >= 55 | deg | schematic |
-| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 141 | 147.2 | 154 | <= 500 | uV rms | extracted core |
+| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 141 | 147.3 | 154 | <= 500 | uV rms | extracted core |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted core |
 | slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.11 | 58.67 | >= 40 | mV/decade | extracted core |
-| change between the first and last eight strobes of a calibration point | calrow_settled | 0.001453 | 0.00325 | 0.006429 | <= 0.1 | mV | extracted core |
+| change between the first and last eight strobes of a calibration point | calrow_settled | 0.00147 | 0.003275 | 0.006338 | <= 0.1 | mV | extracted core |
 | one row's calibration sequence from reset release, a sixteenth of 2 ms | calrow_time | 106.6 | 106.6 | 106.6 | <= 125 | us | extracted core |
 | power | power | 0.3605 | 0.3605 | 0.3605 | <= 0.7 | mW | extracted core |
-| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.551 | 0.551 | 0.551 | <= 10 | % | extracted core |
-| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7566 | 0.7672 | 0.7756 | <= 2 | % | model |
+| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5658 | 0.5658 | 0.5658 | <= 10 | % | extracted core |
+| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7576 | 0.7674 | 0.7772 | <= 2 | % | model |
 | all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.697 | 1.697 | 1.697 | <= 2 | ms | model |
-| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03605 | 0.03727 | 0.05721 | <= 2 | mV | model |
+| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03488 | 0.03613 | 0.05454 | <= 2 | mV | model |
 | logic_bench | logic_bench | 0 | 0 | 0 | <= 0 |  | RTL |
 | logic_reset | logic_reset | 0 | 0 | 0 | <= 0 |  | RTL |
 | flow_violations | flow_violations | 0 | 0 | 0 | <= 0 |  | routed sequencer |
@@ -99,11 +99,12 @@ real-number model, from the RTL or from the routed sequencer.
 | 100 nA output against nominal, into a pixel-like load | generator_100n | -1.11e-14 | -1.11e-14 | 0.005 | >= -1 and <= 1 | % | schematic |
 | 1 nA output against nominal, into a pixel-like load | generator_1n | -0.0956 | 0.033 | 0.239 | >= -1 and <= 1 | % | schematic |
 | error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -3.02 | -0.1545 | 2.795 | >= -5 and <= 5 | % | schematic |
-| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.7259 | 1.584 | 2.402 | <= 10 | % | extracted core |
-| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2462 | 0.264 | 0.2646 | <= 1 | % | extracted core |
+| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.8269 | 1.53 | 2.751 | <= 10 | % | extracted core |
+| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2451 | 0.266 | 0.266 | <= 1 | % | extracted core |
 | slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.122 | 1.254 | 1.53 | <= 20 | ns | schematic |
-| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.542 | 3.687 | 3.796 | >= -10 and <= 10 | % | model |
-| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 7.703e-07 | 1.912e-06 | 6.549e-06 | <= 0.01 | % | model |
+| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.525 | 3.688 | 3.785 | >= -10 and <= 10 | % | model |
+| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 1.711e-06 | 5.101e-06 | 8.586e-06 | <= 0.01 | % | model |
+| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.767 | 0.7674 | 0.7716 | <= 2 | % | model |
 
 <!-- end of characteristics -->
 

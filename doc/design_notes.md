@@ -433,3 +433,54 @@ ways that did not work:
 4. Opening park with or without row 0 lit first, and changing `hi` with the calibrating row at
    99 nA or at 1 mA, always fell back. Closing the next row's switch just above 100 nA failed in
    mismatch sample 1.
+
+## CI past the CPU of two cores
+
+CI may run on a machine with two cores and has two hours, so `.ci/run` must stay within 7,200 s
+of CPU (user plus system). The clean-clone run of the signed-off column took 17,350 s. Three cuts
+were kept, none of which changes a row, corner, sample, point or solver tolerance:
+
+1. The core's own extraction with merged fingers (above), which makes every bench on the core
+   about three times faster (sweep at tt 125 to 35 s of analysis, `calrow` at tt about 970 to
+   290 s, the model bench about 205 to 60 s a run).
+2. The calibration handover of the sweep (above), which halves the sweep's Newton iterations in
+   the sweep bench and in every model run.
+3. A step limit of 25 ns instead of 10 ns in `calrow`, `column` and the scan's three frames. At
+   tt `calrow` went from 290 to 205 s and `column` from 475 to 321 s, and no held sample of
+   either, nor of the scan, moved by more than 0.3 uV (0.26 uV in `calrow` and `column`). The
+   figures moved as little: calrow slope 51.10864 to 51.10856 mV/decade, drift 3.2475 to
+   3.275 uV, column error 0.56592 to 0.56577 %, scan error 0.0590 to 0.0592 mV. A limit of 50 ns
+   ran no faster than 25 ns, because the clock's edges then set the step.
+
+Tried and not kept: `noopiter` and `gminfactor=1e5` for the scan's 24 static operating points,
+which took the static part at tt from about 74 to 59 s beside other runs, too little to be told
+from the load.
+
+The first clean-clone run with these cuts failed its planted model fault. The fault drew the
+dummies' calibration tie on vdd in the layout alone, and `signoff` refuses a project's own
+extraction that does not match the schematic, so every faulty run gave no figure. The fault now
+ties the dummies' calibration lines to vdd in the schematic and the layout alike, a slip in the
+design that LVS cannot see and the model must. The faulty column's sweep falls back to gmin
+stepping about 45 times a model run, and its nine model runs at every corner took about
+1,200 s of CPU, which left the whole run at 6,964 s, within 236 s of the budget. The fault is
+now judged by the project row `fpn_model_tt`, the typical corner's share of `fpn_model`, on
+three runs. The clean-clone run of revision fac082d then took 4,758 s of CPU and 871 s of wall time on
+8 cores, with SIGNOFF PASS on both configurations. Its specification check ran in 608 s of wall
+time against 776 s for the same runs in the run before, so the machine's speed alone moves the
+total by several hundred seconds.
+
+Figures of the nominal runs against the run before the cuts, where they moved: the 10 pA points
+of the sweep by 30 to 36 uV at out (law_10pA 7.495 to 7.632 % at tt and 70 C, 7.961 to 8.092 %
+at ff_hot), the worst settling error from 0.206 to 0.199 mV (7 uV), and column_function from
+0.551 to 0.566 % (about 3 uV). Every other nominal figure moved by less than 10 uV at out. The
+mismatch samples are redrawn, and each holds its limit. Worst figures, before and after:
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| fpn | <= 1.5 % | 0.009773 | 0.009529 |
+| fpn_uncalibrated | printed only | 19.87 % | 21.88 % |
+| accuracy_mismatch | <= 10 % | 2.402 | 2.751 |
+| fpn_model | <= 2 % | 0.7756 | 0.7772 |
+| model_agreement | <= 2 mV | 0.05721 | 0.05454 |
+| model_noise | +-10 % | 3.796 | 3.785 |
+| model_reproduces_sweep | <= 0.01 % | 6.549e-06 | 8.586e-06 |
