@@ -216,7 +216,7 @@ the `scan` bench measures.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block |
-| `layout/` | the Magic script of the drawn pixel column |
+| `layout/` | the Magic scripts of the drawn pixel column and of its extraction |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model of the column and its testbench |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
