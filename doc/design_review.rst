@@ -151,4 +151,4 @@ this project that covers it.
        redrawn and hold their limits.
      - ``tests/test_extraction.py``, and the CPU time of the clean-clone CI run, which
        ``.ci/run`` holds to 7,200 s: 4,758 s (871 s of wall time on 8 cores) for revision
-       fac082d, with SIGNOFF PASS on both configurations.
+       fac082d and 4,421 s for 3a047cc, with SIGNOFF PASS on both configurations.

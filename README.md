@@ -53,8 +53,9 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision fac082d (exit 0, both
-configurations SIGNOFF PASS); later revisions changed only documents and a comment. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI runs of revisions fac082d and 3a047cc,
+which gave every figure equal (exit 0, both configurations SIGNOFF PASS); later revisions
+changed only comments in the configurations. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -227,10 +228,10 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical` and `make plots` |
 
-CI time: the clean-clone `.ci/run` of revision fac082d on 8 cores with an empty HOME took 871 s
-of wall time and 4,758 s of CPU (4,710 s user and 48 s system), against 7,200 s of CPU, which
+CI time: the clean-clone `.ci/run` of revision 3a047cc on 8 cores with an empty HOME took 892 s
+of wall time and 4,421 s of CPU (4,374 s user and 47 s system), against 7,200 s of CPU, which
 is what two cores give in two hours. `.ci/run` prints its CPU time at the end and fails past
-7,200 s. The run before it, of revision 1f5be2d, took 1,539 s and 6,964 s of CPU, because its
+7,200 s. The run of revision fac082d, with the same decks, took 871 s and 4,758 s. The run before it, of revision 1f5be2d, took 1,539 s and 6,964 s of CPU, because its
 planted model fault reran the model at every corner (about 1,200 s of CPU) and because the
 machine ran slower: its specification check took 776 s of wall time against 608 s. The run of
 revision 55f1c24, before the core's extraction merged its fingers and the sweep's calibration

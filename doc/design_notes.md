@@ -467,7 +467,8 @@ now judged by the project row `fpn_model_tt`, the typical corner's share of `fpn
 three runs. The clean-clone run of revision fac082d then took 4,758 s of CPU and 871 s of wall time on
 8 cores, with SIGNOFF PASS on both configurations. Its specification check ran in 608 s of wall
 time against 776 s for the same runs in the run before, so the machine's speed alone moves the
-total by several hundred seconds.
+total by several hundred seconds. A last clean-clone run, of revision 3a047cc (documents only changed), took
+4,421 s of CPU and 892 s of wall time, with every figure equal.
 
 Figures of the nominal runs against the run before the cuts, where they moved: the 10 pA points
 of the sweep by 30 to 36 uV at out (law_10pA 7.495 to 7.632 % at tt and 70 C, 7.961 to 8.092 %
