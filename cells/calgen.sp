@@ -1,5 +1,5 @@
 * Calibration current generator
-.subckt calgen vdd vss iref calline hi hi_b
+.subckt calgen vdd vss iref calline hi hi_b ref_line
 
 * 1 uA to 100 nA, nMOS cascode mirror
 * Unit 2 um / 40 um sits near inversion coefficient 8, where 1 mV of threshold offset moves the
@@ -38,18 +38,17 @@ xc_out4 cs3 mc vss vss sg13_hv_nmos w=4u l=28u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xc_oc x1 nc nc1 vss sg13_hv_nmos w=4u l=7u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output steering
-* Both outputs always flow, into calline or into a replica of a pixel with its calibration
-* switch, so neither mirror starts from cut-off. Each replica holds the idle output at the level
-* that calline takes when that output is switched to it, so steering moves no charge onto the
-* pixel and no step onto the 1 nA cascode stack, whose inner nodes settle slowly at 1 nA.
+* Both outputs always flow, into calline or into a pixel-like load with its calibration switch,
+* so neither mirror starts from cut-off. Each load holds the idle output at the level that
+* calline takes when that output is switched to it, so steering moves no charge onto the pixel
+* and no step onto the 1 nA cascode stack, whose inner nodes settle slowly at 1 nA. The idle
+* 1 nA goes out on ref_line to the core's 1 nA reference row.
 xs_hi_cal calline hi x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_hi_dump dump100 hi_b x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_lo_cal calline hi_b x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xs_lo_dump dump1 hi x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs_lo_dump ref_line hi x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica pixels, the pixel's own load and calibration switch
+* replica of a pixel, its own load and calibration switch
 xrep_load100 vdd vdd rep100 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
 xrep_switch100 rep100 vdd dump100 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrep_load1 vdd vdd rep1 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
-xrep_switch1 rep1 vdd dump1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends calgen

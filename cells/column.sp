@@ -6,7 +6,7 @@
 + sel_inb15 cal_in0 cal_in1 cal_in2 cal_in3 cal_in4 cal_in5 cal_in6 cal_in7 cal_in8 cal_in9 cal_in10
 + cal_in11 cal_in12 cal_in13 cal_in14 cal_in15 cal_inb0 cal_inb1 cal_inb2 cal_inb3 cal_inb4 cal_inb5
 + cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13 cal_inb14 cal_inb15
-+ hi_in hi_inb sh_in sh_inb park_in park_inb
++ hi_in hi_inb sh_in sh_inb park_in park_inb ref_sel_in0 ref_sel_in1 ref_sel_inb0 ref_sel_inb1
 
 * level shifters
 xdrivers vdd vss vddd sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 sel_in7 sel_in8
@@ -17,16 +17,18 @@ xdrivers vdd vss vddd sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 se
 + cal_inb4 cal_inb5 cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13
 + cal_inb14 cal_inb15 hi_in hi_inb sh_in sh_inb park_in park_inb sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8
-+ cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi hi_b sh sh_b park drivers
++ cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi hi_b sh sh_b park ref_sel_in0 ref_sel_in1
++ ref_sel_inb0 ref_sel_inb1 ref_sel0 ref_sel1 drivers
 
 * pixel array
 xarray vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 col calline
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal0 cal1
-+ cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 park vbn pixel_column
++ cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 park vbn ref_sel0
++ ref_sel1 ref_line pixel_column
 
 * bias, generator and readout
 xbias vdd vss ibias vbn ibuf colload
-xgen vdd vss iref calline hi hi_b calgen
+xgen vdd vss iref calline hi hi_b ref_line calgen
 xhold vdd vss col held sh sh_b sample_hold
 xbuffer vdd vss held out ibuf buffer
 
@@ -48,6 +50,8 @@ cwsel12 sel12 vss 5f
 cwsel13 sel13 vss 5f
 cwsel14 sel14 vss 5f
 cwsel15 sel15 vss 5f
+cwref_sel0 ref_sel0 vss 5f
+cwref_sel1 ref_sel1 vss 5f
 cwcal0 cal0 vss 5f
 cwcal1 cal1 vss 5f
 cwcal2 cal2 vss 5f
@@ -70,6 +74,8 @@ cwhi_b hi_b vss 15f
 cwsh sh vss 15f
 cwsh_b sh_b vss 15f
 cwpark park vss 15f
+* The 1 nA reference line runs about 50 um from the generator to the foot of the core.
+cwref_line ref_line vss 5f
 * vbn runs the column height, 450 um of Metal2, beside vss.
 cwvbn vbn vss 45f
 .ends column

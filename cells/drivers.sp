@@ -7,7 +7,8 @@
 + cal_inb4 cal_inb5 cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13
 + cal_inb14 cal_inb15 hi_in hi_inb sh_in sh_inb park_in park_inb sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8
-+ cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi hi_b sh sh_b park
++ cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi hi_b sh sh_b park ref_sel_in0 ref_sel_in1
++ ref_sel_inb0 ref_sel_inb1 ref_sel0 ref_sel1
 
 * row select
 xsel0 vdd vss vddd sel_in0 sel_inb0 sel0 levelshift
@@ -61,5 +62,9 @@ xsh_bp sh_b sh_shifted vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p p
 
 * calibration line park
 xpark vdd vss vddd park_in park_inb park levelshift
+
+* reference row select
+xref_sel0 vdd vss vddd ref_sel_in0 ref_sel_inb0 ref_sel0 levelshift
+xref_sel1 vdd vss vddd ref_sel_in1 ref_sel_inb1 ref_sel1 levelshift
 
 .ends

@@ -2,6 +2,7 @@
 .subckt pixel_column vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + col calline sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 park vbn
++ ref_sel0 ref_sel1 ref_line
 
 * pixels
 xpix0 vdd vss pd0 col calline sel0 cal0 vbn pixel
@@ -27,8 +28,11 @@ xpix15 vdd vss pd15 col calline sel15 cal15 vbn pixel
 xdummy_top vdd vss pd_dummy_top col calline vss vss vss pixel
 xdummy_bottom vdd vss pd_dummy_bottom col calline vss vss vss pixel
 
-* park load
-* Same device as a pixel load, so calline rests at a pixel's level and the generator stays saturated.
-xpark_load vdd vdd park_src vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
-xpark park_src park calline vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* reference rows
+* Each is a pixel without a photodiode, read like a pixel row, so every frame sees the column's
+* common drift with temperature and supply. The 100 nA row is the park load: park closes its
+* switch onto calline whenever no row calibrates, and calline then carries the 100 nA output.
+* The 1 nA row takes the generator's 1 nA output on its own line, with its switch always on.
+xref100 vdd vss ref100 col calline ref_sel0 park vbn pixel
+xref1 vdd vss ref1 col ref_line ref_sel1 vdd vbn pixel
 .ends pixel_column

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and arithmetic, against the
 specification and the locked limits. A second review of the plan added cases 6 to 9, and a review
 of the landed netlists, benches and sequencer, before the core was drawn, added cases 10 to 12,
-and a review of the plan for the work beyond the specification added case 13.
+and a review of the plan for the work beyond the specification added case 13. A review of the
+drawn core, the model and the flow added cases 14 and 15, and the review of the plan for drift
+tracking added cases 16 to 18.
 Each row gives the failing case that was worked through, its severity, the fix, and the test or run in
 this project that covers it.
 
@@ -152,3 +154,59 @@ this project that covers it.
      - ``tests/test_extraction.py``, and the CPU time of the clean-clone CI run, which
        ``.ci/run`` holds to 7,200 s: 4,758 s (871 s of wall time on 8 cores) for revision
        fac082d and 4,421 s for 3a047cc, with SIGNOFF PASS on both configurations.
+   * - 14
+     - Calibrated at 27 C, a die 1.5 K warmer reads 100 pA 2.37 mV higher at col (+1.58 mV/K
+       against -22.2 mV per e-fold), which the fit inverts to 89.9 pA, the whole 10 % limit.
+       The drift is common to the column, so no FPN row sees it, and every bench calibrates and
+       reads at one temperature.
+     - serious
+     - Two reference rows, pixels without a photodiode that carry the generator's 100 nA and
+       1 nA, are read in every frame, and the correction code moves each pixel's calibration
+       points by their change since the baseline.
+     - ``sweep`` at every corner with ten mismatch samples: after its calibration points and
+       reference baseline it moves the die 20 K and vdd 100 mV and reads every pixel and both
+       reference rows again (row ``drift_accuracy``, at most 10 %; ``drift_uncorrected``
+       printed beside it). ``tests/test_drift.py`` for the correction code.
+   * - 15
+     - The load's gate and drain sit on vdd, so col follows vdd at about 0.75 V/V, 3.4 % of
+       current per mV. A 3 mV shift between calibration and readout uses the whole accuracy,
+       and every bench holds vdd constant from reset release to the last strobe.
+     - serious
+     - The same reference rows, on the same vdd.
+     - The 100 mV move of ``drift_accuracy``, and the ``column`` bench, which steps vdd by 3 mV
+       after cal_done and prints the corrected error frame by frame at N = 4 frames averaged.
+   * - 16
+     - During each 1 nA point the 1 nA reference row gets no current for 82 us, rises 88 to
+       104 mV and takes about 40 us to return within 0.1 mV. A baseline read right after the
+       last row, or a first frame at cal_done, would be tens of millivolts off.
+     - serious
+     - A reference phase after the last row, with every calibration switch open and ``hi``
+       and ``park`` high, waits 160 clocks before the baseline strobes and has its own
+       counter. cal_done rises after it, 7204 clocks (1.80 ms) after reset release.
+     - ``calrow`` at every corner runs row 0, the reference phase and two frames, the second
+       100.5 us after the last baseline strobe, and holds every baseline strobe within 0.1 mV
+       of the same row's read in that frame (row ``reference_settled``: 0.012 to 0.026 mV).
+       The sequencer's self-checking bench and reset test check the phase clock by clock, and
+       the model carries it (``calibration_time``).
+   * - 17
+     - One reference strobe carries about 0.18 mV of noise, which extrapolation to 100 pA and
+       1 uA turns into 1.1 to 1.3 % of current, frozen for the whole session if the baseline is
+       a single strobe. Averaging frames to quiet the running correction also delays a supply
+       step by as many frames.
+     - moderate
+     - The baseline is the mean of 32 strobes of each reference row. They are taken in 32
+       pairs of readout slots, so each is held 750 ns after select like a frame's read (a read
+       after a long selection sat 0.17 mV away from a frame's). The frame count is the
+       caller's, and the datasheet gives its noise and step recovery.
+     - ``calrow`` prints the baseline's scatter (``ref_scatter_mv``), the model prints the
+       noise of one reference strobe and of the 32-strobe mean over 200 draws
+       (``baseline_strobe_mv``, ``baseline_scatter_mv``), and ``column`` prints the corrected
+       error of every frame around a 3 mV step of vdd.
+   * - 18
+     - With drift tracking every calibrated current is referred to the generator and so to
+       iref. A change of iref between calibration and readout moves every current one to one,
+       and an on-chip reference drifting 0.2 %/K uses 4 % of the accuracy in 20 K.
+     - moderate
+     - The datasheet states the change of iref that the accuracy allows (5 %).
+     - ``scripts/iref_drift.sh``, run once outside CI: the drift walk with iref 5 % higher and
+       5 % lower after calibration, at every corner without mismatch.

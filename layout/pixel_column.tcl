@@ -2,7 +2,7 @@
 
 set pitch 10.0
 set width 44.3
-set rows 19
+set rows 20
 
 # Draw each device once in its own cell, since the generator draws at the origin
 proc device {name w l nf topc botc viasrc viadrn} {
@@ -87,7 +87,7 @@ proc row_base {y0 gate_line} {
     rect metal2 2.4 [expr {$y0 + 1.9}] 2.8 [expr {$y0 + 9.45}]
     via via2 2.45 [expr {$y0 + 8.95}] 2.75 [expr {$y0 + 9.35}]
     rect metal3 0 [expr {$y0 + 8.9}] $width [expr {$y0 + 9.4}]
-    if {$gate_line ne ""} {
+    if {$gate_line ne "" && $gate_line ne "vdd"} {
         pin $gate_line metal3 0 [expr {$y0 + 8.9}] 0.5 [expr {$y0 + 9.4}]
     }
 
@@ -169,26 +169,34 @@ load pixel_column
 units microns
 snap internal
 
-# Place the park load at the foot, then the dummies around sixteen pixels
-row_base 0 park
-name park_src metal1 15.0 1.1 15.4 1.4
-pixel $pitch "" "" pd_dummy_bottom xdummy_bottom
+# Place the reference rows at the foot, then the dummies around sixteen pixels
+pixel 0 vdd ref_sel1 ref1 xref1
+pixel $pitch park ref_sel0 ref100 xref100
+pixel [expr {$pitch * 2}] "" "" pd_dummy_bottom xdummy_bottom
 for {set i 0} {$i < 16} {incr i} {
-    pixel [expr {$pitch * ($i + 2)}] cal$i sel$i pd$i xpix$i
+    pixel [expr {$pitch * ($i + 3)}] cal$i sel$i pd$i xpix$i
 }
-pixel [expr {$pitch * 18}] "" "" pd_dummy_top xdummy_top
+pixel [expr {$pitch * 19}] "" "" pd_dummy_top xdummy_top
+
+# Tie the 1 nA reference row's switch gate to the vdd strap
+via via3 8.5 8.95 10.5 9.35
 
 # Run the column lines and the supply straps
+# The 1 nA reference row's switch has a line of its own below calline. It stops short of the
+# row lines, because 0.1 fF from ref_sel1 lifted it 47 mV at select and held the 1 nA row 3 mV
+# off at the hold.
 set top [expr {$pitch * $rows}]
-rect metal2 0.3 0 1.3 $top
-rect metal2 39.4 $pitch 40.3 $top
-rect metal2 42.8 $pitch 43.8 $top
+rect metal2 0.3 0 1.3 2.0
+rect metal2 0.3 $pitch 1.3 $top
+rect metal2 39.4 0 40.3 $top
+rect metal2 42.8 0 43.8 $top
 rect metal4 8.0 0 11.0 $top
 rect metal4 20.0 0 23.0 $top
 
-pin calline metal2 0.3 0 1.3 0.5
-pin vbn metal2 39.4 $pitch 40.3 [expr {$pitch + 0.5}]
-pin col metal2 42.8 $pitch 43.8 [expr {$pitch + 0.5}]
+pin ref_line metal2 0.3 0 1.3 0.5
+pin calline metal2 0.3 $pitch 1.3 [expr {$pitch + 0.5}]
+pin vbn metal2 39.4 0 40.3 0.5
+pin col metal2 42.8 0 43.8 0.5
 pin vdd metal4 8.0 0 11.0 0.5
 pin vss metal4 20.0 0 23.0 0.5
 

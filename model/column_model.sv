@@ -7,6 +7,8 @@ module column_model #(
     input  logic [15:0] sel,
     input  logic [15:0] cal,
     input  logic        hi,
+    input  logic        park,
+    input  logic [1:0]  ref_sel,
     input  logic        sh,
     input  real         light,
     output real         col,
@@ -16,6 +18,9 @@ module column_model #(
 );
 
     localparam int ROWS = 16;
+    localparam int ALL_ROWS = ROWS + 2;
+    localparam int HIGH_REFERENCE = 16;
+    localparam int LOW_REFERENCE = 17;
     localparam int KNOTS = 6;
     localparam int HIGH = 0;
     localparam int LOW = 1;
@@ -25,28 +30,31 @@ module column_model #(
     // Parameter file
     real offset, gain, settle;
     real scenes[$];
-    real a[ROWS], b[ROWS], leak[ROWS], charge[ROWS];
+    real a[ALL_ROWS], b[ALL_ROWS], charge[ALL_ROWS];
+    real leak[ROWS];
     real deviation[ROWS][KNOTS];
     real generator[ROWS][2];
-    real offset_sigma[ROWS][2], pole_sigma[ROWS][2], pole_tau[ROWS][2], white_sigma[ROWS][2];
+    real reference_current[ALL_ROWS];
+    real offset_sigma[ALL_ROWS][2], pole_sigma[ALL_ROWS][2], pole_tau[ALL_ROWS][2], white_sigma[ALL_ROWS][2];
     bit  loaded = 1'b0;
 
-    // Pixel state
-    real current[ROWS];
-    real target[ROWS];
-    real updated[ROWS];
+    // Pixel and reference row state
+    real current[ALL_ROWS];
+    real target[ALL_ROWS];
+    real updated[ALL_ROWS];
 
     // Column and hold
     int  selected = -1;
+    logic [ALL_ROWS-1:0] selection;
     real hold_ns;
     bit  noisy;
     real draws[DRAWS];
 
     // Correlated noise, one offset and one process per row, point and draw
-    real wander[ROWS][2][DRAWS];
-    real pole[ROWS][2][DRAWS];
-    real last_hold[ROWS][2];
-    bit  pole_started[ROWS][2];
+    real wander[ALL_ROWS][2][DRAWS];
+    real pole[ALL_ROWS][2][DRAWS];
+    real last_hold[ALL_ROWS][2];
+    bit  pole_started[ALL_ROWS][2];
 
     integer seed = 1;
     bit     spare_ready = 1'b0;
@@ -65,7 +73,8 @@ module column_model #(
     string words[MAX_WORDS];
     int    word_count;
     bit    seen_readout, seen_settle;
-    bit    seen_pixel[ROWS], seen_deviation[ROWS], seen_generator[ROWS], seen_noise[ROWS][2];
+    bit    seen_pixel[ROWS], seen_deviation[ROWS], seen_generator[ROWS];
+    bit    seen_reference[ALL_ROWS], seen_noise[ALL_ROWS][2];
     string file_name;
     int    line_number;
 
@@ -159,7 +168,7 @@ module column_model #(
         return value;
     endfunction
 
-    function automatic int row_number(int index);
+    function automatic int row_word(int index);
         string word;
         int    row;
         if (index >= word_count)
@@ -173,9 +182,32 @@ module column_model #(
                 refuse($sformatf("'%s' is not a row", word));
             row = 10 * row + (word[i] - "0");
         end
-        if (row >= ROWS)
-            refuse($sformatf("row %0d is outside 0 to %0d", row, ROWS - 1));
         return row;
+    endfunction
+
+    function automatic int row_number(int index, int last = ROWS - 1);
+        int row;
+        row = row_word(index);
+        if (row > last)
+            refuse($sformatf("row %0d is outside 0 to %0d", row, last));
+        return row;
+    endfunction
+
+    function automatic int reference_number(int index);
+        int row;
+        row = row_word(index);
+        if (row != HIGH_REFERENCE && row != LOW_REFERENCE)
+            refuse($sformatf("row %0d is not a reference row (%0d or %0d)", row, HIGH_REFERENCE, LOW_REFERENCE));
+        return row;
+    endfunction
+
+    // Each reference row is read at its own current alone
+    function automatic int reference_point(int row);
+        return row == HIGH_REFERENCE ? HIGH : LOW;
+    endfunction
+
+    function automatic string point_word(int point);
+        return point == HIGH ? "high" : "low";
     endfunction
 
     function automatic void expect_count(int count);
@@ -233,9 +265,18 @@ module column_model #(
             seen_generator[row] = 1'b1;
             generator[row][HIGH] = not_negative(2);
             generator[row][LOW] = not_negative(3);
+        end else if (keyword == "reference") begin
+            expect_count(6);
+            row = reference_number(1);
+            refuse_second(seen_reference[row], $sformatf("reference line for row %0d", row));
+            seen_reference[row] = 1'b1;
+            a[row] = number(2);
+            b[row] = number(3);
+            reference_current[row] = positive(4);
+            charge[row] = positive(5);
         end else if (keyword == "noise") begin
             expect_count(7);
-            row = row_number(1);
+            row = row_number(1, ALL_ROWS - 1);
             point_name = words[2];
             if (point_name == "high")
                 point = HIGH;
@@ -243,6 +284,8 @@ module column_model #(
                 point = LOW;
             else
                 refuse($sformatf("'%s' is not a point (high or low)", point_name));
+            if (row >= ROWS && point != reference_point(row))
+                refuse($sformatf("reference row %0d is read at %s only", row, point_word(reference_point(row))));
             refuse_second(seen_noise[row][point], $sformatf("%s noise line for row %0d", point_name, row));
             seen_noise[row][point] = 1'b1;
             offset_sigma[row][point] = not_negative(3);
@@ -274,6 +317,12 @@ module column_model #(
                 missing($sformatf("high noise line for row %0d", row));
             if (!seen_noise[row][LOW])
                 missing($sformatf("low noise line for row %0d", row));
+        end
+        for (int row = ROWS; row < ALL_ROWS; row++) begin
+            if (!seen_reference[row])
+                missing($sformatf("reference line for row %0d", row));
+            if (!seen_noise[row][reference_point(row)])
+                missing($sformatf("%s noise line for row %0d", point_word(reference_point(row)), row));
         end
     endfunction
 
@@ -327,22 +376,35 @@ module column_model #(
              + (t**3 - t**2) * spacing * tangent[k + 1];
     endfunction
 
+    // Reference rows carry the two-point law alone, with neither deviation nor leakage
     function automatic real level(int row, real load_current);
+        if (row >= ROWS)
+            return a[row] + b[row] * $ln(load_current);
         return a[row] + b[row] * $ln(load_current) + deviation_at(row, load_current - leak[row]);
     endfunction
 
+    // The 100 nA reference row hangs on calline, which feeds it only while parked at the high point.
     function automatic real target_of(int row);
         real calibration;
+        if (row == HIGH_REFERENCE)
+            return hi === 1'b1 && park === 1'b1 && cal === '0 ? reference_current[row] : 0.0;
+        if (row == LOW_REFERENCE)
+            return hi === 1'b1 ? reference_current[row] : 0.0;
         calibration = cal[row] === 1'b1 ? generator[row][hi === 1'b1 ? HIGH : LOW] : 0.0;
         return light + leak[row] + calibration;
     endfunction
 
     // The node equation C dV/dt = x - X with V logarithmic in x relaxes 1/x exponentially.
+    // A starved reference row has no dark current, so 1/x grows linearly instead and the level
+    // moves by b ln(1 + t / tau0), with tau0 the charge over the current it starved from.
     function automatic real current_now(int row);
-        real inverse;
-        inverse = 1.0 / target[row]
-                + (1.0 / current[row] - 1.0 / target[row])
-                  * $exp(-(now() - updated[row]) * target[row] / charge[row]);
+        real elapsed, inverse;
+        elapsed = now() - updated[row];
+        if (target[row] == 0.0)
+            inverse = 1.0 / current[row] + elapsed / charge[row];
+        else
+            inverse = 1.0 / target[row]
+                    + (1.0 / current[row] - 1.0 / target[row]) * $exp(-elapsed * target[row] / charge[row]);
         return 1.0 / inverse;
     endfunction
 
@@ -405,16 +467,18 @@ module column_model #(
         last_hold[row][point] = now();
     endfunction
 
-    // Start every pixel settled
+    // Start every row settled, the reference rows fed
+    // The sequencer's outputs stay unknown until its reset reaches them a clock later, which
+    // would leave the reference rows starved from the start.
     initial begin
         errors = 0;
         col = 0.0;
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         load();
-        for (int row = 0; row < ROWS; row++) begin
+        for (int row = 0; row < ALL_ROWS; row++) begin
             target[row] = target_of(row);
-            current[row] = target[row];
+            current[row] = row >= ROWS ? reference_current[row] : target[row];
             updated[row] = 0.0;
         end
         held = column_now();
@@ -423,30 +487,31 @@ module column_model #(
     end
 
     // Follow the targets
-    always @(cal or hi or light) begin
+    always @(cal or hi or park or light) begin
         if (loaded) begin
-            for (int row = 0; row < ROWS; row++) begin
+            for (int row = 0; row < ALL_ROWS; row++) begin
                 advance(row);
                 target[row] = target_of(row);
 
-                // Inputs that settle at time 0 leave every pixel settled, as the load did.
-                if ($realtime == 0.0)
+                // Inputs that settle at time 0 leave every row settled, as the load did.
+                if ($realtime == 0.0 && target[row] > 0.0)
                     current[row] = target[row];
             end
         end
     end
 
     // Switch rows onto the column
-    always @(sel) begin
+    always @(sel or ref_sel) begin
         if (loaded) begin
             void'(column_now());
             selected = -1;
-            if ($countones(sel) > 1) begin
+            selection = {ref_sel, sel};
+            if ($countones(selection) > 1) begin
                 errors++;
-                $error("rows %b selected at once", sel);
-            end else if (sel != '0) begin
-                for (int row = 0; row < ROWS; row++)
-                    if (sel[row])
+                $error("rows %b selected at once", selection);
+            end else if (selection != '0) begin
+                for (int row = 0; row < ALL_ROWS; row++)
+                    if (selection[row])
                         selected = row;
             end
             if (sh) begin
@@ -464,15 +529,20 @@ module column_model #(
         end
     end
 
-    // Hold, with noise draws while the row calibrates
+    // Hold, with noise draws while a row calibrates and on every reference row
     always @(negedge sh) begin
         if (loaded) begin
             held = column_now();
             out = offset + gain * held;
             hold_ns = $realtime;
-            noisy = selected >= 0 && cal[selected];
-            if (noisy)
-                draw_noise(selected, hi ? HIGH : LOW);
+            if (selected >= ROWS) begin
+                noisy = 1'b1;
+                draw_noise(selected, reference_point(selected));
+            end else begin
+                noisy = selected >= 0 && cal[selected];
+                if (noisy)
+                    draw_noise(selected, hi ? HIGH : LOW);
+            end
         end
     end
 

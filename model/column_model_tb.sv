@@ -7,6 +7,9 @@ module column_model_tb;
 
     localparam real PERIOD_NS = 250.0;
     localparam int ROWS = 16;
+    localparam int FRAME_SLOTS = 18;
+    localparam int HIGH_REFERENCE = 16;
+    localparam int LOW_REFERENCE = 17;
     localparam int FRAME_LIMIT_CLOCKS = 100;
 
     logic        clk = 1'b0;
@@ -14,8 +17,9 @@ module column_model_tb;
     logic        read = 1'b0;
     logic [15:0] sel, sel_b, cal, cal_b;
     logic        hi, hi_b, sh, sh_b, park, park_b;
+    logic [1:0]  ref_sel, ref_sel_b;
     logic        strobe, cal_done;
-    logic [3:0]  row;
+    logic [4:0]  row;
 
     real light = 0.0;
     real col, held, out;
@@ -24,7 +28,7 @@ module column_model_tb;
     sequencer #(.CAL_ROWS(ROWS)) sequencer (.*);
 
     column_model #(.DRAWS(DRAWS)) model (
-        .sel, .cal, .hi, .sh, .light, .col, .held, .out, .errors(model_errors)
+        .sel, .cal, .hi, .park, .ref_sel, .sh, .light, .col, .held, .out, .errors(model_errors)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -41,23 +45,38 @@ module column_model_tb;
         $display("ERROR %.1f ns: %s", $realtime, message);
     endfunction
 
-    // A strobe must come with exactly its own row on the column
+    // A strobe must come with exactly its own row on the column, and a reference row fed
     function automatic void check_strobe();
-        if (sel == '0)
+        logic [FRAME_SLOTS-1:0] selection;
+        selection = {ref_sel, sel};
+        if (selection == '0)
             fail($sformatf("strobe of row %0d with no row selected", row));
-        else if ($countones(sel) > 1)
-            fail($sformatf("strobe with rows %b selected", sel));
-        else if (sel != 16'd1 << row)
-            fail($sformatf("strobe of row %0d with row %b selected", row, sel));
+        else if ($countones(selection) > 1)
+            fail($sformatf("strobe with rows %b selected", selection));
+        else if (row >= FRAME_SLOTS || selection != 18'd1 << row)
+            fail($sformatf("strobe of row %0d with row %b selected", row, selection));
+        if (row == HIGH_REFERENCE && !(hi === 1'b1 && park === 1'b1 && cal === '0))
+            fail($sformatf("strobe of row %0d unfed, hi %b, park %b, cal %b", row, hi, park, cal));
+        if (row == LOW_REFERENCE && hi !== 1'b1)
+            fail($sformatf("strobe of row %0d unfed, hi %b", row, hi));
     endfunction
 
-    // Log calibration strobes with their noise draws
+    // Name a strobe by its row's current
+    function automatic string point_name();
+        if (row == HIGH_REFERENCE)
+            return "high";
+        if (row == LOW_REFERENCE)
+            return "low";
+        return hi ? "high" : "low";
+    endfunction
+
+    // Log calibration and reference strobes with their noise draws
     always @(negedge clk) begin
         if (strobe === 1'b1 && cal_done === 1'b0) begin
             check_strobe();
-            $fwrite(strobe_file, "%.3f %0d %s %.10e", model.hold_ns, row, hi ? "high" : "low", out);
+            $fwrite(strobe_file, "%.3f %0d %s %.10e", model.hold_ns, row, point_name(), out);
             if (!model.noisy)
-                fail($sformatf("calibration strobe of row %0d without noise draws", row));
+                fail($sformatf("strobe of row %0d without noise draws", row));
             for (int d = 0; d < DRAWS; d++)
                 $fwrite(strobe_file, " %.10e", model.draws[d]);
             $fwrite(strobe_file, "\n");
@@ -68,23 +87,25 @@ module column_model_tb;
         if (cal_done_ns < 0.0)
             cal_done_ns = $realtime;
 
-    // Read one frame at the present light
+    // Read one whole frame at the present light
     task automatic read_frame();
         int logged = 0;
         int clocks = 0;
         @(negedge clk);
         read = 1'b1;
-        while (logged < ROWS && clocks < FRAME_LIMIT_CLOCKS) begin
+        while (logged < FRAME_SLOTS && clocks < FRAME_LIMIT_CLOCKS) begin
             @(negedge clk);
             clocks++;
             if (strobe === 1'b1) begin
                 check_strobe();
+                if (row != logged)
+                    fail($sformatf("slot %0d of the frame strobed row %0d", logged, row));
                 $fwrite(readout_file, "%.10e %0d %.10e\n", light, row, out);
                 logged++;
             end
         end
         read = 1'b0;
-        if (logged < ROWS)
+        if (logged < FRAME_SLOTS)
             fail($sformatf("frame logged %0d rows in %0d clocks", logged, clocks));
     endtask
 

@@ -4,46 +4,96 @@ from . import calibration as cal
 from .records import input_path, print_figures, read_lines, run, to_float, to_int
 
 POINTS = ("hi", "lo")
+REFERENCES = {"ref100": 16, "ref1": 17}
+LAST_ROW = 17
 MAX_INDEX = 1023
 
 
-def read_strobes(path):
-    """Strobe values of each point in strobe order, whatever their count."""
-    strobes = {point: {} for point in POINTS}
-    for number, (point, index_word, vout_word) in read_lines(path, 3):
+def read_calrow(path):
+    """Strobes of each point and reference row in strobe order, and the reads of each frame."""
+    strobes = {name: {} for name in POINTS + tuple(REFERENCES)}
+    frames = {}
+    for number, (kind, name, index_word, volts_word) in read_lines(path, 4):
         where = f"{path}:{number}"
-        if point not in POINTS:
-            raise cal.RecordError(f"{where}: point {point!r} is neither hi nor lo")
-        index = to_int(index_word, where, 0, MAX_INDEX)
-        if index in strobes[point]:
-            raise cal.RecordError(f"{where}: point {point}, strobe {index} given twice")
-        strobes[point][index] = to_float(vout_word, where)
+        if kind == "cal" and name not in POINTS:
+            raise cal.RecordError(f"{where}: point {name!r} is neither hi nor lo")
+        if kind == "base" and name not in REFERENCES:
+            raise cal.RecordError(f"{where}: reference {name!r} is neither ref100 nor ref1")
 
-    for point in POINTS:
-        if not strobes[point]:
-            raise cal.RecordError(f"{path}: point {point} has no strobes")
-    return {point: [values[index] for index in sorted(values)] for point, values in strobes.items()}
+        # file strobes by point and reads by frame and row
+        if kind in ("cal", "base"):
+            index = to_int(index_word, where, 0, MAX_INDEX)
+            if index in strobes[name]:
+                raise cal.RecordError(f"{where}: {kind} {name}, strobe {index} given twice")
+            strobes[name][index] = to_float(volts_word, where)
+        elif kind == "read":
+            frame = frames.setdefault(to_int(name, where, 0, MAX_INDEX), {})
+            row = to_int(index_word, where, 0, LAST_ROW)
+            if row in frame:
+                raise cal.RecordError(f"{where}: frame {name}, row {row} given twice")
+            frame[row] = to_float(volts_word, where)
+        else:
+            raise cal.RecordError(f"{where}: record {kind!r} is neither cal, base nor read")
+
+    for name, values in strobes.items():
+        if not values:
+            kind = "point" if name in POINTS else "reference"
+            raise cal.RecordError(f"{path}: {kind} {name} has no strobes")
+    skipped = sorted(set(range(len(frames))) - set(frames))
+    if skipped:
+        raise cal.RecordError(f"{path}: frame {skipped[0]} not read, yet frame {max(frames)} was")
+
+    ordered = {name: [values[index] for index in sorted(values)] for name, values in strobes.items()}
+    return ordered, [frames[frame] for frame in range(len(frames))]
 
 
-def calrow_figures(strobes):
+def reference_reads(frames, number, which):
+    """Reads of both reference rows in frame NUMBER."""
+    missing = [name for name, row in REFERENCES.items() if row not in frames[number]]
+    if missing:
+        name = missing[0]
+        raise cal.RecordError(f"frame {number}, the {which}: no read of {name} (row {REFERENCES[name]})")
+    return {name: frames[number][row] for name, row in REFERENCES.items()}
+
+
+def calrow_figures(strobes, frames):
+    if len(frames) < 2:
+        raise cal.RecordError(f"{len(frames)} frames read, at least 2 needed")
+
     # The strobe count is judged by its own row, so a wrong count is printed, not refused.
     hi = cal.strobe_stats(strobes["hi"])
     lo = cal.strobe_stats(strobes["lo"])
     gain = cal.two_point_gain(hi.mean_v, lo.mean_v)
+    references = {name: cal.strobe_stats(strobes[name]) for name in REFERENCES}
+
+    # compare the reference strobes with the first and last frames
+    first = reference_reads(frames, 0, "first")
+    last = reference_reads(frames, len(frames) - 1, "last")
+    first_change = [first[name] - references[name].mean_v for name in REFERENCES]
+    hold_change = [strobe - last[name] for name in REFERENCES for strobe in strobes[name]]
+
     return {
         "strobes": min(hi.count, lo.count),
         "slope_mv_dec": float(cal.slope_mv_dec(gain)),
         "drift_mv": max(hi.drift_mv, lo.drift_mv),
         "scatter_hi_mv": hi.scatter_mv,
         "scatter_lo_mv": lo.scatter_mv,
+        "ref_strobes": min(stats.count for stats in references.values()),
+        "ref_drift_mv": max(stats.drift_mv for stats in references.values()),
+        "ref_scatter_mv": max(stats.scatter_mv for stats in references.values()),
+        "ref_first_frame_mv": 1000.0 * cal.worst(first_change),
+        "ref_hold_mv": 1000.0 * cal.worst(hold_change),
+        "frames": len(frames),
     }
 
 
 def main(argv):
     path = input_path("calrow.txt", argv)
-    strobes = read_strobes(path)
-    print(f"calrow_post: {len(strobes['hi'])} hi and {len(strobes['lo'])} lo strobes from {path}")
-    print_figures(calrow_figures(strobes))
+    strobes, frames = read_calrow(path)
+    print(f"calrow_post: {len(strobes['hi'])} hi and {len(strobes['lo'])} lo strobes, "
+          f"{len(strobes['ref100'])} ref100 and {len(strobes['ref1'])} ref1 strobes "
+          f"and {len(frames)} frames from {path}")
+    print_figures(calrow_figures(strobes, frames))
 
 
 if __name__ == "__main__":

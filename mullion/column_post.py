@@ -1,19 +1,30 @@
 """Whole-column readout figures."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import calibration as cal
+from . import drift
 from .records import input_path, print_figures, read_lines, run, to_float, to_int
+from .strobes import read_currents
 
 ROWS = 16
 CAL_ROW = 0
+REFERENCES = {"ref100": 16, "ref1": 17}
+LAST_ROW = 17
 MAX_INDEX = 1023
+
+# running reference length that the datasheet states
+FRAMES_AVERAGED = 4
 
 
 def read_column(path):
-    """Row 0's strobes by point and index, and every readout as (row, current, volts)."""
+    """Row 0's strobes, the reference strobes, the reads of each frame and the step record."""
     strobes = {"hi": {}, "lo": {}}
-    reads = []
+    base = {name: {} for name in REFERENCES}
+    frames = {}
+    steps = []
     for number, words in read_lines(path, 4):
         where = f"{path}:{number}"
         kind = words[0]
@@ -25,39 +36,108 @@ def read_column(path):
             if index in strobes[point]:
                 raise cal.RecordError(f"{where}: row {CAL_ROW}, point {point}: strobe {index} given twice")
             strobes[point][index] = to_float(words[3], where)
+        elif kind == "base":
+            reference = words[1]
+            if reference not in base:
+                raise cal.RecordError(f"{where}: reference {reference!r} is neither ref100 nor ref1")
+            index = to_int(words[2], where, 0, MAX_INDEX)
+            if index in base[reference]:
+                raise cal.RecordError(f"{where}: {reference}: strobe {index} given twice")
+            base[reference][index] = to_float(words[3], where)
         elif kind == "read":
-            row = to_int(words[1], where, 0, ROWS - 1)
-            current = to_float(words[2], where)
-            if current <= 0:
-                raise cal.RecordError(f"{where}: photocurrent {words[2]} is not positive")
-            reads.append((row, current, to_float(words[3], where)))
+            frame = frames.setdefault(to_int(words[1], where, 0, MAX_INDEX), {})
+            row = to_int(words[2], where, 0, LAST_ROW)
+            if row in frame:
+                raise cal.RecordError(f"{where}: frame {words[1]}, row {row} given twice")
+            frame[row] = to_float(words[3], where)
+        elif kind == "step":
+            # The step can name the frame after the last, when it follows every read.
+            frame = to_int(words[1], where, 0, MAX_INDEX + 1)
+            to_int(words[2], where, 0, 0)
+            steps.append((frame, to_float(words[3], where)))
         else:
-            raise cal.RecordError(f"{where}: record {kind!r} is neither cal nor read")
+            raise cal.RecordError(f"{where}: record {kind!r} is neither cal, base, read nor step")
 
-    if not reads:
+    # check the frames and the single step
+    if not frames:
         raise cal.RecordError(f"{path}: no rows read")
-    return strobes, reads
+    skipped = sorted(set(range(max(frames) + 1)) - set(frames))
+    if skipped:
+        raise cal.RecordError(f"{path}: frame {skipped[0]} not read, yet frame {max(frames)} was")
+    if len(steps) != 1:
+        raise cal.RecordError(f"{path}: {len(steps)} step records, expected exactly one")
+    return strobes, base, [frames[frame] for frame in range(len(frames))], steps[0]
 
 
-def column_figures(strobes, reads):
+def frame_errors(frame, fit, currents):
+    """Pixel rows of a frame and the error of each read inverted with FIT, in %."""
+    rows = sorted(row for row in frame if row < ROWS)
+    volts = np.array([frame[row] for row in rows])
+    expected = np.array([currents[row] for row in rows])
+    return rows, cal.cal_error_pct(cal.invert(volts, fit.a, fit.b), expected)
+
+
+def worst_read(rows, errors):
+    """Signed error of largest magnitude and its row."""
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), rows[worst]
+
+
+def reference_frames(frames):
+    """Each frame's reference reads as (reference row, volts)."""
+    return [[(name, frame[row]) for name, row in REFERENCES.items() if row in frame] for frame in frames]
+
+
+def column_figures(strobes, base, frames, step, currents):
+    step_frame = step[0]
+    if step_frame < FRAMES_AVERAGED:
+        raise cal.RecordError(f"step at frame {step_frame}, but it must come at frame {FRAMES_AVERAGED} "
+                              f"or later to leave a corrected frame before it")
+    if step_frame > len(frames) - 1:
+        raise cal.RecordError(f"step at frame {step_frame}, after the last frame {len(frames) - 1}")
+
     v_hi = cal.average_strobes(strobes["hi"], CAL_ROW, "hi")
     v_lo = cal.average_strobes(strobes["lo"], CAL_ROW, "lo")
     fit = cal.fit_pixels(v_hi, v_lo, CAL_ROW)
+    baseline = drift.baseline(base["ref100"], base["ref1"])
 
-    # invert every row with row 0's fit
-    rows, currents, volts = (np.array(column) for column in zip(*reads))
-    errors = cal.cal_error_pct(cal.invert(volts, fit.a, fit.b), currents)
-    return {
-        "cal_error_pct": cal.worst(errors),
-        "rows_read": len(set(rows.tolist())),
-    }
+    # invert frame 0 with row 0's fit alone
+    rows, errors = frame_errors(frames[0], fit, currents)
+    if not rows:
+        raise cal.RecordError("frame 0: no pixel rows read")
+    figures = {"cal_error_pct": cal.worst(errors), "rows_read": len(rows)}
+
+    # Pass every frame up to this one to the running reference, so that a bad pair is named
+    # by its own frame number. Only the last FRAMES_AVERAGED frames are averaged.
+    references = reference_frames(frames)
+    worst = {}
+    for number in range(FRAMES_AVERAGED - 1, len(frames)):
+        running = drift.running(references[: number + 1], FRAMES_AVERAGED)
+        rows, corrected = frame_errors(frames[number], drift.correct(fit, baseline, running), currents)
+        if not rows:
+            raise cal.RecordError(f"frame {number}: no pixel rows read")
+        _, uncorrected = frame_errors(frames[number], fit, currents)
+
+        corrected_pct, corrected_row = worst_read(rows, corrected)
+        uncorrected_pct, uncorrected_row = worst_read(rows, uncorrected)
+        worst[number] = abs(corrected_pct)
+        print(f"column_post: frame {number} (step {number - step_frame:+d}): "
+              f"corrected {corrected_pct:+.3f} % (row {corrected_row}), "
+              f"uncorrected {uncorrected_pct:+.3f} % (row {uncorrected_row})")
+
+    figures["corrected_error_pct"] = max(worst[number] for number in range(FRAMES_AVERAGED - 1, step_frame))
+    figures["step_peak_pct"] = max(worst[number] for number in range(step_frame, len(frames)))
+    figures["step_final_pct"] = worst[len(frames) - 1]
+    return figures
 
 
 def main(argv):
     path = input_path("column.txt", argv)
-    strobes, reads = read_column(path)
-    print(f"column_post: row {CAL_ROW} strobes and {len(reads)} readouts from {path}")
-    print_figures(column_figures(strobes, reads))
+    strobes, base, frames, step = read_column(path)
+    currents = read_currents(Path(path).parent / "column_light.txt")
+    print(f"column_post: row {CAL_ROW} and reference strobes, {len(frames)} frames and a "
+          f"{1000 * step[1]:.3g} mV step at frame {step[0]} from {path}")
+    print_figures(column_figures(strobes, base, frames, step, currents))
 
 
 if __name__ == "__main__":

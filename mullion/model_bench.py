@@ -15,6 +15,7 @@ NOISE_SEED = 1
 SPICE_MINUTES = 20
 MODEL_MINUTES = 5
 SOURCES = ("rtl/sequencer.sv", "model/column_model.sv", "model/column_model_tb.sv")
+MOVED_WALK = "* walk the moved die"
 
 
 class BenchError(RuntimeError):
@@ -34,7 +35,12 @@ def compose_deck(root, header, netlist):
     noise = (root / "tb" / "calnoise.sp").read_text()
     if not sweep or sweep[-1].strip().lower() != ".end":
         raise BenchError("tb/sweep.sp must end with .end")
-    body = "\n".join(sweep[1:-1])
+    # The model needs the calibration's own temperature and supply, so the walk of the moved die
+    # is left out.
+    moved = [k for k, line in enumerate(sweep) if line.startswith(MOVED_WALK)]
+    if len(moved) != 1:
+        raise BenchError(f"tb/sweep.sp must hold one line starting {MOVED_WALK!r}")
+    body = "\n".join(sweep[1:moved[0]] + [".endc"])
     return "\n".join([
         "* Column model bench: sweep and calibration-point noise",
         f".include {header}",

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .calibration import NOMINAL_HI_A, NOMINAL_LO_A, CalibrationError, RecordError
+from .calibration import NOMINAL_HI_A, NOMINAL_LO_A, CalibrationError, RecordError, slope_mv_dec
 from .records import POINTS_A
-from .sweep_post import ROWS, read_sweep
+from .sweep_post import REFERENCE_POINTS, ROWS, read_sweep
 
 KNOTS = ("10p", "100p", "1n", "10n", "100n", "1u")
 KNOT_A = np.array([POINTS_A[name] for name in KNOTS])
@@ -15,6 +15,9 @@ SPACING = math.log(10.0)
 
 # Rows whose calibration points get a noise analysis, at both ends and in the middle of calline
 NOISE_ROWS = (0, 8, 15)
+
+# Reference rows after the pixel rows, each with its sweep record and calibration point
+REFERENCE_ROWS = {16: ("ref100", "high"), 17: ("ref1", "low")}
 
 # Sequencer clock; strobe lags are whole clocks
 CLOCK_S = 250e-9
@@ -113,6 +116,31 @@ def fit_law(levels):
         raise CalibrationError(f"pixel law slope {b:g} V per e-fold is not negative")
     deviations = [levels[name] - (a + b * math.log(POINTS_A[name] + leak)) for name in KNOTS]
     return PixelLaw(a, b, leak, deviations)
+
+
+class ReferenceLaw:
+    """V = a + b ln I shared by the reference rows, through their two sweep records."""
+
+    def __init__(self, a, b):
+        self.a, self.b = a, b
+
+    def level(self, current):
+        return self.a + self.b * math.log(current)
+
+
+def fit_reference_law(points, offset, gain, currents):
+    """Reference law on the column line from the rows' outputs at CURRENTS (ref100, ref1)."""
+    levels = {}
+    for name in ("ref100", "ref1"):
+        key = (name, "base", REFERENCE_POINTS[name])
+        if key not in points:
+            raise RecordError(f"sweep: no {name} base record at {REFERENCE_POINTS[name]}A")
+        levels[name] = (points[key][1] - offset) / gain
+
+    b = (levels["ref100"] - levels["ref1"]) / math.log(currents["ref100"] / currents["ref1"])
+    if not b < 0:
+        raise CalibrationError(f"reference law slope {b:g} V per e-fold is not negative, rows swapped or stuck")
+    return ReferenceLaw(levels["ref1"] - b * math.log(currents["ref1"]), b)
 
 
 def read_spectrum(path):
@@ -223,6 +251,14 @@ def build(folder):
     low_current = np.array([current for _, current in generator]) + np.array([law.leak for law in laws])
     charge = noise["low"][2] * low_current * slopes / slopes.mean()
 
+    # fit the reference rows on the generator's mean currents
+    # They lack the photodiode, but no input gives their own node capacitance, so they take the
+    # pixels' mean. The model then recovers them from starving later than the transistors do.
+    feed = {"ref100": float(np.mean([high for high, _ in generator])),
+            "ref1": float(np.mean([low for _, low in generator]))}
+    reference = fit_reference_law(out_points, offset, gain, feed)
+    reference_charge = noise["low"][2] * low_current.mean() * reference.b / slopes.mean()
+
     lines = [f"readout {offset:.10e} {gain:.10e}", f"settle {SETTLE_S:g}"]
     lines += [f"scene {POINTS_A[name]:.9g}" for name in SCENES]
     for row, law in enumerate(laws):
@@ -232,6 +268,12 @@ def build(folder):
         for point in ("high", "low"):
             offset_sigma, pole_sigma, tau, white_sigma = noise[point]
             lines.append(f"noise {row} {point} {offset_sigma:.6e} {pole_sigma:.6e} {tau:.6e} {white_sigma:.6e}")
+
+    # No spectrum is run on the reference rows, so each takes the pixels' noise at its own current.
+    for row, (name, point) in REFERENCE_ROWS.items():
+        offset_sigma, pole_sigma, tau, white_sigma = noise[point]
+        lines.append(f"reference {row} {reference.a:.10e} {reference.b:.10e} {feed[name]:.10e} {reference_charge:.6e}")
+        lines.append(f"noise {row} {point} {offset_sigma:.6e} {pole_sigma:.6e} {tau:.6e} {white_sigma:.6e}")
     (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
 
     generator = np.array(generator)
@@ -244,4 +286,5 @@ def build(folder):
         "deviation_1u_mv": float(1e3 * max((abs(law.deviations[-1]) for law in laws))),
         "tau_1n_us": float(1e6 * noise["low"][2]),
         "tau_100n_us": float(1e6 * noise["high"][2]),
+        "reference_slope_mv_dec": float(slope_mv_dec(gain * reference.b)),
     }

@@ -7,15 +7,22 @@ import numpy as np
 
 from . import calibration as cal
 from .calibration import RecordError
-from .model_params import CLOCK_S, LAGS, covariance, mean_spectrum
+from .model_params import CLOCK_S, LAGS, REFERENCE_ROWS, covariance, mean_spectrum
 from .records import POINTS_A, read_lines, to_float, to_int, to_point
-from .sweep_post import FPN_DECADES, HALF_DECADES, ROWS, read_sweep, sweep_figures
+from .sweep_post import FPN_DECADES, HALF_DECADES, REFERENCE_POINTS, ROWS, read_sweep, sweep_figures
 
 POINTS = ("high", "low")
+ALL_ROWS = ROWS + len(REFERENCE_ROWS)
+
+
+def strobe_keys():
+    """Every (row, point) that the calibration and the reference phase strobe."""
+    keys = [(row, point) for row in range(ROWS) for point in POINTS]
+    return keys + [(row, point) for row, (_, point) in REFERENCE_ROWS.items()]
 
 
 def read_model_strobes(path, draws):
-    """Hold times (s), noiseless outputs and draws of each row's high and low strobes."""
+    """Hold times (s), noiseless outputs and draws of every row's strobes, by (row, point)."""
     try:
         data = np.loadtxt(path, dtype=str, ndmin=2)
     except (OSError, ValueError) as error:
@@ -32,15 +39,16 @@ def read_model_strobes(path, draws):
         raise RecordError(f"{path}: non-finite strobe value")
 
     strobes = {}
-    for row in range(ROWS):
-        for point in POINTS:
-            chosen = (rows == row) & (data[:, 2] == point)
-            if np.count_nonzero(chosen) != cal.STROBES:
-                raise RecordError(f"{path}: row {row} {point} has {np.count_nonzero(chosen)} of {cal.STROBES} strobes")
-            strobes[(row, point)] = (times[chosen], values[chosen, 0], values[chosen, 1:])
-    unknown = set(data[:, 2]) - set(POINTS)
-    if unknown or rows.min() < 0 or rows.max() >= ROWS:
-        raise RecordError(f"{path}: strobe of an unknown row or point")
+    known = np.zeros(len(rows), dtype=bool)
+    for row, point in strobe_keys():
+        chosen = (rows == row) & (data[:, 2] == point)
+        if np.count_nonzero(chosen) != cal.STROBES:
+            raise RecordError(f"{path}: row {row} {point} has {np.count_nonzero(chosen)} of {cal.STROBES} strobes")
+        strobes[(row, point)] = (times[chosen], values[chosen, 0], values[chosen, 1:])
+        known |= chosen
+    if not np.all(known):
+        unknown = np.flatnonzero(~known)[0]
+        raise RecordError(f"{path}: strobe of an unknown row or point ({rows[unknown]} {data[unknown, 2]})")
     return strobes
 
 
@@ -50,7 +58,7 @@ def read_readout(path):
     for number, (light_word, row_word, out_word) in read_lines(path, 3):
         where = f"{path}:{number}"
         name, _ = to_point(light_word, where)
-        key = (to_int(row_word, where, 0, ROWS - 1), name)
+        key = (to_int(row_word, where, 0, ALL_ROWS - 1), name)
         if key in readout:
             raise RecordError(f"{where}: row {key[0]} at {name}A given twice")
         readout[key] = to_float(out_word, where)
@@ -108,6 +116,34 @@ def spectrum_mean_variance(lag_covariance, hold_times):
     return float(np.mean(variances))
 
 
+def baseline_noise(strobes):
+    """Scatter over the draws of each reference row's strobe mean, and the rms of one strobe (V).
+
+    Each is the worse of the two reference rows."""
+    scatter, single = [], []
+    for row, (_, point) in REFERENCE_ROWS.items():
+        _, out, draws = strobes[(row, point)]
+        if draws.shape[1] < 2:
+            raise RecordError(f"reference row {row}: {draws.shape[1]} noise draws, at least 2 needed")
+        scatter.append(float(np.std(draws.mean(axis=0))))
+        single.append(float(np.sqrt(np.mean((draws - out[:, None]) ** 2))))
+    return max(scatter), max(single)
+
+
+def reference_gap(strobes, readout, sweep):
+    """Largest distance (V) of a noiseless reference strobe or readout from the sweep's record."""
+    gaps = []
+    for row, (name, point) in REFERENCE_ROWS.items():
+        key = (name, "base", REFERENCE_POINTS[name])
+        if key not in sweep:
+            raise RecordError(f"sweep: no {name} base record at {REFERENCE_POINTS[name]}A")
+        reads = [volts for (read_row, _), volts in readout.items() if read_row == row]
+        if not reads:
+            raise RecordError(f"readout: reference row {row} never read")
+        gaps.append(np.abs(np.concatenate([strobes[(row, point)][1], reads]) - sweep[key][1]))
+    return cal.worst(np.concatenate(gaps))
+
+
 def model_figures(folder, draws):
     folder = Path(folder)
     strobes = read_model_strobes(folder / "strobes.txt", draws)
@@ -126,6 +162,7 @@ def model_figures(folder, draws):
     calibration_gap = max(
         abs(strobes[(row, point)][1][-1] - sweep[(row, "cal", name)][1])
         for row in range(ROWS) for point, name in (("high", "100n"), ("low", "1n")))
+    scatter, single = baseline_noise(strobes)
 
     figures = {
         "cal_ms": read_calibration_time(folder / "calibration.txt"),
@@ -137,6 +174,9 @@ def model_figures(folder, draws):
         "agree_mv": 1e3 * cal.worst(half - transistors),
         "agree_decades_mv": 1e3 * cal.worst(decades - decade_transistors),
         "calibration_gap_uv": 1e6 * calibration_gap,
+        "reference_gap_uv": 1e6 * reference_gap(strobes, readout, sweep),
+        "baseline_scatter_mv": 1e3 * scatter,
+        "baseline_strobe_mv": 1e3 * single,
     }
     figures.update({f"fpn_{name}_pct": float(np.max(noisy[index])) for index, name in enumerate(FPN_DECADES)})
 

@@ -1,6 +1,5 @@
 """Held samples from a transient's strobe."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +9,14 @@ from .records import input_path, run, to_float, to_int
 
 # sample the held output this long before the strobe falls
 LEAD_S = 2e-9
+
+CAL_ROW = 0
+REFERENCE_ROWS = {16: "ref100", 17: "ref1"}
+LAST_ROW = 17
+ROW_BITS = tuple(f"row{bit}" for bit in range(5))
+
+CALROW_SIGNALS = ("strobe", "hi_in", "out", "vddd", "cal_done") + ROW_BITS
+COLUMN_SIGNALS = ("strobe", "hi_in", "out", "vddd", "read", "cal_done") + ROW_BITS
 
 
 def read_wave(path, signals):
@@ -67,40 +74,64 @@ def level_at(time, signal, when, threshold):
     return bool(np.interp(when, time, signal) > threshold)
 
 
-def calrow_records(time, signals, threshold):
-    """Lines 'point index volts' of one row's calibration strobes."""
+def row_at(time, signals, when, threshold):
+    """Row number on the row bits at WHEN, row0 the least significant."""
+    row = sum(level_at(time, signals[name], when, threshold) << bit for bit, name in enumerate(ROW_BITS))
+    if row > LAST_ROW:
+        raise RecordError(f"strobe at {when:.9g} s names row {row}, past the last row {LAST_ROW}")
+    return row
+
+
+def strobe_records(time, signals, threshold):
+    """Record lines of every strobe, and the middle time of each frame's first read."""
     lines = []
-    counts = {"hi": 0, "lo": 0}
+    counts = {"hi": 0, "lo": 0, "ref100": 0, "ref1": 0}
+    frame_starts = []
+    previous = None
     for middle, volts in held_samples(time, signals["strobe"], signals["out"], threshold):
-        point = "hi" if level_at(time, signals["hi"], middle, threshold) else "lo"
-        lines.append(f"{point} {counts[point]} {volts:.9g}")
-        counts[point] += 1
-    return lines
+        row = row_at(time, signals, middle, threshold)
 
+        # number the frames read after cal_done
+        if level_at(time, signals["cal_done"], middle, threshold):
+            if previous is None or row <= previous:
+                frame_starts.append(middle)
+            previous = row
+            lines.append(f"read {len(frame_starts) - 1} {row} {volts:.9g}")
+            continue
 
-def column_records(time, signals, threshold, currents):
-    """Row 0's calibration strobes, then each readout strobe with its row's photocurrent.
-
-    Readout strobes name the rows in scan order from row 0, starting with the first strobe
-    after read rises.
-    """
-    read_rises = rising_edges(time, signals["read"], threshold)
-    if len(read_rises) != 1:
-        raise RecordError(f"read rises {len(read_rises)} times, expected once")
-    start = read_rises[0]
-
-    lines = []
-    counts = {"hi": 0, "lo": 0}
-    row = 0
-    for middle, volts in held_samples(time, signals["strobe"], signals["out"], threshold):
-        if middle < start:
-            point = "hi" if level_at(time, signals["hi"], middle, threshold) else "lo"
+        # file the calibration and reference strobes
+        if row in REFERENCE_ROWS:
+            reference = REFERENCE_ROWS[row]
+            lines.append(f"base {reference} {counts[reference]} {volts:.9g}")
+            counts[reference] += 1
+        elif row == CAL_ROW:
+            point = "hi" if level_at(time, signals["hi_in"], middle, threshold) else "lo"
             lines.append(f"cal {point} {counts[point]} {volts:.9g}")
             counts[point] += 1
         else:
-            lines.append(f"read {row} {currents[row]:.6g} {volts:.9g}")
-            row = (row + 1) % len(currents)
-    return lines
+            raise RecordError(f"calibration strobe at {middle:.9g} s of row {row}, "
+                              f"but only row {CAL_ROW} calibrates")
+    return lines, frame_starts
+
+
+def step_frame(frame_starts, step_s):
+    """First frame whose every read follows the step, or the frame after the last."""
+    later = [frame for frame, start in enumerate(frame_starts) if start > step_s]
+    return later[0] if later else len(frame_starts)
+
+
+def read_step(path):
+    """Time and size of the supply step from the line 'seconds volts'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.split()]
+    if len(lines) != 1 or len(lines[0][1]) != 2:
+        raise RecordError(f"{path}: expected one line 'seconds volts'")
+    number, (seconds, volts) = lines[0]
+    return to_float(seconds, f"{path}:{number}"), to_float(volts, f"{path}:{number}")
 
 
 def read_currents(path):
@@ -134,18 +165,21 @@ def main(argv):
     bench = argv[1]
     folder = Path(argv[2]) if len(argv) > 2 else input_path(f"{bench}_wave.txt", argv[:1]).parent
 
-    if bench == "calrow":
-        time, signals = read_wave(folder / "calrow_wave.txt", ("strobe", "hi", "out", "vddd"))
-        threshold = 0.5 * float(signals["vddd"][-1])
-        lines = calrow_records(time, signals, threshold)
-    else:
-        time, signals = read_wave(folder / "column_wave.txt", ("strobe", "hi", "out", "vddd", "read"))
-        threshold = 0.5 * float(signals["vddd"][-1])
-        lines = column_records(time, signals, threshold, read_currents(folder / "column_light.txt"))
+    signals = CALROW_SIGNALS if bench == "calrow" else COLUMN_SIGNALS
+    time, waves = read_wave(folder / f"{bench}_wave.txt", signals)
+    threshold = 0.5 * float(waves["vddd"][-1])
+    lines, frame_starts = strobe_records(time, waves, threshold)
+
+    # mark the first frame read wholly after the supply step
+    if bench == "column":
+        step_s, step_v = read_step(folder / "column_step.txt")
+        lines.append(f"step {step_frame(frame_starts, step_s)} 0 {step_v:.9g}")
 
     target = folder / f"{bench}.txt"
     target.write_text("\n".join(lines) + "\n")
-    print(f"strobes: {len(lines)} held samples from {bench}_wave.txt into {target.name}")
+    reads = sum(line.startswith("read ") for line in lines)
+    print(f"strobes: {len(lines)} records, {reads} of them reads in {len(frame_starts)} frames, "
+          f"from {bench}_wave.txt into {target.name}")
 
 
 if __name__ == "__main__":

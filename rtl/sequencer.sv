@@ -18,9 +18,11 @@ module sequencer #(
     output logic        sh_b,
     output logic        park,
     output logic        park_b,
+    output logic [1:0]  ref_sel,
+    output logic [1:0]  ref_sel_b,
     output logic        strobe,
     output logic        cal_done,
-    output logic [3:0]  row
+    output logic [4:0]  row
 );
 
     // Clocks within a calibration row
@@ -34,12 +36,27 @@ module sequencer #(
     localparam int LO_START = HI_END + LO_WAIT;
     localparam int ROW_CLOCKS = LO_START + LO_STROBES * LO_PERIOD;
 
-    // Clocks in a readout slot
+    // Readout slots
     localparam int SLOT_CLOCKS = 4;
+    localparam int FRAME_SLOTS = 18;
 
-    typedef enum logic [1:0] {
+    // Rows after the sixteen pixel rows
+    localparam int HI_REFERENCE_ROW = 16;
+    localparam int LO_REFERENCE_ROW = 17;
+
+    // Clocks within the reference phase
+    // The 1 nA reference row starves during every 1 nA point and takes about 40 us to recover,
+    // which the wait covers. The rows are then read in pairs of readout slots, because selecting
+    // the 1 nA row kicks its node and the baseline must see the same kick as a frame.
+    localparam int REFERENCE_WAIT = 160;
+    localparam int REFERENCE_PAIRS = 32;
+    localparam int REFERENCE_SLOTS = 2 * REFERENCE_PAIRS;
+    localparam int REFERENCE_CLOCKS = REFERENCE_WAIT + REFERENCE_SLOTS * SLOT_CLOCKS + 1;
+
+    typedef enum logic [2:0] {
         START,
         CALIBRATE,
+        REFERENCE,
         IDLE,
         SCAN
     } state_t;
@@ -49,13 +66,18 @@ module sequencer #(
 
     state_t     state, state_next;
     logic [8:0] tick, tick_next;
-    logic [3:0] row_count, row_next;
+    logic [8:0] reference_tick, reference_tick_next;
+    logic [4:0] row_count, row_next;
     logic       first_slot, first_slot_next;
 
     logic [15:0] sel_next, cal_next;
+    logic [1:0]  ref_sel_next;
     logic        hi_next, sh_next, strobe_next, done_next;
-    logic [3:0]  row_out_next;
+    logic [4:0]  row_out_next, previous_row, select_row;
+    logic        select_on;
     logic        odd_clock, fourth_clock;
+    logic [8:0]  reference_select;
+    logic        reference_lo_slot, reference_strobe_clock;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -69,10 +91,17 @@ module sequencer #(
     assign odd_clock = tick_next[0];
     assign fourth_clock = &tick_next[1:0];
 
-    // Step the row and slot counters
+    // Count the reference slots a clock late, so that each strobe clock keeps the row before
+    assign reference_select = reference_tick_next - 9'(REFERENCE_WAIT + 1);
+    assign reference_lo_slot = reference_select[2];
+    assign reference_strobe_clock = &reference_select[1:0];
+    assign previous_row = row_next == '0 ? 5'(FRAME_SLOTS - 1) : row_next - 5'd1;
+
+    // Step the row, reference and slot counters
     always_comb begin
         state_next = state;
         tick_next = tick;
+        reference_tick_next = reference_tick;
         row_next = row_count;
         first_slot_next = first_slot;
 
@@ -86,13 +115,22 @@ module sequencer #(
             CALIBRATE: begin
                 if (tick == 9'(ROW_CLOCKS - 1)) begin
                     tick_next = '0;
-                    if (row_count == 4'(CAL_ROWS - 1))
-                        state_next = IDLE;
-                    else
-                        row_next = row_count + 4'd1;
+                    if (row_count == 5'(CAL_ROWS - 1)) begin
+                        state_next = REFERENCE;
+                        reference_tick_next = '0;
+                    end else begin
+                        row_next = row_count + 5'd1;
+                    end
                 end else begin
                     tick_next = tick + 9'd1;
                 end
+            end
+
+            REFERENCE: begin
+                if (reference_tick == 9'(REFERENCE_CLOCKS - 1))
+                    state_next = IDLE;
+                else
+                    reference_tick_next = reference_tick + 9'd1;
             end
 
             // read has no synchroniser and must come from the clk domain.
@@ -110,27 +148,33 @@ module sequencer #(
                     state_next = IDLE;
                 end else if (tick == 9'(SLOT_CLOCKS - 1)) begin
                     tick_next = '0;
-                    row_next = row_count + 4'd1;
+                    if (row_count == 5'(FRAME_SLOTS - 1))
+                        row_next = '0;
+                    else
+                        row_next = row_count + 5'd1;
                     first_slot_next = 1'b0;
                 end else begin
                     tick_next = tick + 9'd1;
                 end
             end
+
+            default: state_next = START;
         endcase
     end
 
     // Decode the outputs of the next clock
     always_comb begin
-        sel_next = '0;
         cal_next = '0;
         hi_next = 1'b1;
         strobe_next = 1'b0;
         done_next = 1'b0;
         row_out_next = row;
+        select_on = 1'b0;
+        select_row = row_next;
 
         case (state_next)
             CALIBRATE: begin
-                sel_next = 16'd1 << row_next;
+                select_on = 1'b1;
                 cal_next = 16'd1 << row_next;
                 if (tick_next < 9'(HI_END)) begin
                     strobe_next = tick_next >= 9'(HI_WAIT) && odd_clock;
@@ -138,8 +182,16 @@ module sequencer #(
                     hi_next = 1'b0;
                     strobe_next = tick_next >= 9'(LO_START) && fourth_clock;
                 end
-                if (strobe_next)
-                    row_out_next = row_next;
+            end
+
+            // Wait on the 100 nA row, then pairs of slots, 100 nA row first
+            REFERENCE: begin
+                select_on = 1'b1;
+                select_row = 5'(HI_REFERENCE_ROW);
+                if (reference_tick_next > 9'(REFERENCE_WAIT)) begin
+                    select_row = reference_lo_slot ? 5'(LO_REFERENCE_ROW) : 5'(HI_REFERENCE_ROW);
+                    strobe_next = reference_strobe_clock;
+                end
             end
 
             IDLE: done_next = 1'b1;
@@ -149,16 +201,19 @@ module sequencer #(
             SCAN: begin
                 done_next = 1'b1;
                 strobe_next = tick_next == '0 && !first_slot_next;
-                if (tick_next != '0)
-                    sel_next = 16'd1 << row_next;
-                else if (strobe_next)
-                    sel_next = 16'd1 << (row_next - 4'd1);
-                if (strobe_next)
-                    row_out_next = row_next - 4'd1;
+                select_on = tick_next != '0 || strobe_next;
+                if (tick_next == '0)
+                    select_row = previous_row;
             end
 
             default: ;
         endcase
+
+        if (strobe_next)
+            row_out_next = select_row;
+
+        // Select a pixel row or one of the two reference rows
+        {ref_sel_next, sel_next} = select_on ? 18'd1 << select_row : '0;
 
         sh_next = !strobe_next;
     end
@@ -168,6 +223,7 @@ module sequencer #(
         if (!reset_local_n) begin
             state <= START;
             tick <= '0;
+            reference_tick <= '0;
             row_count <= '0;
             first_slot <= 1'b0;
             sel <= '0;
@@ -180,12 +236,15 @@ module sequencer #(
             sh_b <= 1'b0;
             park <= 1'b1;
             park_b <= 1'b0;
+            ref_sel <= '0;
+            ref_sel_b <= '1;
             strobe <= 1'b0;
             cal_done <= 1'b0;
             row <= '0;
         end else begin
             state <= state_next;
             tick <= tick_next;
+            reference_tick <= reference_tick_next;
             row_count <= row_next;
             first_slot <= first_slot_next;
             sel <= sel_next;
@@ -198,6 +257,8 @@ module sequencer #(
             sh_b <= !sh_next;
             park <= cal_next == '0;
             park_b <= cal_next != '0;
+            ref_sel <= ref_sel_next;
+            ref_sel_b <= ~ref_sel_next;
             strobe <= strobe_next;
             cal_done <= done_next;
             row <= row_out_next;

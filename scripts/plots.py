@@ -14,6 +14,7 @@ import numpy as np
 RUNS = Path("build/signoff")
 MODEL = RUNS / "mullion.sim.model/spec/model/tt_sample_1"
 CALROW = RUNS / "mullion.sim.calrow/spec/calrow/tt"
+SWEEP = RUNS / "mullion.sim.sweep/spec/sweep/tt"
 STAB = RUNS / "mullion.sim.stab/spec/stab/tt"
 DOC = Path("doc")
 
@@ -102,8 +103,9 @@ def calrow():
     """Held output at each strobe of row 0's calibration."""
     points = {"hi": [], "lo": []}
     for line in need(CALROW / "calrow.txt").read_text().splitlines():
-        point, index, volts = line.split()
-        points[point].append(float(volts))
+        kind, point, index, volts = line.split()
+        if kind == "cal":
+            points[point].append(float(volts))
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.0))
     for axis, point, label in ((axes[0], "hi", "100 nA"), (axes[1], "lo", "1 nA")):
         values = np.array(points[point])
@@ -117,12 +119,48 @@ def calrow():
     figure.savefig(DOC / "calrow.png", dpi=90)
 
 
+def drift():
+    """Calibrated error after the temperature and supply move, with and without the reference rows."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from mullion import calibration, drift as tracking
+    from mullion.sweep_post import pixel_fit, read_sweep
+
+    points = read_sweep(need(SWEEP / "sweep.txt"), moved=True)
+    fit = pixel_fit(points)
+
+    # correct each fit with the reference rows
+    def references(kind):
+        return tracking.Reference(points[("ref100", kind, "100n")][1], points[("ref1", kind, "1n")][1])
+
+    corrected = tracking.correct(fit, references("base"), references("moved"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for row in range(16):
+        moved = sorted(value for key, value in points.items() if key[0] == row and key[1] == "moved")
+        currents = np.array([current for current, _ in moved])
+        volts = np.array([volt for _, volt in moved])
+        keep = currents >= 1e-10
+        for axis, a, b in ((left, fit.a[row], fit.b[row]), (right, corrected.a[row], corrected.b[row])):
+            error = 100 * (calibration.invert(volts[keep], a, b) / currents[keep] - 1)
+            axis.semilogx(currents[keep], error, marker=".", linewidth=0.8)
+    for axis, title in ((left, "Calibration alone"), (right, "Corrected with the reference rows")):
+        axis.axhspan(-10, 10, color="0.92", zorder=0)
+        axis.set_xlabel("photocurrent (A)")
+        axis.set_ylabel("calibrated error (%)")
+        axis.set_title(title)
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (extracted core): "
+                    "calibrated at 27 C and 3.3 V, read at 47 C and 3.4 V", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "drift.png", dpi=90)
+
+
 def main():
     transfer()
     fpn()
     calrow()
     loop()
-    print("plots: wrote doc/transfer.png, fpn.png, calrow.png and loop.png")
+    drift()
+    print("plots: wrote doc/transfer.png, fpn.png, calrow.png, loop.png and drift.png")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 from results import sources
 
@@ -16,11 +17,15 @@ RUNS = [
         ("cal_error_pct", "calibrated current error, 100 pA to 1 uA", "%"),
         ("error_1u_pct", "calibrated current error at 1 uA", "%"),
         ("fpn_pct", "residual FPN, no mismatch", "%"),
+        ("drift_error_pct", "calibrated error 20 K and 100 mV later, reference rows", "%"),
+        ("drift_uncorrected_pct", "the same without the reference rows", "%"),
     ]),
     ("calrow", [], [
         ("strobes", "strobes at each calibration current", ""),
         ("slope_mv_dec", "slope between the strobe averages", "mV/decade"),
         ("drift_mv", "drift across a calibration point", "mV"),
+        ("ref_hold_mv", "reference strobes against the same rows 100 us later", "mV"),
+        ("ref_scatter_mv", "scatter of the reference baseline strobes", "mV"),
         ("row_us", "row calibration time", "us"),
         ("power_mw", "power", "mW"),
     ]),
@@ -45,21 +50,29 @@ def start_bench(bench, options):
     return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
-def read_figures(bench, output):
+def read_figures(bench):
+    """Figures that the bench's runs at tt printed, the larger over mismatch samples.
+
+    The runs' own logs are read, because signoff's summary line stops after its first figures.
+    """
     figures = {}
-    for line in output.splitlines():
-        match = re.match(rf"{bench} tt( mismatch)?: (.*)$", line)
-        if match:
-            # a figure printed more than once shows as a range; over mismatch samples the
-            # larger end is kept, otherwise the figure is left out
-            for pair in match.group(2).split(", "):
-                name, _, value = pair.partition("=")
-                if match.group(1) and ".." in value:
-                    value = value.split("..")[1].split("(")[0]
+    spec = Path("build/signoff") / f"mullion.sim.{bench}" / "spec" / bench
+    folders = [spec / "tt", *sorted(spec.glob("tt_sample_*"))]
+    for folder in folders:
+        for log in ("command.log", "run.log", "post.log"):
+            path = folder / log
+            if not path.exists():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                match = re.match(r"([a-z_0-9]+) = (\S+)$", line)
+                if not match:
+                    continue
                 try:
-                    figures[name] = float(value)
+                    value = float(match.group(2))
                 except ValueError:
-                    pass
+                    continue
+                name = match.group(1)
+                figures[name] = max(value, figures[name]) if name in figures and folder.name != "tt" else value
     return figures
 
 
@@ -72,7 +85,7 @@ def main():
         output, _ = process.communicate()
         print(f"--- {bench}")
         print(output, end="")
-        figures = read_figures(bench, output)
+        figures = read_figures(bench)
         for name, label, unit in wanted:
             if name in figures:
                 rows.append((label, f"{figures[name]:.4g}", unit, bench, simulated[bench]))

@@ -9,7 +9,11 @@ rhi hi_drive hi 2k
 rhib hib_drive hi_b 2k
 
 * generator
-xgen vdd 0 iref calline hi hi_b calgen
+xgen vdd 0 iref calline hi hi_b ref_line calgen
+
+* the 1 nA reference row's load and switch on the idle 1 nA output
+xref_load vdd vdd ref1 0 sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u
+xref_switch ref1 vdd ref_line 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pixel-like load: a pixel load, its calibration switch and the column's share of calline
 xload vdd vdd pdload 0 sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u

@@ -1,13 +1,24 @@
-* Whole column: row 0 calibrated by the sequencer, then every row read
-.param clock_cycles = 902
+* Whole column: row 0 calibrated by the sequencer, then eight frames with a step of vdd
+* Row 0 calibrates from 100 us and the reference phase ends with cal_done at 310.9 us. Eight
+* frames of 18 us are read from 311 us, and vdd steps up by 3 mV at 383.5 us, between the last
+* read of frame 3 and the first of frame 4.
+.param clock_cycles = 1824
 .param cal_rows = 1
+.param resume_at = 1
+.param resume_cycles = 1
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
 .csparam logic_high = {vddd}
+.csparam supply = {vdd}
+.csparam stepped = {vdd + 0.003}
 
 .control
 set high = "$&logic_high"
-shell rm -f column_light.txt
+shell rm -f column_light.txt column_step.txt
+
+* step vdd after frame 3
+alter @vdd[pwl] = [ 0 0 10u $&supply 383.5u $&supply 383.6u $&stepped ]
+echo "383.5e-6 0.003" > column_step.txt
 
 * light rows 1 to 15 from the start, log-spaced from 100 pA to 1 uA
 * Only row 0 calibrates here, so only row 0 waits in the dark. The other rows skip the slow
@@ -59,14 +70,15 @@ alter vlight15 dc = 1e-06
 alter @vlight15[pwl] = [ 0 1e-06 ]
 echo "15 1e-06" >> column_light.txt
 
-* open row 0's shutter at 1 uA after its calibration, then read from 208 us
+* open row 0's shutter at 1 uA after its calibration, then read from cal_done
 alter @vlight0[pwl] = [ 0 0 207.5u 0 207.51u 1e-6 ]
 echo "0 1e-6" >> column_light.txt
-alter @vread[pwl] = [ 0 0 208u 0 208.0002u $high ]
+alter @vread[pwl] = [ 0 0 311u 0 311.0002u $high 455.5u $high 455.5002u 0 ]
 
-save v(strobe) v(hi_in) v(out) v(vddd) v(read)
-* A 25 ns step limit moved no held sample by more than 0.3 uV against 10 ns.
-tran 5n 226u 0 25n
-wrdata column_wave.txt v(strobe) v(hi_in) v(out) v(vddd) v(read)
+save v(strobe) v(hi_in) v(out) v(vddd) v(read) v(cal_done) v(row0) v(row1) v(row2) v(row3) v(row4)
+* A 100 ns step limit moved no held sample of row 0 by more than 1.2 uV against 25 ns.
+tran 5n 455.6u 0 100n
+rusage time totiter
+wrdata column_wave.txt v(strobe) v(hi_in) v(out) v(vddd) v(read) v(cal_done) v(row0) v(row1) v(row2) v(row3) v(row4)
 .endc
 .end

@@ -18,7 +18,7 @@ xcolumn vdd vddd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 p
 + cal_in0 cal_in1 cal_in2 cal_in3 cal_in4 cal_in5 cal_in6 cal_in7 cal_in8 cal_in9 cal_in10 cal_in11
 + cal_in12 cal_in13 cal_in14 cal_in15 cal_inb0 cal_inb1 cal_inb2 cal_inb3 cal_inb4 cal_inb5 cal_inb6
 + cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13 cal_inb14 cal_inb15 hi_in
-+ hi_inb sh_in sh_inb park_in park_inb column
++ hi_inb sh_in sh_inb park_in park_inb ref_sel_in0 ref_sel_in1 ref_sel_inb0 ref_sel_inb1 column
 cload out 0 1p
 
 * photodiodes, light in amperes

@@ -80,8 +80,12 @@ rsh_in true sh_in 2k
 rsh_inb complement sh_inb 2k
 rpark_in true park_in 2k
 rpark_inb complement park_inb 2k
+rref_sel_in0 true ref_sel_in0 2k
+rref_sel_inb0 complement ref_sel_inb0 2k
+rref_sel_in1 true ref_sel_in1 2k
+rref_sel_inb1 complement ref_sel_inb1 2k
 
-* the 35 shifters and the two complements
+* the 37 shifters and the two complements
 xdut vdd 0 vddd sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 sel_in7 sel_in8 sel_in9
 + sel_in10 sel_in11 sel_in12 sel_in13 sel_in14 sel_in15 sel_inb0 sel_inb1 sel_inb2 sel_inb3 sel_inb4
 + sel_inb5 sel_inb6 sel_inb7 sel_inb8 sel_inb9 sel_inb10 sel_inb11 sel_inb12 sel_inb13 sel_inb14
@@ -90,7 +94,8 @@ xdut vdd 0 vddd sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 sel_in7 
 + cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13 cal_inb14 cal_inb15
 + hi_in hi_inb sh_in sh_inb park_in park_inb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 + sel11 sel12 sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12
-+ cal13 cal14 cal15 hi hi_b sh sh_b park drivers
++ cal13 cal14 cal15 hi hi_b sh sh_b park ref_sel_in0 ref_sel_in1 ref_sel_inb0 ref_sel_inb1 ref_sel0
++ ref_sel1 drivers
 
 * 50 fF on every output
 csel0 sel0 0 50f
@@ -130,12 +135,14 @@ chi_b hi_b 0 50f
 csh sh 0 50f
 csh_b sh_b 0 50f
 cpark park 0 50f
+cref_sel0 ref_sel0 0 50f
+cref_sel1 ref_sel1 0 50f
 
 .control
 set noaskquit
 save true complement vdd vddd vdd#branch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14
-+ cal15 hi hi_b sh sh_b park
++ cal15 hi hi_b sh sh_b park ref_sel0 ref_sel1
 tran 10p 160n
 let half_vdd = mean(v(vdd)) / 2
 let half_vddd = mean(v(vddd)) / 2
@@ -157,7 +164,7 @@ let worst_rise = 0
 let worst_fall = 0
 let worst_swing = 1000
 let worst_edge = 0
-foreach output sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi sh park hi_b sh_b
+foreach output sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 hi sh park ref_sel0 ref_sel1 hi_b sh_b
   let out_rise = -1
   let out_fall = -1
   let out_high = -1

@@ -5,7 +5,7 @@
 xdut vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 col calline
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 park vbn
-+ pixel_column
++ 0 0 ref_line pixel_column
 vdd vdd 0 {vdd}
 
 * sink bias, one pixel sink's geometry at 3 uA as in the column load
@@ -14,6 +14,9 @@ xvbn vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold capacitor on col
 xhold col 0 cap_cmim w=25.8u l=25.8u
+
+* reference rows deselected, the 1 nA row fed as in readout
+iref_line ref_line 0 1n
 
 * park on, so calline rests at a pixel's level
 vpark park_drive 0 dc {vdd}

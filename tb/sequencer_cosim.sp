@@ -9,7 +9,8 @@
 + cal_in8 cal_in9 cal_in10 cal_in11 cal_in12 cal_in13 cal_in14 cal_in15
 + cal_inb0 cal_inb1 cal_inb2 cal_inb3 cal_inb4 cal_inb5 cal_inb6 cal_inb7
 + cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12 cal_inb13 cal_inb14 cal_inb15
-+ hi_in hi_inb sh_in sh_inb park_in park_inb strobe cal_done
++ hi_in hi_inb sh_in sh_inb park_in park_inb ref_sel_in0 ref_sel_in1 ref_sel_inb0 ref_sel_inb1
++ strobe cal_done row0 row1 row2 row3 row4
 
 * Sense clock, reset and read
 * One threshold at half the supply: a band in between would pass X to the logic,
@@ -20,7 +21,6 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(read vss)] [d_clk d_rst_n d_read] seque
 
 * Run the compiled RTL in Icarus
 * Outputs follow the module's port order, each vector most significant bit first.
-* The row address is left unconnected.
 asequencer [d_clk d_rst_n d_read]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +  d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
@@ -30,8 +30,8 @@ asequencer [d_clk d_rst_n d_read]
 +  d_cal7 d_cal6 d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0
 +  d_calb15 d_calb14 d_calb13 d_calb12 d_calb11 d_calb10 d_calb9 d_calb8
 +  d_calb7 d_calb6 d_calb5 d_calb4 d_calb3 d_calb2 d_calb1 d_calb0
-+  d_hi d_hib d_sh d_shb d_park d_parkb d_strobe d_done
-+  d_row3 d_row2 d_row1 d_row0] sequencer_rtl
++  d_hi d_hib d_sh d_shb d_park d_parkb d_refsel1 d_refsel0 d_refselb1 d_refselb0
++  d_strobe d_done d_row4 d_row3 d_row2 d_row1 d_row0] sequencer_rtl
 * A bench that needs readout soon after reset sets cal_rows to 1, which loads the build that
 * calibrates row 0 alone.
 .if (cal_rows == 1)
@@ -71,6 +71,12 @@ aoutputs [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7
 +  %vd(out_hi_in vss) %vd(out_hi_inb vss) %vd(out_sh_in vss) %vd(out_sh_inb vss)
 +  %vd(out_park_in vss) %vd(out_park_inb vss) %vd(out_strobe vss) %vd(out_cal_done vss)]
 + sequencer_outputs
+* One bridge for the reference selects and the row address, because a single instance line
+* with every output grew past what ngspice reads.
+areference_outputs [d_refsel0 d_refsel1 d_refselb0 d_refselb1 d_row0 d_row1 d_row2 d_row3 d_row4]
++ [%vd(out_ref_sel_in0 vss) %vd(out_ref_sel_in1 vss) %vd(out_ref_sel_inb0 vss)
++  %vd(out_ref_sel_inb1 vss) %vd(out_row0 vss) %vd(out_row1 vss) %vd(out_row2 vss)
++  %vd(out_row3 vss) %vd(out_row4 vss)] sequencer_outputs
 .model sequencer_outputs dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 + t_rise=150p t_fall=150p
 
@@ -145,6 +151,15 @@ rout_sh_in out_sh_in sh_in 2k
 rout_sh_inb out_sh_inb sh_inb 2k
 rout_park_in out_park_in park_in 2k
 rout_park_inb out_park_inb park_inb 2k
+rout_ref_sel_in0 out_ref_sel_in0 ref_sel_in0 2k
+rout_ref_sel_in1 out_ref_sel_in1 ref_sel_in1 2k
+rout_ref_sel_inb0 out_ref_sel_inb0 ref_sel_inb0 2k
+rout_ref_sel_inb1 out_ref_sel_inb1 ref_sel_inb1 2k
 rout_strobe out_strobe strobe 2k
+rout_row0 out_row0 row0 2k
+rout_row1 out_row1 row1 2k
+rout_row2 out_row2 row2 2k
+rout_row3 out_row3 row3 2k
+rout_row4 out_row4 row4 2k
 rout_cal_done out_cal_done cal_done 2k
 .ends

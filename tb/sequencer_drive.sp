@@ -2,7 +2,8 @@
 * The column's logic inputs come from the co-simulated sequencer. Supplies ramp over 10 us, and
 * reset is released at 100 us, once the generator's 1 nA mirror has started (about 60 us). The
 * clock must run while reset is held, because the simulated flops clear only on a clock edge when
-* reset is low from time zero. It stops after clock_cycles periods from the start.
+* reset is low from time zero. It stops after clock_cycles periods from the start, and a bench
+* may run it again for resume_cycles periods from resume_at.
 .include $ROOT/tb/sequencer_cosim.sp
 
 * supplies
@@ -14,7 +15,8 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 * periods before reset release. The pause skips about 380 idle periods, whose edges reach no
 * analog node but cost a third of the transient's time points. Every edge from 98 us on falls
 * where an unbroken clock puts it.
-vclk_start clk_start 0 pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n 8)
+vclk_start clk_start clk_resume pulse(0 {vddd} 0.125u 0.2n 0.2n 124.8n 250n 8)
+vclk_resume clk_resume 0 pulse(0 {vddd} {resume_at} 0.2n 0.2n 124.8n 250n {resume_cycles})
 vclk clk_drive clk_start pulse(0 {vddd} 98.125u 0.2n 0.2n 124.8n 250n {clock_cycles - 392})
 rclk clk_drive clk 2k
 vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
@@ -29,7 +31,13 @@ xsequencer vddd 0 clk rst_n read sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5
 + sel_inb13 sel_inb14 sel_inb15 cal_in0 cal_in1 cal_in2 cal_in3 cal_in4 cal_in5 cal_in6 cal_in7
 + cal_in8 cal_in9 cal_in10 cal_in11 cal_in12 cal_in13 cal_in14 cal_in15 cal_inb0 cal_inb1 cal_inb2
 + cal_inb3 cal_inb4 cal_inb5 cal_inb6 cal_inb7 cal_inb8 cal_inb9 cal_inb10 cal_inb11 cal_inb12
-+ cal_inb13 cal_inb14 cal_inb15 hi_in hi_inb sh_in sh_inb park_in park_inb strobe cal_done
++ cal_inb13 cal_inb14 cal_inb15 hi_in hi_inb sh_in sh_inb park_in park_inb ref_sel_in0 ref_sel_in1
++ ref_sel_inb0 ref_sel_inb1 strobe cal_done row0 row1 row2 row3 row4
 + sequencer_cosim
 cstrobe strobe 0 5f
 cdone cal_done 0 5f
+crow0 row0 0 5f
+crow1 row1 0 5f
+crow2 row2 0 5f
+crow3 row3 0 5f
+crow4 row4 0 5f

@@ -1,7 +1,8 @@
 * Static logic drive
 * Every logic input is a source named after its signal (vsel3, vselb3, vsh, ...), behind 2 kOhm.
 * A bench sets its dc value for operating points or its pwl for transients. Both start idle with
-* rows deselected, no calibration, park on, 100 nA steered and the sample-and-hold tracking.
+* rows and reference rows deselected, no calibration, park on, 100 nA steered and the
+* sample-and-hold tracking.
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -145,3 +146,11 @@ vpark park_drive 0 dc {vddd} pwl(0 {vddd})
 rpark park_drive park_in 2k
 vparkb parkb_drive 0 dc 0 pwl(0 0)
 rparkb parkb_drive park_inb 2k
+vref_sel0 ref_sel0_drive 0 dc 0 pwl(0 0)
+rref_sel0 ref_sel0_drive ref_sel_in0 2k
+vref_selb0 ref_selb0_drive 0 dc {vddd} pwl(0 {vddd})
+rref_selb0 ref_selb0_drive ref_sel_inb0 2k
+vref_sel1 ref_sel1_drive 0 dc 0 pwl(0 0)
+rref_sel1 ref_sel1_drive ref_sel_in1 2k
+vref_selb1 ref_selb1_drive 0 dc {vddd} pwl(0 {vddd})
+rref_selb1 ref_selb1_drive ref_sel_inb1 2k

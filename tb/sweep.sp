@@ -12,9 +12,10 @@ vddd vddd 0 {vddd}
 * 100 pA at points 20r to 20r+9. The points after them, which are not read, take the row back
 * down to 10 pA, light the next row at 100 fA, 1 pA and 10 pA, select both rows and then the
 * next row alone. Points 310+21r and 941-21r are row r's 100 nA and 1 nA calibration points at
-* dark, with rows 0 to 15 at 100 nA and then rows 15 to 0 at 1 nA. Its ac value only serves as
-* the input that a noise analysis must name. Every drive is a step function of the point, so no
-* signal reaches the circuit from it.
+* dark, with rows 0 to 15 at 100 nA and then rows 15 to 0 at 1 nA. Points 942 and 943 read the
+* 100 nA and the 1 nA reference row with every row dark and deselected. Its ac value only serves
+* as the input that a noise analysis must name. Every drive is a step function of the point, so
+* no signal reaches the circuit from it.
 vpoint point 0 dc 0 ac 1
 .func inside(x, first, last) {x > first - 0.5 && x < last + 0.5}
 
@@ -69,12 +70,12 @@ vpoint point 0 dc 0 ac 1
 .param with_next = {index < 15}
 bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 18, 309)})
 + || inside(v(point), {max(high - 3, 310)}, {high + 18})
-+ || inside(v(point), {low - 3}, {low + 18}))
++ || inside(v(point), {low - 3}, {min(low + 18, 941)}))
 rsel sel_drive sel_in 2k
 bselb selb_drive 0 v = {vddd} - v(sel_drive)
 rselb selb_drive sel_inb 2k
 bcal cal_drive 0 v = {vddd} * (inside(v(point), {max(high - 3, 310)}, {high + 18})
-+ || inside(v(point), {low - 3}, {low + 18}))
++ || inside(v(point), {low - 3}, {min(low + 18, 941)}))
 rcal cal_drive cal_in 2k
 bcalb calb_drive 0 v = {vddd} - v(cal_drive)
 rcalb calb_drive cal_inb 2k
@@ -111,21 +112,33 @@ xrow13 point pd13 sel_in13 sel_inb13 cal_in13 cal_inb13 sweep_row index=13
 xrow14 point pd14 sel_in14 sel_inb14 cal_in14 cal_inb14 sweep_row index=14
 xrow15 point pd15 sel_in15 sel_inb15 cal_in15 cal_inb15 sweep_row index=15
 
-* steering, park and hold
-* Park is on for the photocurrent points and off for the calibration points, hi is low from the
-* first 1 nA point on, and sh always tracks.
-bhi hi_drive 0 v = {vddd} * (v(point) < 625.5)
+* steering, park, reference rows and hold
+* Park is on for the photocurrent and reference points and off for the calibration points, hi is
+* low from the first 1 nA point to the last, and sh always tracks.
+bhi hi_drive 0 v = {vddd} * (v(point) < 625.5 || v(point) > 941.5)
 rhi hi_drive hi_in 2k
 bhib hib_drive 0 v = {vddd} - v(hi_drive)
 rhib hib_drive hi_inb 2k
-bpark park_drive 0 v = {vddd} * (v(point) < 309.5)
+bpark park_drive 0 v = {vddd} * (v(point) < 309.5 || v(point) > 941.5)
 rpark park_drive park_in 2k
 bparkb parkb_drive 0 v = {vddd} - v(park_drive)
 rparkb parkb_drive park_inb 2k
+bref_sel0 ref_sel0_drive 0 v = {vddd} * inside(v(point), 942, 942)
+rref_sel0 ref_sel0_drive ref_sel_in0 2k
+bref_selb0 ref_selb0_drive 0 v = {vddd} - v(ref_sel0_drive)
+rref_selb0 ref_selb0_drive ref_sel_inb0 2k
+bref_sel1 ref_sel1_drive 0 v = {vddd} * inside(v(point), 943, 943)
+rref_sel1 ref_sel1_drive ref_sel_in1 2k
+bref_selb1 ref_selb1_drive 0 v = {vddd} - v(ref_sel1_drive)
+rref_selb1 ref_selb1_drive ref_sel_inb1 2k
 vsh sh_drive 0 {vddd}
 rsh sh_drive sh_in 2k
 vshb shb_drive 0 0
 rshb shb_drive sh_inb 2k
+
+* corner's temperature for the control block
+btemperature temperature 0 v = temper
+.csparam vdd_corner = {vdd}
 
 .control
 shell rm -f sweep.txt sweep_col.txt
@@ -164,5 +177,63 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let point = point + 1
   end
 end
+
+* Move the die 20 K and vdd 100 mV toward the other end of their ranges, for the walk after the
+* reference baseline. Variables keep the values, since vectors stay in the plot that made them.
+let temperature_base = v(temperature)[0]
+if temperature_base < 35
+  let temperature_moved = temperature_base + 20
+else
+  let temperature_moved = temperature_base - 20
+end
+if vdd_corner < 3.45
+  let vdd_moved = vdd_corner + 0.1
+else
+  let vdd_moved = vdd_corner - 0.1
+end
+echo "sweep: calibrated at $&temperature_base C and $&vdd_corner V, moved to $&temperature_moved C and $&vdd_moved V"
+set temperature_moved = "$&temperature_moved"
+set vdd_moved = "$&vdd_moved"
+
+* read the reference rows at the calibration's temperature and supply
+dc vpoint 942 943 1
+rusage time totiter
+if length(v(out)) < 2
+  echo "sweep: reference baseline not reached"
+  quit 1
+end
+let ref100_out = v(out)[0]
+let ref1_out = v(out)[1]
+echo "ref100 base 1e-7 $&ref100_out" >> sweep.txt
+echo "ref1 base 1e-9 $&ref1_out" >> sweep.txt
+
+* walk the moved die through the photocurrent points and the reference rows, uncalibrated
+option temp = $temperature_moved
+alter vdd dc = $vdd_moved
+dc vpoint 0 309 1
+rusage time totiter
+if length(v(out)) < 310
+  echo "sweep: moved walk stopped early"
+  quit 1
+end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let point = 20 * $r
+  foreach light 1e-11 1e-10 3.16227766e-10 1e-9 3.16227766e-9 1e-8 3.16227766e-8 1e-7 3.16227766e-7 1e-6
+    let held = v(out)[point]
+    echo "$r moved $light $&held" >> sweep.txt
+    let point = point + 1
+  end
+end
+
+dc vpoint 942 943 1
+rusage time totiter
+if length(v(out)) < 2
+  echo "sweep: moved reference rows not reached"
+  quit 1
+end
+let ref100_out = v(out)[0]
+let ref1_out = v(out)[1]
+echo "ref100 moved 1e-7 $&ref100_out" >> sweep.txt
+echo "ref1 moved 1e-9 $&ref1_out" >> sweep.txt
 .endc
 .end

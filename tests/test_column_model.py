@@ -10,8 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LAW = ROOT / "tests" / "cases" / "model" / "law.txt"
 ROWS = 16
+FRAME_SLOTS = 18
+REFERENCES = {16: "high", 17: "low"}
 DRAWS = 200
 PERIOD = 250e-9
+
+# Sequencer timing in clocks
+ROW_CLOCKS = 424
+REFERENCE_CLOCKS = 417
+REFERENCE_WAIT = 160
+SLOT_CLOCKS = 4
+HI_WAIT = 32
 KNOTS = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]
 SUMMARY = "model finished with 0 errors"
 
@@ -40,7 +49,7 @@ def replace_lines(lines, keyword, make):
 
 def parameters(lines):
     """The values of a parameter file, by keyword and row."""
-    values = {"scene": [], "pixel": {}, "deviation": {}, "generator": {}}
+    values = {"scene": [], "pixel": {}, "deviation": {}, "generator": {}, "reference": {}}
     for words in lines:
         numbers = [float(word) for word in words[1:] if word not in ("high", "low")]
         if words[0] == "readout":
@@ -49,7 +58,7 @@ def parameters(lines):
             values["settle"] = numbers[0]
         elif words[0] == "scene":
             values["scene"].append(numbers[0])
-        elif words[0] in ("pixel", "deviation", "generator"):
+        elif words[0] in ("pixel", "deviation", "generator", "reference"):
             values[words[0]][int(words[1])] = numbers[1:]
     return values
 
@@ -96,6 +105,12 @@ def law(values, row, current):
     return values["offset"] + values["gain"] * (a + b * math.log(current + leak))
 
 
+def reference_law(values, row, current=None):
+    """Output of a reference row at CURRENT, by default the one that feeds it."""
+    a, b, feed, _ = values["reference"][row]
+    return values["offset"] + values["gain"] * (a + b * math.log(feed if current is None else current))
+
+
 def catmull_rom(deviation, current):
     """Catmull-Rom in ln(I) from its control-point form, with mirrored end points."""
     points = [2 * deviation[0] - deviation[1], *deviation, 2 * deviation[-1] - deviation[-2]]
@@ -120,8 +135,8 @@ def law_run(model, tmp_path_factory):
 def test_calibration_strobes_follow_the_law(law_run):
     values = parameters(case_lines())
     time, row, point, out, _ = read_strobes(law_run)
-    assert len(out) == ROWS * 64
-    assert list(row[::64]) == list(range(ROWS))
+    assert len(out) == ROWS * 64 + 64
+    assert list(row[:ROWS * 64:64]) == list(range(ROWS))
     for r in range(ROWS):
         high, low = values["generator"][r]
         mine = row == r
@@ -131,26 +146,46 @@ def test_calibration_strobes_follow_the_law(law_run):
         assert out[mine & (point == "low")][-1] == pytest.approx(law(values, r, low), abs=1e-6)
     print(f"row 0: high {out[31]:.6f} V, low {out[63]:.6f} V")
 
+    # the reference phase reads the 100 nA and 1 nA rows in turn, a readout slot each
+    assert list(row[ROWS * 64:]) == [16, 17] * 32
+    assert np.allclose(np.diff(time[ROWS * 64:]), SLOT_CLOCKS * PERIOD)
+    # the phase starts a clock after the last 1 nA strobe, and its first slot strobes nothing
+    assert time[ROWS * 64] - time[ROWS * 64 - 1] == pytest.approx((1 + REFERENCE_WAIT + SLOT_CLOCKS) * PERIOD)
+    for r, name in REFERENCES.items():
+        mine = row == r
+        assert set(point[mine]) == {name}
+        assert out[mine] == pytest.approx(np.full(32, reference_law(values, r)), abs=1e-6)
+    print(f"reference rows: {out[row == 16][-1]:.6f} V and {out[row == 17][-1]:.6f} V")
+
 
 def test_readout_follows_the_law_in_row_order(law_run):
     values = parameters(case_lines())
     readout = read_readout(law_run)
-    assert len(readout) == ROWS * len(values["scene"])
+    assert len(readout) == FRAME_SLOTS * len(values["scene"])
     for index, (light, row, out) in enumerate(readout):
-        assert light == pytest.approx(values["scene"][index // ROWS], rel=1e-9)
-        assert row == index % ROWS
-        assert out == pytest.approx(law(values, row, light), abs=1e-6), (light, row)
+        assert light == pytest.approx(values["scene"][index // FRAME_SLOTS], rel=1e-9)
+        assert row == index % FRAME_SLOTS
+        expected = reference_law(values, row) if row in REFERENCES else law(values, row, light)
+        assert out == pytest.approx(expected, abs=1e-6), (light, row)
     # offsets of the rows rise and fall along the column, so a wrong row cannot match
-    darkest = [out for light, _, out in readout[ROWS:2 * ROWS]]
+    darkest = [out for light, _, out in readout[FRAME_SLOTS:2 * FRAME_SLOTS]]
     assert any(np.diff(darkest) > 0.005) and any(np.diff(darkest) < -0.005)
+    # the reference rows stay at their own levels whatever the light
+    references = np.array([out for _, row, out in readout if row in REFERENCES]).reshape(-1, 2)
+    assert np.ptp(references, axis=0).max() < 1e-9
+    assert abs(references[0, 0] - references[0, 1]) > 1e-3
     print(f"{len(readout)} readout values within 1 uV")
 
 
 def test_calibration_time(law_run):
     lines = dict(line.split() for line in (law_run / "calibration.txt").read_text().splitlines())
-    duration = float(lines["cal_done_ns"]) - float(lines["reset_release_ns"])
-    print(f"calibration took {duration / 1e6:.4f} ms")
-    assert 1.69e6 <= duration <= 1.71e6
+    duration = 1e-9 * (float(lines["cal_done_ns"]) - float(lines["reset_release_ns"]))
+    print(f"calibration took {duration * 1e3:.4f} ms")
+
+    # reset synchronizer, start and done take three clocks beside the rows and the reference phase
+    clocks = ROWS * ROW_CLOCKS + REFERENCE_CLOCKS + 3
+    assert duration == pytest.approx(clocks * PERIOD, abs=PERIOD)
+    assert duration < 2e-3
 
 
 def test_lines_in_any_order(model, law_run, tmp_path):
@@ -173,6 +208,9 @@ def test_deviation_is_catmull_rom(model, tmp_path):
 
     checked = 0
     for light, row, out in read_readout(folder):
+        if row in REFERENCES:
+            assert out == pytest.approx(reference_law(values, row), abs=1e-6)
+            continue
         expected = law(values, row, light) + values["gain"] * catmull_rom(values["deviation"][row], light)
         knot = [k for k, current in enumerate(KNOTS) if abs(light / current - 1) < 1e-9]
         if knot:
@@ -230,6 +268,53 @@ def test_low_point_settles_in_closed_form(model, tmp_path):
             assert low_outs[k] == pytest.approx(values["offset"] + values["gain"] * (a + b * math.log(current)),
                                                 abs=1e-6)
     print(f"row 0 first low strobe {low_outs[0] - law(values, 0, low):+.4f} V from its settled value")
+
+
+def reference_current(intervals, feed, charge, when):
+    """Node current of a reference row at WHEN, fed at FEED over each (start, end) and starved between."""
+    inverse, now = 1 / feed, 0.0
+    for start, end in intervals + [(math.inf, math.inf)]:
+        if start >= when:
+            return 1 / (inverse + (when - now) / charge)
+        inverse += (start - now) / charge
+        stop = min(end, when)
+        inverse = 1 / feed + (inverse - 1 / feed) * math.exp(-(stop - start) * feed / charge)
+        now = stop
+        if stop == when:
+            return 1 / inverse
+
+
+def test_reference_rows_starve_and_recover_in_closed_form(model, tmp_path):
+    # 100 nA row 10 us and 1 nA row 20 us at their own currents, so neither recovers by its strobes
+    charges = {16: 1e-12, 17: 2e-14}
+
+    def slow(words):
+        return words[:5] + [f"{charges[int(words[1])]:g}"]
+
+    lines = replace_lines(case_lines(), "reference", slow)
+    lines = [words for words in lines if words[0] != "scene"]
+    values = parameters(lines)
+    folder = run_passing(model, tmp_path / "run", write_case(tmp_path / "slow.txt", lines))
+    time, row, point, out, _ = read_strobes(folder)
+
+    # hi falls a clock after each row's last high hold and rises a clock after its last low hold
+    high_ends = [time[(row == r) & (point == "high")][-1] + PERIOD for r in range(ROWS)]
+    low_ends = [time[(row == r) & (point == "low")][-1] + PERIOD for r in range(ROWS)]
+    hi_on = [(0.0, high_ends[0])] + [(low_ends[r], high_ends[r + 1]) for r in range(ROWS - 1)]
+    hi_on.append((low_ends[-1], math.inf))
+
+    # park falls with row 0's cal, HI_WAIT + 1 clocks before its first high hold
+    park_fall = time[(row == 0) & (point == "high")][0] - (HI_WAIT + 1) * PERIOD
+    fed = {16: [(0.0, park_fall), (low_ends[-1], math.inf)], 17: hi_on}
+
+    for r in REFERENCES:
+        _, _, feed, charge = values["reference"][r]
+        times, outs = time[row == r], out[row == r]
+        expected = [reference_law(values, r, reference_current(fed[r], feed, charge, when)) for when in times]
+        print(f"row {r}: first strobe {outs[0] - reference_law(values, r):+.4f} V from its settled level")
+        assert outs == pytest.approx(expected, abs=1e-6)
+        assert abs(outs[0] - reference_law(values, r)) > 1e-3
+        assert abs(outs[-1] - reference_law(values, r)) < abs(outs[0] - reference_law(values, r))
 
 
 def noise_case(tmp_path, pole_sigma, pole_tau, white_sigma, offset_sigma=0.0):
@@ -325,6 +410,17 @@ FAILURES = {
     "row out of range": (lambda lines: garble(lines, "generator", 1, "16"), "row 16 is outside"),
     "unknown keyword": (lambda lines: lines + [["gain", "1.0"]], "unknown keyword 'gain'"),
     "zero leak": (lambda lines: garble(lines, "pixel", 4, "0"), "'0' must be positive"),
+    "missing reference": (lambda lines: [words for words in lines if words[:2] != ["reference", "17"]],
+                          "no reference line for row 17"),
+    "missing reference noise": (lambda lines: [words for words in lines if words[:2] != ["noise", "16"]],
+                                "no high noise line for row 16"),
+    "pixel row as reference": (lambda lines: garble(lines, "reference", 1, "15"), "row 15 is not a reference row"),
+    "reference at its other point": (lambda lines: lines + [["noise", "17", "high", "0", "0", "1e-6", "0"]],
+                                     "reference row 17 is read at low only"),
+    "noise row out of range": (lambda lines: lines + [["noise", "18", "low", "0", "0", "1e-6", "0"]],
+                               "row 18 is outside 0 to 17"),
+    "zero reference current": (lambda lines: garble(lines, "reference", 4, "0"), "'0' must be positive"),
+    "garbled reference slope": (lambda lines: garble(lines, "reference", 3, "0.02,1"), "'0.02,1' is not a number"),
 }
 
 

@@ -77,6 +77,37 @@ def test_generator_current_from_its_level():
         law.current(law.level(1e-9) + 1.0, 1e-9)
 
 
+# Reference law
+
+def reference_points(v100, v1):
+    return {("ref100", "base", "100n"): (1e-7, v100), ("ref1", "base", "1n"): (1e-9, v1)}
+
+
+def test_reference_law_through_both_records():
+    # outputs of a law with a = 1.1 V and b = -22 mV on the column, behind an offset and gain
+    offset, gain = 0.01, 0.98
+    currents = {"ref100": 0.987e-7, "ref1": 0.984e-9}
+    column = {name: 1.1 - 0.022 * math.log(current) for name, current in currents.items()}
+    points = reference_points(offset + gain * column["ref100"], offset + gain * column["ref1"])
+    law = params.fit_reference_law(points, offset, gain, currents)
+    print(f"reference law a {law.a:.6f} V, b {law.b:.6f} V")
+    assert law.a == pytest.approx(1.1, abs=1e-9)
+    assert law.b == pytest.approx(-0.022, rel=1e-9)
+    for name, current in currents.items():
+        assert offset + gain * law.level(current) == pytest.approx(points[(name, "base", params.REFERENCE_POINTS[name])][1],
+                                                                    abs=1e-12)
+
+
+def test_reference_law_refuses_swapped_or_missing_records():
+    currents = {"ref100": 1e-7, "ref1": 1e-9}
+    with pytest.raises(CalibrationError, match="not negative"):
+        params.fit_reference_law(reference_points(0.8, 0.7), 0.0, 1.0, currents)
+    points = reference_points(0.7, 0.8)
+    del points[("ref1", "base", "1n")]
+    with pytest.raises(RecordError, match="no ref1 base record"):
+        params.fit_reference_law(points, 0.0, 1.0, currents)
+
+
 # Noise
 
 def lorentzian(frequency, sigma, tau):
@@ -204,17 +235,19 @@ def strobe_file(path, lines):
 
 
 def strobe_lines(draws=2):
+    keys = [(row, point) for row in range(ROWS) for point in post.POINTS] + [(16, "high"), (17, "low")]
     lines = []
-    for row in range(ROWS):
-        for point in post.POINTS:
-            for k in range(32):
-                lines.append(f"{1000.0 * k:.3f} {row} {point} 1.0 " + " ".join(["1.0"] * draws))
+    for row, point in keys:
+        for k in range(32):
+            lines.append(f"{1000.0 * k:.3f} {row} {point} 1.0 " + " ".join(["1.0"] * draws))
     return lines
 
 
 def test_strobe_file_reads(tmp_path):
     strobes = post.read_model_strobes(strobe_file(tmp_path / "strobes.txt", strobe_lines()), 2)
     assert strobes[(15, "low")][2].shape == (32, 2)
+    assert strobes[(17, "low")][2].shape == (32, 2)
+    assert (16, "low") not in strobes and (17, "high") not in strobes
 
 
 @pytest.mark.parametrize("change, words", [
@@ -223,6 +256,9 @@ def test_strobe_file_reads(tmp_path):
     (lambda lines: [line.replace(" 7 low ", " 7 middle ") for line in lines], "32 strobes"),
     (lambda lines: lines[:5] + [lines[5] + " 1.0"] + lines[6:], "cannot read"),
     (lambda lines: lines[:5] + [lines[5].replace("1.0", "nan", 1)] + lines[6:], "non-finite"),
+    (lambda lines: [line for line in lines if " 17 low " not in line], "row 17 low has 0 of 32"),
+    (lambda lines: lines + [lines[-1].replace(" 17 low ", " 16 low ")], r"unknown row or point \(16 low\)"),
+    (lambda lines: lines + [lines[-1].replace(" 17 low ", " 18 low ")], r"unknown row or point \(18 low\)"),
 ])
 def test_strobe_file_refuses(tmp_path, change, words):
     path = strobe_file(tmp_path / "strobes.txt", change(strobe_lines()))
@@ -237,6 +273,67 @@ def test_calibration_time(tmp_path):
     path.write_text("reset_release_ns 937.5\n")
     with pytest.raises(RecordError, match="cal_done_ns"):
         post.read_calibration_time(path)
+
+
+# Reference rows
+
+def reference_strobes(scatter, spread, draws=4, level=0.8):
+    """Strobes whose 32-strobe means sit SCATTER either side of LEVEL, each strobe SPREAD about its mean."""
+    means = scatter * np.resize([1.0, -1.0], draws)
+    wiggle = spread * np.resize([1.0, -1.0], 32)
+    out = np.full(32, level)
+    return np.arange(32) * 1e-6, out, out[:, None] + means[None, :] + wiggle[:, None]
+
+
+def test_baseline_noise_known_spread():
+    strobes = {(16, "high"): reference_strobes(0.3e-3, 0.4e-3), (17, "low"): reference_strobes(0.1e-3, 0.2e-3)}
+    scatter, single = post.baseline_noise(strobes)
+    print(f"scatter {scatter * 1e3:.4f} mV, one strobe {single * 1e3:.4f} mV")
+    assert scatter == pytest.approx(0.3e-3, rel=1e-9)
+    assert single == pytest.approx(0.5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_baseline_noise_takes_the_worse_row(order):
+    # one row scatters more in its mean, the other more strobe by strobe
+    first, second = reference_strobes(0.3e-3, 0.1e-3), reference_strobes(0.1e-3, 0.6e-3)
+    if order < 0:
+        first, second = second, first
+    scatter, single = post.baseline_noise({(16, "high"): first, (17, "low"): second})
+    assert scatter == pytest.approx(0.3e-3, rel=1e-9)
+    assert single == pytest.approx(math.hypot(0.1e-3, 0.6e-3), rel=1e-9)
+
+
+def test_baseline_noise_needs_draws():
+    strobes = {(16, "high"): reference_strobes(0.3e-3, 0.1e-3), (17, "low"): reference_strobes(0.1e-3, 0.1e-3, draws=1)}
+    with pytest.raises(RecordError, match="reference row 17: 1 noise draws"):
+        post.baseline_noise(strobes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_gap_is_the_worst_read(order):
+    sweep = reference_points(0.80, 0.90)
+    shifts = [2e-6, -5e-6][::order]
+    strobes = {(16, "high"): reference_strobes(0.0, 0.0, level=0.80 + shifts[0]),
+               (17, "low"): reference_strobes(0.0, 0.0, level=0.90)}
+    readout = {(16, "1n"): 0.80, (17, "1n"): 0.90 + shifts[1], (3, "1n"): 0.5}
+    assert post.reference_gap(strobes, readout, sweep) == pytest.approx(5e-6, rel=1e-6)
+
+    # a reference row never read, or a sweep without its record, fails
+    with pytest.raises(RecordError, match="reference row 17 never read"):
+        post.reference_gap(strobes, {(16, "1n"): 0.80}, sweep)
+    del sweep[("ref100", "base", "100n")]
+    with pytest.raises(RecordError, match="no ref100 base record"):
+        post.reference_gap(strobes, readout, sweep)
+
+
+def test_readout_of_every_slot(tmp_path):
+    path = tmp_path / "readout.txt"
+    path.write_text("1e-09 16 0.81\n1e-09 17 0.91\n")
+    assert post.read_readout(path) == {(16, "1n"): 0.81, (17, "1n"): 0.91}
+    path.write_text("1e-09 18 0.81\n")
+    with pytest.raises(RecordError, match="outside 0 to 17"):
+        post.read_readout(path)
 
 
 def test_readout_refuses_a_second_value(tmp_path):

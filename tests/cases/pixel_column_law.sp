@@ -4,6 +4,7 @@
 .subckt pixel_column vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + col calline sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 park vbn
++ ref_sel0 ref_sel1 ref_line
 vhold hold vss 2.5
 vpd0 hold pd0 0
 vpd1 hold pd1 0

@@ -3,11 +3,14 @@
 Mullion-Log is a self-calibrating logarithmic pixel column for a wide-dynamic-range image sensor
 in IHP SG13G2. It holds sixteen weak-inversion logarithmic pixels, a calibration current
 generator, a column load, a sample-and-hold with a 1 pF MIM capacitor and a two-stage Miller
-buffer, all in sg13_hv devices on one 3.3 V supply, with 35 level shifters from the 1.2 V logic.
+buffer, all in sg13_hv devices on one 3.3 V supply, with 37 level shifters from the 1.2 V logic.
 At reset release a SystemVerilog sequencer injects 100 nA and then 1 nA into every pixel through
 its calibration switch and strobes the held output 32 times at each. The Python correction code
 averages the strobes, fits each pixel to V = a + b·ln(I) and inverts the fit, so that four
-decades of photocurrent come out with a small residual fixed pattern noise.
+decades of photocurrent come out with a small residual fixed pattern noise. Two reference rows,
+pixels without a photodiode that carry the generator's 100 nA and 1 nA, are read in every frame,
+and the correction code moves every pixel's fit by their change since calibration, so the
+calibrated current follows the die's temperature and supply.
 
 ```
   pd0..pd15 (photodiodes)          iref 1 uA                  ibias 1 uA
@@ -18,8 +21,9 @@ decades of photocurrent come out with a small residual fixed pattern noise.
         |   |                   +------^-------+            +---+------+---+
  +------v---+----------------------+   | hi, hi_b               |vbn   |ibuf
  | pixel_column                    |<--)------------------------+      |
- | 16 pixels, park load,           |   |                               |
- | a dummy pixel at each end       |   |                               |
+ | 16 pixels, a dummy pixel at     |<--+ ref_line (idle 1 nA)          |
+ | each end, reference rows at     |   |                               |
+ | 100 nA (on park) and 1 nA       |   |                               |
  +--^--------^--------^-------+----+   |                               |
     | sel    | cal    | park  | col    |                               |
     |        |        |   +---v--------)--+     +----------------------v--+
@@ -27,10 +31,10 @@ decades of photocurrent come out with a small residual fixed pattern noise.
     |        |        |   | 1 pF cap_cmim |     | unity gain, into 1 pF   |
     |        |        |   +---^-----------+     +-------------------------+
  +--+--------+--------+-------+-------+--+
- | drivers: 35 level shifters,           |
+ | drivers: 37 level shifters,           |
  | 1.2 V true and complement to 3.3 V    |
  +--^------------------------------------+
-    | sel, cal, hi, sh, park (1.2 V)
+    | sel, cal, hi, sh, park, ref_sel (1.2 V)
  +--+------------------------------------+
  | rtl/sequencer.sv, 4 MHz               |--> strobe, row, cal_done
  +---------------------------------------+
@@ -41,7 +45,7 @@ decades of photocurrent come out with a small residual fixed pattern noise.
 The drawn core, `pixel_column`, signs off on its own in `signoff run signoff/pixel_column.toml`:
 zero DRC errors in the kit's KLayout deck, an LVS match, and a smallest pixel slope at col
 (every drawn pixel through its own select, from 100 pA to 1 uA) of 46.1 mV/decade at ss_cold
-against at least 40, on the extraction. Its area is 8425.4 um2 (44.3 um by 190.2 um), and the
+against at least 40, on the extraction. Its area is 8868.4 um2 (44.3 um by 200.2 um), and the
 planted layout fault is caught by LVS. Its verdict in that run was SIGNOFF PASS.
 
 Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
@@ -113,9 +117,11 @@ its XSPICE d_cosim and Icarus support, Icarus Verilog 13 (the one that matches n
 OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3.11 with numpy and pytest is
 installed by `.ci/run`, and matplotlib only for `make plots`.
 
-To run the typical corner, which sweeps photocurrent through all sixteen rows, calibrates row 0
-with the sequencer in co-simulation, shows the buffer's phase margin and runs the real-number
-model on two mismatch samples, side by side, ending with a table (about 4 minutes on 8 cores):
+To run the typical corner, which sweeps photocurrent through all sixteen rows and moves the
+die for the drift figures, calibrates row 0 with the sequencer in co-simulation through the
+reference phase and two frames, shows the buffer's phase margin and runs the real-number model
+on two mismatch samples, side by side, ending with a table (about 11 minutes on 8 cores, most of
+it the co-simulation):
 
     make typical
 
@@ -150,19 +156,29 @@ are:
 | cal_in, cal_inb (16 each) | 1.2 V | calibration switch, true and complement |
 | hi_in, hi_inb | 1.2 V | 1 steers 100 nA, 0 steers 1 nA onto calline |
 | sh_in, sh_inb | 1.2 V | 1 tracks, 0 holds |
-| park_in, park_inb | 1.2 V | park load on calline when no row calibrates |
+| park_in, park_inb | 1.2 V | 100 nA reference row on calline when no row calibrates |
+| ref_sel_in, ref_sel_inb (2 each) | 1.2 V | select of the 100 nA (0) and the 1 nA (1) reference row |
 
 ## Operation
 
 After reset release, each row in turn is selected and its calibration switch closed. The
 generator sinks 100 nA for a wait of 32 clocks and 32 strobes of 2 clocks, then 1 nA for a wait
-of 200 clocks and 32 strobes of 4 clocks, so a row takes 424 clocks (106 us) and all sixteen
-take 1.70 ms. Each strobe marks a held sample. `cal_done` rises at the end.
+of 200 clocks and 32 strobes of 4 clocks, so a row takes 424 clocks (106 us). A reference phase
+follows: every calibration switch open, `hi` and `park` high, a wait of 160 clocks for the 1 nA
+reference row, which gets no current during each 1 nA point, to recover, and then 32 pairs of
+readout slots of the 100 nA and the 1 nA reference row. `cal_done` rises 7204 clocks (1.80 ms)
+after reset release. Each strobe marks a held sample, and `row` names it (16 and 17 for the
+reference rows).
 
-While `read` is high after `cal_done`, rows are scanned in order at 4 clocks (1 us) a row. In the
-first clock of each slot the previous row is held and strobed while it is still selected, and the
-next row is selected one clock later, so every readout sample is held 750 ns after select,
-exactly as the calibration samples are held.
+While `read` is high after `cal_done`, rows are scanned in order at 4 clocks (1 us) a row, and
+each frame ends with the two reference rows, 18 slots in all. In the first clock of each slot the
+previous row is held and strobed while it is still selected, and the next row is selected one
+clock later, so every readout sample, and every sample of the reference baseline, is held 750 ns
+after select. The correction code (`mullion/drift.py`) averages the reference reads of the last N
+frames (N = 4 in the benches), compares them with the baseline and moves each pixel's two
+calibration points by the change. The datasheet gives the accuracy after 20 K and 100 mV of
+drift, the frame count against noise and a supply step, and the change of iref that the
+accuracy allows.
 
 The generator needs about 60 us after the supply is up before its 1 nA output is settled, so
 reset must be released at least 100 us after power-up.
@@ -171,10 +187,13 @@ reset must be released at least 100 us after power-up.
 
 The pixel column core is drawn in Magic by `layout/pixel_column.tcl` from the PDK's own device
 generators, and `make layout` writes `build/layout/pixel_column.gds`. The core is 44.3 um wide
-and 190 um tall. Its rows are stacked at a pitch of 10 um in one orientation: the park load at
-the foot, a dummy pixel, pixels 0 to 15 and a second dummy pixel at the top. Each row holds the
-28-finger load with the calibration switch on its left, then the follower, the sink and the
-select switch. calline runs in Metal2 at the left edge, vbn and col in Metal2 at the right edge,
+and 200 um tall. Its rows are stacked at a pitch of 10 um in one orientation: the 1 nA and the
+100 nA reference row at the foot, a dummy pixel, pixels 0 to 15 and a second dummy pixel at the
+top. Each row holds the 28-finger load with the calibration switch on its left, then the
+follower, the sink and the select switch. calline runs in Metal2 at the left edge from the
+100 nA reference row up, and the 1 nA reference row's switch has its own short Metal2 line
+(`ref_line`) below it, which stops under the row lines so no select edge reaches the generator's
+1 nA output. vbn and col run in Metal2 at the right edge,
 and vdd and vss in Metal4 straps. The row lines run in Metal3 over the vdd Metal2 shield of the
 load, and each pd bar lies in Metal1 under a vss Metal2 strip beside the substrate ties. The
 photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
@@ -185,12 +204,12 @@ and merges each device's parallel fingers into one device with their summed widt
 count and junctions (`mullion/extraction.py`), because Magic lists every one of a load's 28
 fingers as a device. The result, `build/layout/pixel_column.spice`, is the core's `extracted`
 netlist in both configurations, and `signoff` matches it against the schematic in LVS. The
-inner nets (each pixel's follower source, the dummies' pd and the park load's source) carry
+inner nets (each row's follower source, the dummies' pd and the reference rows' nodes) carry
 labels with the schematic's flattened names, such as `xpix1_src`. `tests/test_extraction.py`
 checks that every net's capacitance and every coupling onto pd equal those of the extraction
 that `signoff extract` makes from the same GDS.
 
-![Layout of the pixel column core, park load at the foot](doc/pixel_column.png)
+![Layout of the pixel column core, reference rows at the foot](doc/pixel_column.png)
 
 The wiring capacitance of pd and its couplings below were read from the extraction, and they
 are the same in every pixel:
@@ -226,7 +245,7 @@ the `scan` bench measures.
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, datasheet plots |
-| `scripts/` | `make typical` and `make plots` |
+| `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
 CI time: the clean-clone `.ci/run` of revision 3a047cc on 8 cores with an empty HOME took 892 s
 of wall time and 4,421 s of CPU (4,374 s user and 47 s system), against 7,200 s of CPU, which

@@ -5,12 +5,16 @@ pixels convert photocurrent to a voltage that falls by about 51 mV for every dec
 27 C. At reset release the column's own start-up sequencer injects two known currents from an
 on-chip generator into every pixel, and the correction code fits each pixel's offset and gain, so
 four decades of photocurrent come out with a residual fixed pattern noise (FPN) well under 1 %.
+Two reference rows, read in every frame, let the correction follow the die's temperature and
+supply after calibration.
 
 ## Features
 
 - Sixteen logarithmic pixels with a 10 um pitch, 100 pA to 1 uA after calibration
 - Two-point electronic calibration at 100 nA and 1 nA, 32 held samples at each, all sixteen rows
-  in 1.70 ms
+  and the reference baseline in 1.80 ms
+- Drift tracking: two reference rows in every 18-slot frame hold the calibrated current within
+  4 % after 20 K and 100 mV of drift, with mismatch
 - Sample-and-hold on a 1 pF MIM capacitor and a unity-gain Miller buffer into 1 pF
 - One 3.3 V analog supply, sg13_hv devices throughout, level shifters from the 1.2 V logic
 - SystemVerilog sequencer, placed and routed through the PDK's stock OpenROAD flow
@@ -24,7 +28,7 @@ four decades of photocurrent come out with a residual fixed pattern noise (FPN) 
                            ^     ^  ^                ^
               calline -----+     |  | sel, cal, park | sh
  iref --> calgen (100 nA, 1 nA)  |  +--- drivers <---+--- sequencer (4 MHz) --> strobe, row, cal_done
- ibias --> colload --vbn---------+        (35 level shifters)
+ ibias --> colload --vbn---------+        (37 level shifters)
 ```
 
 ## Pins
@@ -41,11 +45,11 @@ four decades of photocurrent come out with a residual fixed pattern noise (FPN) 
 | rst_n | logic in | 1.2 V | asynchronous assert, released synchronously |
 | read | logic in | 1.2 V | scan the rows while high, from the clk domain |
 | strobe | logic out | 1.2 V | the held sample is valid |
-| row | logic out | 1.2 V, 4 bits | row of the sample that strobe marks |
-| cal_done | logic out | 1.2 V | all sixteen rows are calibrated |
+| row | logic out | 1.2 V, 5 bits | row of the sample that strobe marks, 16 and 17 for the reference rows |
+| cal_done | logic out | 1.2 V | all sixteen rows are calibrated and the reference baseline is read |
 
-The column's logic inputs (`sel_in`, `cal_in`, `hi_in`, `sh_in`, `park_in` and their
-complements) are driven by the sequencer and are listed in the README.
+The column's logic inputs (`sel_in`, `cal_in`, `hi_in`, `sh_in`, `park_in`, `ref_sel_in` and
+their complements) are driven by the sequencer and are listed in the README.
 
 ## Operating conditions
 
@@ -124,9 +128,11 @@ about 8 %. Mismatch moves each pixel's offset by tens of millivolts, which is an
 
 After reset release the sequencer selects each row in turn and closes its calibration switch.
 The generator steers 100 nA onto calline for a wait of 32 clocks and 32 strobes of 2 clocks,
-then 1 nA for a wait of 200 clocks and 32 strobes of 4 clocks. A row takes 424 clocks (106 us),
-and cal_done rises 6787 clocks (1.70 ms) after reset release. A replica pixel takes the output
-that is not in use, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of
+then 1 nA for a wait of 200 clocks and 32 strobes of 4 clocks. A row takes 424 clocks (106 us).
+After the last row the reference phase reads the baseline of the two reference rows (see Drift
+tracking below), and cal_done rises 7204 clocks (1.80 ms) after reset release. The output that
+is not on calline always flows, the 100 nA into a replica pixel and the 1 nA into the 1 nA
+reference row, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of
 twenty parallel units and an output stack of five units in series. Its mismatch is the largest
 error that calibration cannot remove, because it is common to the sixteen pixels of a column:
 with ten fixed-seed samples it moves a calibrated 100 pA by up to about 3 %.
@@ -138,7 +144,8 @@ with ten fixed-seed samples it moves a calibrated 100 pA by up to about 3 %.
 | 1 nA settle | 200 | 50 us |
 | 1 nA strobes, one each 4 clocks | 128 | 32 us |
 | one row | 424 | 106 us |
-| sixteen rows, reset release to cal_done | 6787 | 1.70 ms |
+| reference phase: wait, then 32 pairs of reference slots | 160 + 256 + 1 | 104 us |
+| sixteen rows and the reference phase, reset release to cal_done | 7204 | 1.80 ms |
 
 Each calibration point is the mean of its 32 held samples. The 1 nA point is settled to a few
 microvolts by the time its strobes start. The pixel's own noise at 1 nA is correlated over about
@@ -154,7 +161,9 @@ model without noise reproduces the sweep's FPN within 1e-5 points of a percent.
 
 ## Readout
 
-While `read` is high after cal_done, the rows are scanned in order, one every 4 clocks (1 us).
+While `read` is high after cal_done, the rows are scanned in order, one every 4 clocks (1 us),
+and each frame ends with the 100 nA and the 1 nA reference row, 18 slots (18 us) in all. The
+`row` output names the reference rows 16 and 17.
 A row's held sample is taken 750 ns after select, and the row stays selected through the hold
 clock, so the column cannot move while the switch opens. The strobe and the row number come one
 clock after the hold. Every pixel's follower runs at its 3 uA read current all the time, so
@@ -176,22 +185,111 @@ not in that figure.
 
 ![Buffer loop gain and phase into 1 pF](loop.png)
 
+## Drift tracking
+
+Calibration runs once, at reset release. Afterwards every pixel's output moves with the die's
+temperature (about +1.1 to +1.6 mV/K at the column) and with vdd (about 0.75 V/V), by nearly the
+same amount in all sixteen pixels. Without correction a calibrated current leaves the ±10 %
+accuracy after about 1.5 K of warming or 3 mV of supply change. Two reference rows correct this
+in every frame.
+
+Each reference row is a pixel without a photodiode, drawn at the foot of the core at the pixel
+pitch. The 100 nA reference row takes calline through its park switch whenever no row
+calibrates, and the 1 nA reference row takes the generator's 1 nA output on its own line
+whenever `hi` is high. Both are read through the same select, column, hold and buffer as the
+pixels, in the last two slots of every frame. After the last calibrated row the reference phase
+waits 160 clocks (40 us), because the 1 nA reference row gets no current during each 1 nA point
+and takes about 40 us to recover. It then reads the two rows in 32 pairs of readout slots, so
+each baseline sample is held 750 ns after select, after the same preceding row, exactly as in a
+frame. This matters because selecting the 1 nA reference row kicks its node, which has no
+photodiode capacitance and recovers with a time constant of about 3 us.
+
+The correction code (`mullion.drift`) takes the baseline of each reference row as the mean of
+its 32 samples and the running reference as the mean of the last N frames' reads. The changes
+d100 and d1 of the two rows since the baseline are added to each pixel's 100 nA and 1 nA
+calibration points, and the pixel's fit is redone from the moved points:
+
+b' = b + (d100 − d1) / ln(100), a' = a + d100 − (b' − b)·ln(100 nA)
+
+A read that is missing, given twice or not a number, and a pair whose 100 nA read is not below
+its 1 nA read (swapped rows), are refused.
+
+The figures below come from the sweep, which calibrates at the corner's own temperature and
+supply, reads the reference rows, and then moves the die 20 K and vdd 100 mV toward the other
+end of their ranges (tt to 47 C and 3.4 V, ss_cold to 20 C and 3.07 V, ff_hot to 50 C and
+3.53 V) before it reads every pixel and both reference rows again, with ten fixed-seed mismatch
+samples at each corner.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| calibrated error after the move, with the reference rows, worst of the samples | DRIFT_TT | 3.18 | 3.70 | % |
+| the same without the reference rows, nominal | 99.2 | 99.4 | 6960 | % |
+| FPN after the move, with the reference rows, worst of the samples | SPREAD_TT | 0.25 | 0.16 | % |
+
+The FPN after the move is the pixels' spread of temperature and supply coefficient, which the
+reference rows cannot see.
+
+![Calibrated error after the move, without and with the reference rows](drift.png)
+
+### Frames averaged
+
+Each reference read carries the noise of one held sample, about 0.21 mV rms at tt on the
+real-number model. Extrapolated to 100 pA or 1 uA it moves the corrected current by 1.58 times
+that, divided by the pixel's 22 mV per e-fold, in the same way for every pixel of a frame.
+Averaging N frames lowers that noise by √N, while a change of supply takes up to N frames to
+come through. The reference rows follow vdd within nanoseconds, and a 100 pA pixel follows with
+a time constant of about 30 us.
+
+N = 4 is the setting that the benches use. The `column` bench reads eight frames after cal_done
+at tt with rows lit from 100 pA to 1 uA, and vdd steps up by 3 mV before frame 4. The table gives
+the worst corrected error of the sixteen rows in each frame. The rows for N = 1 and 2 come from
+the records of the same run, read again with the other frame count.
+
+| Frames averaged N | Correction noise, rms | Frame 3 (before) | 4 (step) | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|
+| 1 | 1.5 % | +0.57 % | +4.5 % | +2.3 % | +1.0 % | +0.57 % |
+| 2 | 1.1 % | +0.57 % | −5.0 % | +2.3 % | +1.0 % | +0.57 % |
+| 4 | 0.75 % | +0.57 % | −7.4 % | −5.1 % | −2.7 % | +0.57 % |
+| calibration alone | | +0.55 % | −9.6 % | −9.8 % | −9.8 % | −9.8 % |
+
+Whatever the frame count up to 4, the column is back to its error before the step three frames
+after it. The noise column is worked out from the model's noise of one held sample, not
+simulated.
+
+### Reference current
+
+With drift tracking every calibrated current is referred to the generator, and so to the
+current into `iref`. A change of iref between calibration and readout moves every calibrated
+current by the inverse fraction. The sweep was run with iref 5 % higher and 5 % lower after the
+move, at every corner without mismatch, outside CI (`scripts/iref_drift.sh 0.05` and
+`scripts/iref_drift.sh -0.05`):
+
+| iref after calibration | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unchanged | 0.72 % | 0.62 % | 0.82 % |
+| 5 % higher | 4.84 % | 4.88 % | 4.93 % |
+| 5 % lower | 6.03 % | 5.91 % | 6.14 % |
+
+With the worst mismatch sample's 3.7 % on top, a 5 % change stays within ±10 %, so iref must
+stay within ±5 % of its value at calibration. Either hold it to that, or release reset again to
+recalibrate after it moves.
+
 ## Power
 
-The column draws about 0.36 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
-the sixteen follower sinks, the generator's 1.3 uA and the two 1 uA references. The sequencer
-co-simulated in ngspice draws nothing from vddd, so its own power comes from the OpenROAD flow:
-about 33 uW from vddd at the typical corner (1.2 V, 25 C) with the 4 MHz clock, from the routed
+The column draws about 0.38 mW at tt during calibration: 52 uA in the buffer, 3 uA in each of
+the eighteen follower sinks (sixteen pixels and two reference rows), the generator's 1.3 uA and
+the two 1 uA references. The sequencer co-simulated in ngspice draws nothing from vddd, so its
+own power comes from the OpenROAD flow: about 38 uW from vddd at the typical corner (1.2 V, 25 C) with the 4 MHz clock, from the routed
 layout with its extracted parasitics and 0.1 transitions per clock on every data net. That
 activity is about three times the registers' average during calibration, and most of the power
 is the clock tree and the registers' clock pins, so it changes little with activity. Column and
-logic together draw about 0.39 mW against the 0.7 mW that the specification allows.
+logic together draw about 0.42 mW against the 0.7 mW that the specification allows.
 
 ## Layout
 
-The pixel column core is drawn in one orientation at a 10 um row pitch: the park load at the foot,
-a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. It measures 44.3 um by 190.2 um
-(8425 um2, `signoff run signoff/pixel_column.toml`), is clean in DRC and matches its schematic in
+The pixel column core is drawn in one orientation at a 10 um row pitch: the 1 nA and the 100 nA
+reference row at the foot, a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. It
+measures 44.3 um by 200.2 um (8868 um2, `signoff run signoff/pixel_column.toml`), is clean in DRC and matches its schematic in
 LVS. Each pd bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal3 over
 the load's vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and
 nothing from col or any other select line. You attach each photodiode to its labelled pd pin.

@@ -485,3 +485,61 @@ mismatch samples are redrawn, and each holds its limit. Worst figures, before an
 | model_agreement | <= 2 mV | 0.05721 | 0.05454 |
 | model_noise | +-10 % | 3.796 | 3.785 |
 | model_reproduces_sweep | <= 0.01 % | 6.549e-06 | 8.586e-06 |
+
+## The 1 nA reference row read 3 mV high in a frame
+
+The first drawing of the reference rows ran the 1 nA row's own line (`ref_line`) up the left edge
+of its row like calline, so it crossed the row's select line. In `calrow` at tt every read of the
+1 nA reference row in a readout frame sat 3.09 mV above its baseline, in both frames. A bench with
+the row selected after the 100 nA reference row showed why: the 0.12 fF crossing from
+`ref_sel1` lifted `ref_line` by 47 mV at select, the generator's 1 nA output then sank less until
+its cascode had taken that charge back, and the row's node rose by 3.7 mV, which was still there
+750 ns later at the hold. The line now stops 2 um above the foot, below the row lines, and the
+coupling is 1.8 aF. The same bench then read the row 0.17 mV above its settled value, and the
+line moved by 0.8 mV.
+
+The 0.17 mV that remained is the select kick itself. Selecting the row drags its follower's source
+to the column, the gate-source capacitance pulls the node down, and the node, which has no
+photodiode on it, recovers with a time constant of about 3 us at 1 nA. A pixel has about twice
+the node capacitance and sees much less. A baseline taken with the row selected for the whole
+point, as in the first sequencer (100 nA row strobed every 2 clocks, then the 1 nA row every 4
+clocks), would carry 0.17 mV against every frame's read, about 0.8 % of current at 1 nA. The
+reference phase now reads the two rows in 32 pairs of readout slots after its wait, so each
+baseline strobe is taken 750 ns after select and after the same preceding row as in a frame. The
+phase grew from 368 to 417 clocks, and sixteen rows calibrate in 7,204 clocks (1.80 ms).
+
+## One bridge for every sequencer output
+
+With the two reference selects and the five row bits added, the single `dac_bridge` instance
+that carried all 81 sequencer outputs stopped ngspice at parse with `realloc: can't allocate
+-2147483648 bytes`. The reference selects and the row bits now have a bridge of their own.
+
+## The column bench's stepped supply
+
+`let` on a `.csparam` vector before the first analysis ends ngspice with a segmentation fault.
+The stepped supply is now a `.csparam` of its own.
+
+## Drift tracking in the CI budget
+
+The reference phase and the frames more than doubled the co-simulated transients. At tt `calrow`
+went from about 205 s to 625 s of analysis (row 0, the phase, the first frame at cal_done, 62 us
+of idle with the clock stopped and the second frame), and the `column` bench's ten frames with the
+supply step took 882 s. The cost is in the switching, not the clock: the readout slots take about
+380 time points a microsecond, row 0's strobes about 550, a running clock with nothing switching
+about 150, and a stopped clock 10 to 40.
+
+Kept:
+
+1. A step limit of 100 ns instead of 25 ns in `calrow` and `column`. On the first 140 us of
+   `calrow` at tt it took 87 s against 117 s, and row 0's 32 strobes at 100 nA moved by 1.2 uV at
+   most. The gain is in the quiet stretches (the supply ramp, the idle wait between the frames),
+   where the step grows to the limit.
+2. Eight frames in `column` instead of ten. The supply step comes before frame 4, and at four
+   frames averaged the column is back to its error before the step at frame 7.
+3. The model bench leaves out the sweep's walk of the moved die, which its model does not use.
+
+Tried and not kept: clock edges of 5 ns instead of 0.2 ns (8 % fewer time points, no faster),
+level shifter inputs driven with 1 ns edges instead of 150 ps (slower), and a clock made by an
+XSPICE digital oscillator gated by the run's enable, which has no analog edges at all. ngspice
+lowers `trtol` to 1 for the whole circuit once such a device is in it, and the run stopped at
+the first row select with the time step too small.
