@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# CI gets two cores. More runs at once share the caches and memory of a larger machine, and the
+# same sweep run at tt then took about 65 s of CPU at four jobs and 81 s at eight, against 47 s at two.
+SIGNOFF_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest typical plots crossings clean
@@ -21,7 +24,7 @@ pytest:
 test: rtl layout model pytest logic
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Sweep, calibrate one row and check the buffer at the typical corner
