@@ -57,9 +57,10 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI runs of revisions fac082d and 3a047cc,
-which gave every figure equal (exit 0, both configurations SIGNOFF PASS); later revisions
-changed only comments in the configurations. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 8e4df60, which gave
+SIGNOFF PASS on both configurations and the same figures as the run of c8e0fe2 before it. Both
+runs then failed CI's CPU budget (see the end of this page), so the figures are signed off but
+CI is not green. Later revisions changed only documents and the pending list. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -67,37 +68,44 @@ the worst of their fixed-seed samples.
 
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.009529 | % | ss_cold sample 4 | extracted core | pass |
-| fpn_uncalibrated | printed only | 20.3 | % |  | extracted core | stretch |
+| fpn | <= 1.5 | 0.01015 | % | ss_cold sample 6 | extracted core | pass |
+| fpn_uncalibrated | printed only | 13.3 | % |  | extracted core | stretch |
 | slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
 | accuracy | <= 10 | 0.8506 | % | ff_hot | extracted core | pass |
 | law_10pA | <= 10 | 8.092 | % |  | extracted core | stretch |
-| settling | <= 1 | 0.199 | mV | tt | extracted core | pass |
+| settling | <= 1 | 0.198 | mV | tt | extracted core | pass |
 | phase_margin | >= 55 | 77.88 | deg | ff_hot | schematic | pass |
-| noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted core | pass |
+| noise | <= 500 | 153.9 | uV rms | ff_hot temp=70 | extracted core | pass |
 | calrow_strobes | = 32 | 32 |  | tt | extracted core | pass |
 | calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
-| calrow_settled | <= 0.1 | 0.006338 | mV | ff_hot | extracted core | pass |
+| calrow_settled | <= 0.1 | 0.00643 | mV | ff_hot | extracted core | pass |
 | calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
-| power | <= 0.7 | 0.3605 | mW | tt | extracted core | pass |
-| column_function | <= 10 | 0.5658 | % | tt | extracted core | pass |
-| fpn_model | <= 2 | 0.7772 | % | ss_cold sample 1 | model | pass |
-| calibration_time | <= 2 | 1.697 | ms | tt sample 1 | model | pass |
-| model_agreement | <= 2 | 0.05454 | mV | ff_hot sample 1 | model | pass |
+| power | <= 0.7 | 0.3813 | mW | tt | extracted core | pass |
+| column_function | <= 10 | 0.5525 | % | tt | extracted core | pass |
+| fpn_model | <= 2 | 0.7794 | % | ss_cold sample 2 | model | pass |
+| calibration_time | <= 2 | 1.801 | ms | tt sample 1 | model | pass |
+| model_agreement | <= 2 | 0.05483 | mV | ff_hot sample 1 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
 | flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
-| flow_setup | >= 0 | 196.2 | ns | tt | routed sequencer | pass |
-| flow_hold | >= 0 | 0.1167 | ns | tt | routed sequencer | pass |
+| flow_setup | >= 0 | 195.8 | ns | tt | routed sequencer | pass |
+| flow_hold | >= 0 | 0.1233 | ns | tt | routed sequencer | pass |
 | generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | schematic | pass |
 | generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
 | generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
-| accuracy_mismatch | <= 10 | 2.751 | % | ss_cold sample 4 | extracted core | pass |
-| scan_coupling | <= 1 | 0.266 | % | tt scene=1 | extracted core | pass |
+| accuracy_mismatch | <= 10 | 3.099 | % | tt sample 9 | extracted core | pass |
+| drift_accuracy | <= 10 | 3.699 | % | ff_hot sample 9 | extracted core | pass |
+| drift_uncorrected | printed only | 99.17 | % |  | extracted core | stretch |
+| drift_spread | printed only | 0.1084 | % |  | extracted core | stretch |
+| reference_settled | <= 0.1 | 0.02603 | mV | ff_hot | extracted core | pass |
+| reference_strobes | = 32 | 32 |  | tt | extracted core | pass |
+| reference_scatter | printed only | 0.003275 | mV |  | extracted core | stretch |
+| supply_step | printed only | 7.361 | % |  | extracted core | stretch |
+| scan_coupling | <= 1 | 0.2649 | % | ff_hot scene=1 | extracted core | pass |
 | level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
-| model_noise | >= -10 and <= 10 | 3.785 | % | ss_cold sample 3 | model | pass |
-| model_reproduces_sweep | <= 0.01 | 8.586e-06 | % | ss_cold sample 1 | model | pass |
-| fpn_model_tt | <= 2 | 0.7716 | % | tt sample 1 | model | pass |
+| model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 3 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 6.979e-06 | % | ss_cold sample 1 | model | pass |
+| fpn_model_tt | <= 2 | 0.7703 | % | tt sample 2 | model | pass |
 
 Verdict of that run: PASS.
 
@@ -247,12 +255,12 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 3a047cc on 8 cores with an empty HOME took 892 s
-of wall time and 4,421 s of CPU (4,374 s user and 47 s system), against 7,200 s of CPU, which
-is what two cores give in two hours. `.ci/run` prints its CPU time at the end and fails past
-7,200 s. The run of revision fac082d, with the same decks, took 871 s and 4,758 s. The run before it, of revision 1f5be2d, took 1,539 s and 6,964 s of CPU, because its
-planted model fault reran the model at every corner (about 1,200 s of CPU) and because the
-machine ran slower: its specification check took 776 s of wall time against 608 s. The run of
-revision 55f1c24, before the core's extraction merged its fingers and the sweep's calibration
-points stopped falling back to gmin stepping, took 17,350 s of CPU. The cuts are in
-`doc/design_notes.md`.
+CI time: the clean-clone `.ci/run` of revision 8e4df60 on 8 cores with an empty HOME, with
+signoff running two jobs at a time, took 4,498 s of wall time and 8,607 s of CPU (8,524 s user
+and 83 s system), past the 7,200 s of CPU that two cores give in two hours, so `.ci/run` failed
+after both configurations gave SIGNOFF PASS. The run of revision c8e0fe2, with eight jobs at a
+time, took 1,915 s and 9,010 s. Drift tracking added about 2,800 s of CPU to the 4,421 s of
+revision 3a047cc (892 s of wall time): the reference phase and two frames in `calrow` at every
+corner, the walk of the moved die in every sweep run and the supply step in `column`. The cuts
+tried so far and the CPU of each bench are in `doc/design_notes.md`, and `ci_time` is on the
+pending list.

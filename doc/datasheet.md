@@ -78,37 +78,44 @@ real-number model, from the RTL or from the routed sequencer.
 
 | Parameter | Row | Min | Typ | Max | Limit | Unit | Simulated |
 |---|---|---|---|---|---|---|---|
-| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003418 | 0.00614 | 0.009529 | <= 1.5 | % | extracted core |
-| FPN before calibration, printed only | fpn_uncalibrated | 10.62 | 16.21 | 21.88 | printed only | % | extracted core |
+| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003905 | 0.005851 | 0.01015 | <= 1.5 | % | extracted core |
+| FPN before calibration, printed only | fpn_uncalibrated | 10.28 | 13.31 | 20.59 | printed only | % | extracted core |
 | logarithmic slope at the buffer output, smallest of the sixteen pixels | slope | 46.12 | 51.12 | 58.64 | >= 40 | mV/decade | extracted core |
 | calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6184 | 0.7146 | 0.8506 | <= 10 | % | extracted core |
 | logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.944 | 7.632 | 8.092 | <= 10 | % | extracted core |
-| buffer output error 1 us after row select, worst of both step directions | settling | 0.176 | 0.199 | 0.199 | <= 1 | mV | extracted core |
+| buffer output error 1 us after row select, worst of both step directions | settling | 0.175 | 0.198 | 0.198 | <= 1 | mV | extracted core |
 | buffer loop phase margin into 1 pF | phase_margin | 77.88 | 85.4 | 91.73 | >= 55 | deg | schematic |
-| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 141 | 147.3 | 154 | <= 500 | uV rms | extracted core |
+| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 140.9 | 147.2 | 153.9 | <= 500 | uV rms | extracted core |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted core |
 | slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.11 | 58.67 | >= 40 | mV/decade | extracted core |
-| change between the first and last eight strobes of a calibration point | calrow_settled | 0.00147 | 0.003275 | 0.006338 | <= 0.1 | mV | extracted core |
+| change between the first and last eight strobes of a calibration point | calrow_settled | 0.00155 | 0.003339 | 0.00643 | <= 0.1 | mV | extracted core |
 | one row's calibration sequence from reset release, a sixteenth of 2 ms | calrow_time | 106.6 | 106.6 | 106.6 | <= 125 | us | extracted core |
-| power | power | 0.3605 | 0.3605 | 0.3605 | <= 0.7 | mW | extracted core |
-| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5658 | 0.5658 | 0.5658 | <= 10 | % | extracted core |
-| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7576 | 0.7674 | 0.7772 | <= 2 | % | model |
-| all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.697 | 1.697 | 1.697 | <= 2 | ms | model |
-| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03488 | 0.03613 | 0.05454 | <= 2 | mV | model |
+| power | power | 0.3813 | 0.3813 | 0.3813 | <= 0.7 | mW | extracted core |
+| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5525 | 0.5525 | 0.5525 | <= 10 | % | extracted core |
+| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7568 | 0.7678 | 0.7794 | <= 2 | % | model |
+| all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.801 | 1.801 | 1.801 | <= 2 | ms | model |
+| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03446 | 0.03605 | 0.05483 | <= 2 | mV | model |
 | logic_bench | logic_bench | 0 | 0 | 0 | <= 0 |  | RTL |
 | logic_reset | logic_reset | 0 | 0 | 0 | <= 0 |  | RTL |
 | flow_violations | flow_violations | 0 | 0 | 0 | <= 0 |  | routed sequencer |
-| flow_setup | flow_setup | 196.2 | 196.2 | 196.2 | >= 0 | ns | routed sequencer |
-| flow_hold | flow_hold | 0.1167 | 0.1167 | 0.1167 | >= 0 | ns | routed sequencer |
+| flow_setup | flow_setup | 195.8 | 195.8 | 195.8 | >= 0 | ns | routed sequencer |
+| flow_hold | flow_hold | 0.1233 | 0.1233 | 0.1233 | >= 0 | ns | routed sequencer |
 | 100 nA output against nominal, into a pixel-like load | generator_100n | -1.11e-14 | -1.11e-14 | 0.005 | >= -1 and <= 1 | % | schematic |
 | 1 nA output against nominal, into a pixel-like load | generator_1n | -0.0956 | 0.033 | 0.239 | >= -1 and <= 1 | % | schematic |
 | error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -3.02 | -0.1545 | 2.795 | >= -5 and <= 5 | % | schematic |
-| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.8269 | 1.53 | 2.751 | <= 10 | % | extracted core |
-| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2451 | 0.266 | 0.266 | <= 1 | % | extracted core |
+| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.5816 | 1.613 | 3.099 | <= 10 | % | extracted core |
+| calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 0.7168 | 1.887 | 3.699 | <= 10 | % | extracted core |
+| the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.16 | 99.19 | 7034 | printed only | % | extracted core |
+| FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.08656 | 0.148 | 0.2454 | printed only | % | extracted core |
+| each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.01183 | 0.01434 | 0.02603 | <= 0.1 | mV | extracted core |
+| baseline strobes of each reference row in the reference phase, fewest of the two | reference_strobes | 32 | 32 | 32 | = 32 |  | extracted core |
+| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002308 | 0.003275 | 0.004465 | printed only | mV | extracted core |
+| worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.361 | 7.361 | 7.361 | printed only | % | extracted core |
+| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2439 | 0.2607 | 0.2649 | <= 1 | % | extracted core |
 | slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.122 | 1.254 | 1.53 | <= 20 | ns | schematic |
-| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.525 | 3.688 | 3.785 | >= -10 and <= 10 | % | model |
-| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 1.711e-06 | 5.101e-06 | 8.586e-06 | <= 0.01 | % | model |
-| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.767 | 0.7674 | 0.7716 | <= 2 | % | model |
+| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.527 | 3.69 | 3.796 | >= -10 and <= 10 | % | model |
+| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 2.043e-06 | 2.744e-06 | 6.979e-06 | <= 0.01 | % | model |
+| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7654 | 0.7678 | 0.7703 | <= 2 | % | model |
 
 <!-- end of characteristics -->
 
@@ -222,12 +229,14 @@ samples at each corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| calibrated error after the move, with the reference rows, worst of the samples | DRIFT_TT | 3.18 | 3.70 | % |
+| calibrated error after the move, with the reference rows, worst of the samples | 3.00 | 3.18 | 3.70 | % |
 | the same without the reference rows, nominal | 99.2 | 99.4 | 6960 | % |
-| FPN after the move, with the reference rows, worst of the samples | SPREAD_TT | 0.25 | 0.16 | % |
+| FPN after the move, with the reference rows, worst of the samples | 0.20 | 0.25 | 0.16 | % |
 
+These are the figures of the CI run named in the README. Most of the corrected error is the
+calibration's own error with mismatch, which reaches 3.1 % before the move (`accuracy_mismatch`).
 The FPN after the move is the pixels' spread of temperature and supply coefficient, which the
-reference rows cannot see.
+reference rows cannot see. The plot is the nominal sweep at tt of `make typical`.
 
 ![Calibrated error after the move, without and with the reference rows](drift.png)
 
@@ -305,8 +314,9 @@ the sequencer (`calrow`) and the readout scan were run once, outside CI, where t
 fast and hot at 2.97 V (ff_hot_low), slow and cold at 3.63 V (ss_cold_high), slow transistors
 with fast passives (ss_bcs), and fast transistors with slow passives (ff_wcs). The run was
 `make crossings` (`signoff sim scripts/crossings.toml ...`) on the extracted core, and no row
-was missed. That run took Magic's extraction with every load finger as a device of its own, and
-it was not repeated on the merged extraction that the signed-off rows now use. Each figure is the worst of the four crossings.
+was missed. That run took Magic's extraction with every load finger as a device of its own,
+before the reference rows and the reference phase were added, and it was not repeated on the
+present core and sequencer. Each figure is the worst of the four crossings.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -540,6 +540,28 @@ Kept:
 
 Tried and not kept: clock edges of 5 ns instead of 0.2 ns (8 % fewer time points, no faster),
 level shifter inputs driven with 1 ns edges instead of 150 ps (slower), and a clock made by an
-XSPICE digital oscillator gated by the run's enable, which has no analog edges at all. ngspice
-lowers `trtol` to 1 for the whole circuit once such a device is in it, and the run stopped at
-the first row select with the time step too small.
+XSPICE digital oscillator gated by the run's enable, which has no analog edges at all. That run
+stopped at the first row select with the time step too small in a level shifter, and the cause
+was not looked into further.
+
+The clean-clone run of revision c8e0fe2 passed every check, with SIGNOFF PASS on both
+configurations, but took 9,010 s of CPU in 1,915 s of wall time on 8 cores, past the 7,200 s
+budget. Each run's time, read from its log files, came to:
+
+| Bench | Runs | CPU at eight jobs (s) | At two jobs (s) |
+|---|---|---|---|
+| sweep | 36 | 2,762 | 2,150 |
+| calrow | 3 | 2,418 | 2,378 |
+| scan | 6 | 1,177 | not read |
+| column | 1 | 940 | 939 |
+| model | 9 | 640 | 617 |
+
+The sweep cost less with fewer runs beside it (81 s a run at tt with eight jobs, 65 s with four,
+about 47 s with two), while `calrow` and `column` did not change. `make test` now runs signoff
+with two jobs, as on the two cores that CI gets. The run of revision 8e4df60 then took 8,607 s of
+CPU and 4,498 s of wall time, with the same figures and SIGNOFF PASS on both configurations, and
+still failed the budget. Against the 4,421 s of revision 3a047cc, drift tracking costs about
+1,250 s in `calrow` (the reference phase and the two frames at every corner), 600 to 900 s in
+the sweep (the walk of the moved die and two reference operating points in every run) and 610 s
+in `column` (eight frames after the reference phase). `ci_time` is on the pending list until the
+run fits again.
