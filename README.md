@@ -147,7 +147,8 @@ To build everything from source and run every test and sign-off check, as CI doe
 
 `make test` builds the sequencer for co-simulation, the model and the drawn core's GDS, runs the unit
 tests of the correction code and the benches' scripts (pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
-`signoff run` whole on every configuration in `signoff/`. The last line that `signoff` prints
+`signoff run` whole on every configuration in `signoff/`, two runs at a time as on the two cores
+that CI gets (`make test SIGNOFF_JOBS=8` runs more at once). The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it
 uses and then calls `make test`.
