@@ -1,50 +1,21 @@
 """Row calibration strobe figures."""
 
 from . import calibration as cal
-from .records import input_path, print_figures, read_lines, run, to_float, to_int
+from .records import input_path, print_figures, run
+from .strobes import POINTS, read_records
 
-POINTS = ("hi", "lo")
 REFERENCES = {"ref100": 16, "ref1": 17}
-LAST_ROW = 17
-MAX_INDEX = 1023
 
 
 def read_calrow(path):
     """Strobes of each point and reference row in strobe order, and the reads of each frame."""
-    strobes = {name: {} for name in POINTS + tuple(REFERENCES)}
-    frames = {}
-    for number, (kind, name, index_word, volts_word) in read_lines(path, 4):
-        where = f"{path}:{number}"
-        if kind == "cal" and name not in POINTS:
-            raise cal.RecordError(f"{where}: point {name!r} is neither hi nor lo")
-        if kind == "base" and name not in REFERENCES:
-            raise cal.RecordError(f"{where}: reference {name!r} is neither ref100 nor ref1")
-
-        # file strobes by point and reads by frame and row
-        if kind in ("cal", "base"):
-            index = to_int(index_word, where, 0, MAX_INDEX)
-            if index in strobes[name]:
-                raise cal.RecordError(f"{where}: {kind} {name}, strobe {index} given twice")
-            strobes[name][index] = to_float(volts_word, where)
-        elif kind == "read":
-            frame = frames.setdefault(to_int(name, where, 0, MAX_INDEX), {})
-            row = to_int(index_word, where, 0, LAST_ROW)
-            if row in frame:
-                raise cal.RecordError(f"{where}: frame {name}, row {row} given twice")
-            frame[row] = to_float(volts_word, where)
-        else:
-            raise cal.RecordError(f"{where}: record {kind!r} is neither cal, base nor read")
-
+    strobes, frames, _ = read_records(path)
     for name, values in strobes.items():
         if not values:
             kind = "point" if name in POINTS else "reference"
             raise cal.RecordError(f"{path}: {kind} {name} has no strobes")
-    skipped = sorted(set(range(len(frames))) - set(frames))
-    if skipped:
-        raise cal.RecordError(f"{path}: frame {skipped[0]} not read, yet frame {max(frames)} was")
-
     ordered = {name: [values[index] for index in sorted(values)] for name, values in strobes.items()}
-    return ordered, [frames[frame] for frame in range(len(frames))]
+    return ordered, frames
 
 
 def reference_reads(frames, number, which):

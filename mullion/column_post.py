@@ -6,14 +6,12 @@ import numpy as np
 
 from . import calibration as cal
 from . import drift
-from .records import input_path, print_figures, read_lines, run, to_float, to_int
-from .strobes import read_currents
+from .records import input_path, print_figures, run
+from .strobes import read_currents, read_records
 
 ROWS = 16
 CAL_ROW = 0
 REFERENCES = {"ref100": 16, "ref1": 17}
-LAST_ROW = 17
-MAX_INDEX = 1023
 
 # running reference length that the datasheet states
 FRAMES_AVERAGED = 4
@@ -21,52 +19,14 @@ FRAMES_AVERAGED = 4
 
 def read_column(path):
     """Row 0's strobes, the reference strobes, the reads of each frame and the step record."""
-    strobes = {"hi": {}, "lo": {}}
-    base = {name: {} for name in REFERENCES}
-    frames = {}
-    steps = []
-    for number, words in read_lines(path, 4):
-        where = f"{path}:{number}"
-        kind = words[0]
-        if kind == "cal":
-            point = words[1]
-            if point not in strobes:
-                raise cal.RecordError(f"{where}: point {point!r} is neither hi nor lo")
-            index = to_int(words[2], where, 0, MAX_INDEX)
-            if index in strobes[point]:
-                raise cal.RecordError(f"{where}: row {CAL_ROW}, point {point}: strobe {index} given twice")
-            strobes[point][index] = to_float(words[3], where)
-        elif kind == "base":
-            reference = words[1]
-            if reference not in base:
-                raise cal.RecordError(f"{where}: reference {reference!r} is neither ref100 nor ref1")
-            index = to_int(words[2], where, 0, MAX_INDEX)
-            if index in base[reference]:
-                raise cal.RecordError(f"{where}: {reference}: strobe {index} given twice")
-            base[reference][index] = to_float(words[3], where)
-        elif kind == "read":
-            frame = frames.setdefault(to_int(words[1], where, 0, MAX_INDEX), {})
-            row = to_int(words[2], where, 0, LAST_ROW)
-            if row in frame:
-                raise cal.RecordError(f"{where}: frame {words[1]}, row {row} given twice")
-            frame[row] = to_float(words[3], where)
-        elif kind == "step":
-            # The step can name the frame after the last, when it follows every read.
-            frame = to_int(words[1], where, 0, MAX_INDEX + 1)
-            to_int(words[2], where, 0, 0)
-            steps.append((frame, to_float(words[3], where)))
-        else:
-            raise cal.RecordError(f"{where}: record {kind!r} is neither cal, base, read nor step")
-
-    # check the frames and the single step
+    strobes, frames, steps = read_records(path, ("cal", "base", "read", "step"))
     if not frames:
         raise cal.RecordError(f"{path}: no rows read")
-    skipped = sorted(set(range(max(frames) + 1)) - set(frames))
-    if skipped:
-        raise cal.RecordError(f"{path}: frame {skipped[0]} not read, yet frame {max(frames)} was")
     if len(steps) != 1:
         raise cal.RecordError(f"{path}: {len(steps)} step records, expected exactly one")
-    return strobes, base, [frames[frame] for frame in range(len(frames))], steps[0]
+    points = {point: strobes[point] for point in ("hi", "lo")}
+    base = {name: strobes[name] for name in REFERENCES}
+    return points, base, frames, steps[0]
 
 
 def frame_errors(frame, fit, currents):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .calibration import RecordError
-from .records import input_path, run, to_float, to_int
+from .records import input_path, read_lines, run, to_float, to_int
 
 # sample the held output this long before the strobe falls
 LEAD_S = 2e-9
@@ -17,6 +17,8 @@ ROW_BITS = tuple(f"row{bit}" for bit in range(5))
 
 CALROW_SIGNALS = ("strobe", "hi_in", "out", "vddd", "cal_done") + ROW_BITS
 COLUMN_SIGNALS = ("strobe", "hi_in", "out", "vddd", "read", "cal_done") + ROW_BITS
+POINTS = ("hi", "lo")
+MAX_INDEX = 1023
 
 
 def read_wave(path, signals):
@@ -118,6 +120,48 @@ def step_frame(frame_starts, step_s):
     """First frame whose every read follows the step, or the frame after the last."""
     later = [frame for frame, start in enumerate(frame_starts) if start > step_s]
     return later[0] if later else len(frame_starts)
+
+
+def read_records(path, kinds=("cal", "base", "read")):
+    """Strobes by point and reference row, each frame's reads by row, and the step records.
+
+    Strobes are given as {index: volts}, frames as a list of {row: volts}, steps as
+    (frame, volts). Only KINDS are accepted.
+    """
+    strobes = {name: {} for name in POINTS + tuple(REFERENCE_ROWS.values())}
+    frames = {}
+    steps = []
+    for number, (kind, name, index_word, volts_word) in read_lines(path, 4):
+        where = f"{path}:{number}"
+        if kind not in kinds:
+            raise RecordError(f"{where}: record {kind!r} is neither {', '.join(kinds[:-1])} nor {kinds[-1]}")
+        if kind == "cal" and name not in POINTS:
+            raise RecordError(f"{where}: point {name!r} is neither hi nor lo")
+        if kind == "base" and name not in REFERENCE_ROWS.values():
+            raise RecordError(f"{where}: reference {name!r} is neither ref100 nor ref1")
+
+        # file strobes by point, reads by frame and row
+        if kind in ("cal", "base"):
+            index = to_int(index_word, where, 0, MAX_INDEX)
+            if index in strobes[name]:
+                raise RecordError(f"{where}: {kind} {name}, strobe {index} given twice")
+            strobes[name][index] = to_float(volts_word, where)
+        elif kind == "read":
+            frame = frames.setdefault(to_int(name, where, 0, MAX_INDEX), {})
+            row = to_int(index_word, where, 0, LAST_ROW)
+            if row in frame:
+                raise RecordError(f"{where}: frame {name}, row {row} given twice")
+            frame[row] = to_float(volts_word, where)
+        else:
+            # The step can name the frame after the last, when it follows every read.
+            to_int(index_word, where, 0, 0)
+            steps.append((to_int(name, where, 0, MAX_INDEX + 1), to_float(volts_word, where)))
+
+    # check that no frame is skipped
+    skipped = sorted(set(range(len(frames))) - set(frames))
+    if skipped:
+        raise RecordError(f"{path}: frame {skipped[0]} not read, yet frame {max(frames)} was")
+    return strobes, [frames[frame] for frame in range(len(frames))], steps
 
 
 def read_step(path):

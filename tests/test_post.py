@@ -638,7 +638,7 @@ def test_column_missing_record(tmp_path, drop, words):
         ("cal hi 32 0.5", "row 0, point hi: extra strobe 32"),
         ("step 7 0 0.003", "2 step records, expected exactly one"),
         ("read 4 3 0.5", "frame 4, row 3 given twice"),
-        ("base ref1 3 0.7", "ref1: strobe 3 given twice"),
+        ("base ref1 3 0.7", "base ref1, strobe 3 given twice"),
         ("read 12 3 0.5", "frame 10 not read, yet frame 12 was"),
         ("read 4 18 0.5", "outside 0 to 17"),
         ("step 6 1 0.003", "outside 0 to 0"),

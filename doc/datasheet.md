@@ -251,7 +251,8 @@ a time constant of about 30 us.
 
 N = 4 is the setting that the benches use. The `column` bench reads eight frames after cal_done
 at tt with rows lit from 100 pA to 1 uA, and vdd steps up by 3 mV before frame 4. The table gives
-the worst corrected error of the sixteen rows in each frame. The rows for N = 1 and 2 come from
+the worst corrected error of the sixteen rows in each frame, from the CI run named in the README.
+The rows for N = 1 and 2 come from
 the records of the same run, read again with the other frame count.
 
 | Frames averaged N | Correction noise, rms | Frame 3 (before) | 4 (step) | 5 | 6 | 7 |
