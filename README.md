@@ -57,10 +57,10 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 8e4df60, which gave
-SIGNOFF PASS on both configurations and the same figures as the run of c8e0fe2 before it. Both
-runs then failed CI's CPU budget (see the end of this page), so the figures are signed off but
-CI is not green. Later revisions changed only documents and the pending list. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision abf5a4c, which gave
+SIGNOFF PASS on both configurations and the same figures as the runs of c8e0fe2 and 8e4df60
+before it. All three runs then failed CI's CPU budget (see the end of this page), so the figures
+are signed off but CI is not green. Later revisions changed only documents. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -256,11 +256,12 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 8e4df60 on 8 cores with an empty HOME, with
-signoff running two jobs at a time, took 4,498 s of wall time and 8,607 s of CPU (8,524 s user
-and 83 s system), past the 7,200 s of CPU that two cores give in two hours, so `.ci/run` failed
-after both configurations gave SIGNOFF PASS. The run of revision c8e0fe2, with eight jobs at a
-time, took 1,915 s and 9,010 s. Drift tracking added about 2,800 s of CPU to the 4,421 s of
+CI time: the clean-clone `.ci/run` of revision abf5a4c on 8 cores with an empty HOME, with
+`SIGNOFF_JOBS=8`, took 2,487 s of wall time and 10,488 s of CPU (10,400 s user and 88 s system),
+past the 7,200 s of CPU that two cores give in two hours, so `.ci/run` failed after both
+configurations gave SIGNOFF PASS. The run of revision 8e4df60, with two jobs at a time, took
+4,498 s and 8,607 s (8,524 s user and 83 s system), and the run of c8e0fe2, with eight, 1,915 s
+and 9,010 s. The same decks thus took between 8,607 s and 10,488 s of CPU on this machine. Drift tracking added about 2,800 s of CPU to the 4,421 s of
 revision 3a047cc (892 s of wall time): the reference phase and two frames in `calrow` at every
 corner, the walk of the moved die in every sweep run and the supply step in `column`. The cuts
 tried so far and the CPU of each bench are in `doc/design_notes.md`, and `ci_time` is on the

@@ -563,5 +563,7 @@ CPU and 4,498 s of wall time, with the same figures and SIGNOFF PASS on both con
 still failed the budget. Against the 4,421 s of revision 3a047cc, drift tracking costs about
 1,250 s in `calrow` (the reference phase and the two frames at every corner), 600 to 900 s in
 the sweep (the walk of the moved die and two reference operating points in every run) and 610 s
-in `column` (eight frames after the reference phase). `ci_time` is on the pending list until the
-run fits again.
+in `column` (eight frames after the reference phase). A last run, of revision abf5a4c with eight
+jobs (only the reading of the strobe records was shared between `calrow` and `column`), gave the
+same figures in 10,488 s of CPU, so the same decks take 8,600 to 10,500 s on this machine.
+`ci_time` is on the pending list until the run fits again.
