@@ -77,6 +77,10 @@ alter @vread[pwl] = [ 0 0 311u 0 311.0002u $high 455.5u $high 455.5002u 0 ]
 
 save v(strobe) v(hi_in) v(out) v(vddd) v(read) v(cal_done) v(row0) v(row1) v(row2) v(row3) v(row4)
 * A 100 ns step limit moved no held sample of row 0 by more than 1.2 uV against 25 ns.
+* ngspice lowers trtol to 1 in any deck with XSPICE devices; xtrtol gives back its default of 7,
+* which every bench without the sequencer runs at. Over the first row's 32 strobes at 100 nA it
+* moved no held sample by more than 1.4 uV and took 30 % fewer time points.
+set xtrtol = 7
 tran 5n 455.6u 0 100n
 rusage time totiter
 wrdata column_wave.txt v(strobe) v(hi_in) v(out) v(vddd) v(read) v(cal_done) v(row0) v(row1) v(row2) v(row3) v(row4)

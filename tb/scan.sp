@@ -13,6 +13,13 @@ cstrobe strobe 0 5f
 .csparam logic_high = {vddd}
 .csparam scene = {scene}
 
+* convergence
+* Each static hold solves a fresh operating point of the whole column, which always falls back to
+* gmin stepping. Starting that fallback at once, in larger factors, as the sweep does, and a
+* 25 ns step limit in the static holds as in the scan took 10 % off the run and moved the scan
+* figure by 0.00003 points of %.
+.option noopiter gminfactor=1e5
+
 .control
 set high = "$&logic_high"
 shell rm -f scan.txt scan_*_wave.txt reference_*_wave.txt slope_*_wave.txt
@@ -48,7 +55,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1005n 0 10n
+  tran 2n 1005n 0 25n
   wrdata reference_{$name}_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
@@ -72,7 +79,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1005n 0 10n
+  tran 2n 1005n 0 25n
   wrdata slope_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
