@@ -9,6 +9,10 @@
 .param cal_rows = 1
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
+
+* KLU, not Sparse: at ss_cold Sparse's pivoting filled the matrix in, and factoring took nine
+* times as long as at tt. KLU solves the same time points with the same Newton iterations.
+.option klu
 .csparam logic_high = {vddd}
 
 .control

@@ -8,6 +8,10 @@
 .param resume_cycles = 1
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/sequencer_drive.sp
+
+* KLU, not Sparse: at ss_cold Sparse's pivoting filled the matrix in, and factoring took nine
+* times as long as at tt. KLU solves the same time points with the same Newton iterations.
+.option klu
 .csparam logic_high = {vddd}
 .csparam supply = {vdd}
 .csparam stepped = {vdd + 0.003}

@@ -143,7 +143,10 @@ set noaskquit
 save true complement vdd vddd vdd#branch sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + sel13 sel14 sel15 cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14
 + cal15 hi hi_b sh sh_b park ref_sel0 ref_sel1
-tran 10p 160n
+* The step limit is 100 ps, and the solver's own error control resolves the edges. Against the
+* default limit of one print step (10 ps) it took a sixth of the time points, and moved every
+* delay by 1.4 ps at most and the select-to-hold skew by 0.4 ps.
+tran 10p 160n 0 100p
 let half_vdd = mean(v(vdd)) / 2
 let half_vddd = mean(v(vddd)) / 2
 let low_vdd = mean(v(vdd)) / 10

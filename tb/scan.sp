@@ -5,6 +5,10 @@
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/static_logic.sp
 
+* KLU, not Sparse: at ss_cold Sparse's pivoting filled the matrix in, and factoring took nine
+* times as long as at tt. KLU solves the same time points with the same Newton iterations.
+.option klu
+
 * strobe marker, the sequencer's strobe behind its output resistance
 vstrobe strobe_drive 0 dc 0 pwl(0 0)
 rstrobe strobe_drive strobe 2k
