@@ -185,7 +185,7 @@ this project that covers it.
        counter. cal_done rises after it, 7204 clocks (1.80 ms) after reset release.
      - ``calrow`` at every corner runs row 0, the reference phase and two frames, the second
        100.5 us after the last baseline strobe, and holds every baseline strobe within 0.1 mV
-       of the same row's read in that frame (row ``reference_settled``: 0.012 to 0.026 mV).
+       of the same row's read in that frame (row ``reference_settled``: 0.012 to 0.019 mV).
        The sequencer's self-checking bench and reset test check the phase clock by clock, and
        the model carries it (``calibration_time``).
    * - 17

@@ -57,10 +57,9 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision abf5a4c, which gave
-SIGNOFF PASS on both configurations and the same figures as the runs of c8e0fe2 and 8e4df60
-before it. All three runs then failed CI's CPU budget (see the end of this page), so the figures
-are signed off but CI is not green. Later revisions changed only documents. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 9248c3e, which gave
+SIGNOFF PASS on both configurations within CI's CPU budget (see the end of this page). Later
+revisions changed only documents. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -78,10 +77,10 @@ the worst of their fixed-seed samples.
 | noise | <= 500 | 153.9 | uV rms | ff_hot temp=70 | extracted core | pass |
 | calrow_strobes | = 32 | 32 |  | tt | extracted core | pass |
 | calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
-| calrow_settled | <= 0.1 | 0.00643 | mV | ff_hot | extracted core | pass |
+| calrow_settled | <= 0.1 | 0.009936 | mV | ff_hot | extracted core | pass |
 | calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
 | power | <= 0.7 | 0.3813 | mW | tt | extracted core | pass |
-| column_function | <= 10 | 0.5525 | % | tt | extracted core | pass |
+| column_function | <= 10 | 0.5474 | % | tt | extracted core | pass |
 | fpn_model | <= 2 | 0.7794 | % | ss_cold sample 2 | model | pass |
 | calibration_time | <= 2 | 1.801 | ms | tt sample 1 | model | pass |
 | model_agreement | <= 2 | 0.05483 | mV | ff_hot sample 1 | model | pass |
@@ -97,12 +96,12 @@ the worst of their fixed-seed samples.
 | drift_accuracy | <= 10 | 3.699 | % | ff_hot sample 9 | extracted core | pass |
 | drift_uncorrected | printed only | 99.17 | % |  | extracted core | stretch |
 | drift_spread | printed only | 0.1084 | % |  | extracted core | stretch |
-| reference_settled | <= 0.1 | 0.02603 | mV | ff_hot | extracted core | pass |
+| reference_settled | <= 0.1 | 0.01914 | mV | ff_hot | extracted core | pass |
 | reference_strobes | = 32 | 32 |  | tt | extracted core | pass |
-| reference_scatter | printed only | 0.003275 | mV |  | extracted core | stretch |
-| supply_step | printed only | 7.361 | % |  | extracted core | stretch |
-| scan_coupling | <= 1 | 0.2649 | % | ff_hot scene=1 | extracted core | pass |
-| level_shift_delay | <= 20 | 1.53 | ns | ss_cold | schematic | pass |
+| reference_scatter | printed only | 0.002071 | mV |  | extracted core | stretch |
+| supply_step | printed only | 7.328 | % |  | extracted core | stretch |
+| scan_coupling | <= 1 | 0.2647 | % | ff_hot scene=1 | extracted core | pass |
+| level_shift_delay | <= 20 | 1.532 | ns | ss_cold | schematic | pass |
 | model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 3 | model | pass |
 | model_reproduces_sweep | <= 0.01 | 6.979e-06 | % | ss_cold sample 1 | model | pass |
 | fpn_model_tt | <= 2 | 0.7703 | % | tt sample 2 | model | pass |
@@ -128,7 +127,7 @@ installed by `.ci/run`, and matplotlib only for `make plots`.
 To run the typical corner, which sweeps photocurrent through all sixteen rows and moves the
 die for the drift figures, calibrates row 0 with the sequencer in co-simulation through the
 reference phase and two frames, shows the buffer's phase margin and runs the real-number model
-on two mismatch samples, side by side, ending with a table (about 11 minutes on 8 cores, most of
+on two mismatch samples, side by side, ending with a table (about 7 minutes on 8 cores, most of
 it the co-simulation):
 
     make typical
@@ -256,13 +255,13 @@ the `scan` bench measures.
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision abf5a4c on 8 cores with an empty HOME, with
-`SIGNOFF_JOBS=8`, took 2,487 s of wall time and 10,488 s of CPU (10,400 s user and 88 s system),
-past the 7,200 s of CPU that two cores give in two hours, so `.ci/run` failed after both
-configurations gave SIGNOFF PASS. The run of revision 8e4df60, with two jobs at a time, took
-4,498 s and 8,607 s (8,524 s user and 83 s system), and the run of c8e0fe2, with eight, 1,915 s
-and 9,010 s. The same decks thus took between 8,607 s and 10,488 s of CPU on this machine. Drift tracking added about 2,800 s of CPU to the 4,421 s of
-revision 3a047cc (892 s of wall time): the reference phase and two frames in `calrow` at every
-corner, the walk of the moved die in every sweep run and the supply step in `column`. The cuts
-tried so far and the CPU of each bench are in `doc/design_notes.md`, and `ci_time` is on the
-pending list.
+CI time: the clean-clone `.ci/run` of revision 9248c3e on 8 cores with an empty HOME, with
+signoff on two jobs as in `make test`, took 3,330 s of wall time and 6,195 s of CPU (6,118 s user
+and 77 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
+from each run's log files: `sweep` 2,049 s (36 runs), `calrow` 992 s (3), `scan` 872 s (6),
+`model` 649 s (9), `column` 558 s, the planted model fault about 400 s, the flow 186 s, `settle`
+118 s, the unit tests 82 s. Drift tracking had taken the run to 8,607 s (revision 8e4df60); the
+co-simulated benches now run at ngspice's own truncation tolerance (ngspice lowers it seven times
+in any deck with XSPICE devices) with 2 ns clock edges, the transients on the column use the KLU
+solver, and the scan's static holds and the drivers bench take fewer time points. Each cut, with
+what it moved and what was tried and not kept, is in `doc/design_notes.md`.

@@ -88,10 +88,10 @@ real-number model, from the RTL or from the routed sequencer.
 | buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 140.9 | 147.2 | 153.9 | <= 500 | uV rms | extracted core |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted core |
 | slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.11 | 58.67 | >= 40 | mV/decade | extracted core |
-| change between the first and last eight strobes of a calibration point | calrow_settled | 0.00155 | 0.003339 | 0.00643 | <= 0.1 | mV | extracted core |
+| change between the first and last eight strobes of a calibration point | calrow_settled | 0.003587 | 0.006225 | 0.009936 | <= 0.1 | mV | extracted core |
 | one row's calibration sequence from reset release, a sixteenth of 2 ms | calrow_time | 106.6 | 106.6 | 106.6 | <= 125 | us | extracted core |
 | power | power | 0.3813 | 0.3813 | 0.3813 | <= 0.7 | mW | extracted core |
-| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5525 | 0.5525 | 0.5525 | <= 10 | % | extracted core |
+| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5474 | 0.5474 | 0.5474 | <= 10 | % | extracted core |
 | residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7568 | 0.7678 | 0.7794 | <= 2 | % | model |
 | all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.801 | 1.801 | 1.801 | <= 2 | ms | model |
 | model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03446 | 0.03605 | 0.05483 | <= 2 | mV | model |
@@ -107,12 +107,12 @@ real-number model, from the RTL or from the routed sequencer.
 | calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 0.7168 | 1.887 | 3.699 | <= 10 | % | extracted core |
 | the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.16 | 99.19 | 7034 | printed only | % | extracted core |
 | FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.08656 | 0.148 | 0.2454 | printed only | % | extracted core |
-| each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.01183 | 0.01434 | 0.02603 | <= 0.1 | mV | extracted core |
+| each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.01152 | 0.01152 | 0.01914 | <= 0.1 | mV | extracted core |
 | baseline strobes of each reference row in the reference phase, fewest of the two | reference_strobes | 32 | 32 | 32 | = 32 |  | extracted core |
-| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002308 | 0.003275 | 0.004465 | printed only | mV | extracted core |
-| worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.361 | 7.361 | 7.361 | printed only | % | extracted core |
-| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2439 | 0.2607 | 0.2649 | <= 1 | % | extracted core |
-| slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.122 | 1.254 | 1.53 | <= 20 | ns | schematic |
+| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002071 | 0.002071 | 0.003517 | printed only | mV | extracted core |
+| worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.328 | 7.328 | 7.328 | printed only | % | extracted core |
+| readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2444 | 0.2606 | 0.2647 | <= 1 | % | extracted core |
+| slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.123 | 1.254 | 1.532 | <= 20 | ns | schematic |
 | variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.527 | 3.69 | 3.796 | >= -10 and <= 10 | % | model |
 | noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 2.043e-06 | 2.744e-06 | 6.979e-06 | <= 0.01 | % | model |
 | residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7654 | 0.7678 | 0.7703 | <= 2 | % | model |
@@ -257,10 +257,10 @@ the records of the same run, read again with the other frame count.
 
 | Frames averaged N | Correction noise, rms | Frame 3 (before) | 4 (step) | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|
-| 1 | 1.5 % | +0.57 % | +4.5 % | +2.3 % | +1.0 % | +0.57 % |
-| 2 | 1.1 % | +0.57 % | −5.0 % | +2.3 % | +1.0 % | +0.57 % |
-| 4 | 0.75 % | +0.57 % | −7.4 % | −5.1 % | −2.7 % | +0.57 % |
-| calibration alone | | +0.55 % | −9.6 % | −9.8 % | −9.8 % | −9.8 % |
+| 1 | 1.5 % | +0.57 % | +4.7 % | +2.4 % | +1.2 % | +0.56 % |
+| 2 | 1.1 % | +0.57 % | −5.0 % | +2.4 % | +1.2 % | +0.56 % |
+| 4 | 0.75 % | +0.57 % | −7.3 % | −5.1 % | −2.7 % | +0.56 % |
+| calibration alone | | +0.54 % | −9.6 % | −9.7 % | −9.8 % | −9.8 % |
 
 Whatever the frame count up to 4, the column is back to its error before the step three frames
 after it. The noise column is worked out from the model's noise of one held sample, not

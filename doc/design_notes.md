@@ -566,4 +566,76 @@ the sweep (the walk of the moved die and two reference operating points in every
 in `column` (eight frames after the reference phase). A last run, of revision abf5a4c with eight
 jobs (only the reading of the strobe records was shared between `calrow` and `column`), gave the
 same figures in 10,488 s of CPU, so the same decks take 8,600 to 10,500 s on this machine.
-`ci_time` is on the pending list until the run fits again.
+`ci_time` stayed on the pending list until the run fitted again (next note).
+
+## CI back inside two cores' CPU
+
+With drift tracking `.ci/run` took 8,600 to 10,500 s of CPU against a budget of 7,200 s. Profiles
+of `calrow`'s first 140 us at tt (`rusage all`) showed where the co-simulated transients spend
+it: 80 % in device loads, so the count of time points sets the cost, and about 25 points a
+clock period even where no output moved. Kept, none of which changes a row, corner, sample or
+point:
+
+1. `set xtrtol = 7` in `calrow` and `column`. ngspice lowers trtol from 7 to 1 in any deck with
+   XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so `.option trtol` had no
+   effect there and the co-simulated benches alone ran at a seventh of the default truncation
+   tolerance. At 7, as every other bench runs, the first 140 us took 30 % fewer time points and
+   row 0's 32 strobes at 100 nA moved by 1.4 uV at most.
+2. Clock edges of 2 ns instead of 0.2 ns. Each corner of a pulse edge is a breakpoint after
+   which the step starts again at a tenth of the edge, so a 0.2 ns edge restarts at 20 ps. With
+   both changes `calrow` at tt took 48,636 time points instead of 73,937, and the whole run's
+   held samples moved by 17 uV at most (the 1 nA reference row's baseline, 13 uV on average),
+   inside the solver's tolerance of about 0.14 mV at out. Figures at tt: `reference_settled`
+   0.0143 to 0.0115 mV, `calrow_slope` 51.1071 to 51.1097 mV/decade, `column_function` 0.5525
+   to 0.5474 %, `supply_step` 7.361 to 7.328 %.
+3. KLU instead of Sparse in `calrow`, `column`, `scan` and `settle`. At ss_cold Sparse's
+   pivoting filled the matrix in: over `calrow`'s first 140 us factoring took 82 s against 9 s
+   at tt, and the run 742 s against 304 s. KLU took the same 9,390 time points and 31,369 Newton
+   iterations in 57 s, and the ss_cold figures repeat to the last printed digit or within 0.1 uV
+   (`calrow_slope` 46.119807 to 46.11981 mV/decade). KLU breaks `.noise`, so the sweep (with the
+   model's `.noise` behind it) and the noise bench keep Sparse; it also stopped an earlier sweep
+   deck at ss_cold (above).
+4. In `scan`, `noopiter gminfactor=1e5` for the 24 static holds' fresh operating points, which
+   all fall back to gmin stepping, and the scan's 25 ns step limit in those holds too: 10 % off
+   a run, with the scan figure moved by 0.00003 points of %.
+5. The drivers bench at a 100 ps step limit instead of the default of one print step (10 ps):
+   1,697 time points instead of 16,020, every delay within 1.4 ps.
+
+Tried and not kept:
+
+- A clock made inside the co-simulation (a Verilog wrapper with delays), a clock from XSPICE's
+  `d_source`, and a 4 MHz `d_osc` behind an AND gate with the run's enable. Each has no analog
+  breakpoints and took 45 % fewer time points than the pulse, but d_cosim runs the logic on a
+  step that the solver may still reject, and the Icarus shim cannot go back: the `d_osc` clock
+  printed "time reversal in Icarus Shim VPI" twice at the ends of the frames in `calrow` at tt
+  (none at ss_cold and ff_hot), and an ngspice error voids a run. A d_cosim output delay of
+  50 ns stopped the reversals but is an ideal delay between the sequencer and the drivers, and
+  a `dac_bridge` on the clock that guards each edge with a 0.5 ns ramp took 60,099 points, more
+  than the pulse. The pulse's small first steps after each edge are what keep the logic's steps
+  from being rejected.
+- `.option trtol` (ignored, as above) and `bypass=1` (no gain with OSDI models).
+- In the sweep, a uniform scene (all rows lit alike, the select walking the rows at each level):
+  each select move flips two level shifters and took 32 Newton iterations, so the photocurrent
+  walk took 10,169 iterations against 3,462. Larger `gminfactor` (1e7, 1e10) took more
+  iterations, and running the reference rows at the end of the first walk cost the same as their
+  own operating point (the move from the last 1 nA point falls back to gmin stepping).
+- The settle bench at 25 ns: 15 % faster, but its figure moved by 3 uV.
+
+The clean-clone run of revision 867a072 (the first two cuts and the scan's) took 6,884 s of CPU
+and 3,603 s of wall time with signoff on two jobs, and that of revision 9248c3e (all five)
+6,195 s and 3,330 s, with SIGNOFF PASS on both configurations. Each run's time, read from its
+log files:
+
+| Bench | Runs | 8e4df60 (s) | 867a072 (s) | 9248c3e (s) |
+|---|---|---|---|---|
+| sweep | 36 | 2,150 | 2,174 | 2,049 |
+| calrow | 3 | 2,378 | 1,395 | 992 |
+| scan | 6 | 1,177 (eight jobs) | 948 | 872 |
+| model | 9 | 617 | 647 | 649 |
+| column | 1 | 939 | 613 | 558 |
+| drivers | 3 | 114 | 129 | 15 |
+
+`calrow` at ss_cold took 743 s in the run of 867a072 and 322 s in that of 9248c3e, against
+304 s at tt. The sweep and the model bench are now most of the run; their cost is the Newton
+iterations of the calibration handovers and the fresh operating points, which the notes above
+cover.
