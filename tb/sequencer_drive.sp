@@ -17,7 +17,7 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 * where an unbroken clock puts it.
 * Its 2 ns edges are a clock buffer's. Each edge corner is a breakpoint, after which the step
 * starts at a tenth of the edge; 0.2 ns edges cost about 17 time points a period where no
-* output moved, and 2 ns edges 14 % fewer points over the first row's calibration.
+* output moved, and 2 ns edges took 9 % fewer points over the first row's calibration.
 vclk_start clk_start clk_resume pulse(0 {vddd} 0.125u 2n 2n 123n 250n 8)
 vclk_resume clk_resume 0 pulse(0 {vddd} {resume_at} 2n 2n 123n 250n {resume_cycles})
 vclk clk_drive clk_start pulse(0 {vddd} 98.125u 2n 2n 123n 250n {clock_cycles - 392})
