@@ -59,7 +59,7 @@ the sequencer's RTL. The flow rows come from the sequencer placed and routed by 
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
 `signoff run signoff/mullion.toml` of the clean-clone CI run of revision 9248c3e, which gave
 SIGNOFF PASS on both configurations within CI's CPU budget (see the end of this page). Later
-revisions changed only documents and took `ci_time` off the pending list. The corners
+revisions changed only documents and a comment, and took `ci_time` off the pending list. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
