@@ -76,6 +76,8 @@ cwsh_b sh_b vss 15f
 cwpark park vss 15f
 * The 1 nA reference line runs about 50 um from the generator to the foot of the core.
 cwref_line ref_line vss 5f
+* col runs about 50 um of Metal2 from the core to the sample-and-hold, 0.1 fF/um.
+cwcol col vss 5f
 * vbn runs the column height, 450 um of Metal2, beside vss.
 cwvbn vbn vss 45f
 .ends column

@@ -1,5 +1,7 @@
 # Pixel column core
 
+source layout/paint.tcl
+
 set pitch 10.0
 set width 44.3
 set rows 20
@@ -21,37 +23,6 @@ proc device {name w l nf topc botc viasrc viadrn} {
     sg13g2::sg13_hv_nmos_draw $p
 }
 
-# Place a device with its origin on x y
-proc mos {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# The kit's via procedures read the box in internal units
-proc via {kind x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    units internal
-    sg13g2::${kind}_draw
-    units microns
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Name an inner net with the schematic's flattened name, so probes reach it
-proc name {net layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $net c $layer
-}
-
 # Draw the rail, ties, load, calibration switch and shields that every row has
 proc row_base {y0 gate_line} {
     global width
@@ -67,7 +38,7 @@ proc row_base {y0 gate_line} {
     rect metal2 1.6 $y0 38.9 [expr {$y0 + 1.45}]
 
     # load, 28 fingers of 5 um, gate and drain on vdd
-    mos pixel_load 16.27 [expr {$y0 + 4.4}]
+    place pixel_load 16.27 [expr {$y0 + 4.4}]
     for {set k 1} {$k < 28} {incr k 2} {
         set x [expr {3.95 + 0.88 * $k}]
         rect metal1 [expr {$x - 0.13}] [expr {$y0 + 1.3}] [expr {$x + 0.13}] [expr {$y0 + 1.95}]
@@ -79,7 +50,7 @@ proc row_base {y0 gate_line} {
     rect metal1 2.91 [expr {$y0 + 1.1}] 28.6 [expr {$y0 + 1.4}]
 
     # calibration switch, calline on the left, pd on the right
-    mos pixel_switch 2.6 [expr {$y0 + 1.3}]
+    place pixel_switch 2.6 [expr {$y0 + 1.3}]
     rect metal1 0.3 [expr {$y0 + 1.1}] 2.29 [expr {$y0 + 1.385}]
     via via1 0.45 [expr {$y0 + 1.1}] 1.15 [expr {$y0 + 1.385}]
     rect metal1 2.35 [expr {$y0 + 1.595}] 2.85 [expr {$y0 + 2.35}]
@@ -121,10 +92,10 @@ proc pixel {y0 cal sel pd instance} {
     }
 
     # follower, 2 fingers of 2 um, drains on vdd
-    mos pixel_follower 31.13 [expr {$y0 + 3.0}]
+    place pixel_follower 31.13 [expr {$y0 + 3.0}]
 
     # sink, gate on vbn, source on vss
-    mos pixel_sink 35.94 [expr {$y0 + 3.0}]
+    place pixel_sink 35.94 [expr {$y0 + 3.0}]
     rect metal2 37.93 [expr {$y0 + 1.4}] 38.33 [expr {$y0 + 4.1}]
     rect metal1 36.0 [expr {$y0 + 1.1}] 40.3 [expr {$y0 + 1.955}]
     if {$sel eq ""} {
@@ -140,7 +111,7 @@ proc pixel {y0 cal sel pd instance} {
     name ${instance}_src metal1 36.5 [expr {$y0 + 4.5}] 36.9 [expr {$y0 + 4.8}]
 
     # select switch onto col
-    mos pixel_select 41.565 [expr {$y0 + 4.8}]
+    place pixel_select 41.565 [expr {$y0 + 4.8}]
     rect metal1 41.85 [expr {$y0 + 4.4}] 43.6 [expr {$y0 + 4.9}]
     via via1 42.95 [expr {$y0 + 4.45}] 43.45 [expr {$y0 + 4.85}]
     rect metal1 41.315 [expr {$y0 + 5.345}] 41.815 [expr {$y0 + 6.2}]

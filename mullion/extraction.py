@@ -8,6 +8,8 @@ import sys
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# Terminals of the kit's passives as Magic writes them: a MIM's plates, a resistor's ends and bulk
+PASSIVES = {"cap_cmim": 2, "rppd": 3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
@@ -67,15 +69,22 @@ def parse(text):
         elif head.startswith("x"):
             nets = [w for w in words[1:] if "=" not in w]
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            if len(nets) != 5:
-                raise ExtractionError(f"device without four terminals and a model: {line}")
-            d, g, s, b, model = nets
-            device = {"model": model, "d": d, "g": g, "s": s, "b": b,
-                      "params": {k.lower(): value(v) for k, v in params.items()}}
+            if not nets:
+                raise ExtractionError(f"device without nets: {line}")
+            model = nets.pop()
+            numbers = {k.lower(): value(v) for k, v in params.items()}
             for key in ("w", "l"):
-                if key not in device["params"]:
+                if key not in numbers:
                     raise ExtractionError(f"device without {key}: {line}")
-            devices.append(device)
+            if model in PASSIVES:
+                if len(nets) != PASSIVES[model]:
+                    raise ExtractionError(f"{model} without {PASSIVES[model]} terminals: {line}")
+                devices.append({"model": model, "nets": nets, "params": numbers})
+                continue
+            if len(nets) != 4:
+                raise ExtractionError(f"device without four terminals and a model: {line}")
+            d, g, s, b = nets
+            devices.append({"model": model, "d": d, "g": g, "s": s, "b": b, "params": numbers})
         elif head.startswith("c"):
             if len(words) != 4:
                 raise ExtractionError(f"capacitor without two nets and a value: {line}")
@@ -95,6 +104,11 @@ def merge_devices(devices):
     """
     merged = {}
     for device in devices:
+        if "nets" in device:
+            continue
+        # A dummy with drain, gate and source on one net carries nothing, and LVS drops it too
+        if device["d"] == device["g"] == device["s"]:
+            continue
         params = device["params"]
         other = {k: v for k, v in params.items() if k not in SUMMED + ("ng", "l")}
         # The kit's MOS adds estimated overlap and fringe capacitance unless told it is laid out
@@ -114,6 +128,48 @@ def merge_devices(devices):
     return list(merged.values())
 
 
+def passives(devices):
+    """The MIM capacitors and resistors, each kept as drawn."""
+    return [device for device in devices if "nets" in device]
+
+
+def fold_resistor_bodies(devices, capacitors, ports):
+    """Share each resistor body's capacitance between the resistor's two ends.
+
+    Magic gives the body of an rppd, under its salicide block, a net of its own that touches
+    only parasitic capacitors. A net like that would float in a DC solution, so each of its
+    capacitors is split equally between the ends of the resistor that it lies under.
+    """
+    wired = set(ports)
+    for device in devices:
+        wired.update(device["nets"] if "nets" in device else (device["d"], device["g"], device["s"], device["b"]))
+    coupled = {}
+    for a, b, farads in capacitors:
+        for net, other in ((a, b), (b, a)):
+            coupled.setdefault(net, set()).add(other)
+    ends = [device["nets"][:2] for device in devices if device["model"] == "rppd"]
+    body_of = {}
+    for net in coupled:
+        if net in wired:
+            continue
+        under = [pair for pair in ends if set(pair) <= coupled[net]]
+        if len(under) != 1:
+            raise ExtractionError(f"net {net} touches only capacitors and lies under no one resistor")
+        body_of[net] = under[0]
+    folded = []
+    for a, b, farads in capacitors:
+        shares = [([a], 1.0)]
+        if a in body_of:
+            shares = [([end], 0.5) for end in body_of[a]]
+        for (first,), share in shares:
+            if b in body_of:
+                for end in body_of[b]:
+                    folded.append((first, end, farads * share * 0.5))
+            else:
+                folded.append((first, b, farads * share))
+    return folded
+
+
 def merge_capacitors(capacitors):
     """Add up the capacitance between each pair of nets, dropping zeros and self-loops."""
     total = {}
@@ -125,7 +181,7 @@ def merge_capacitors(capacitors):
     return total
 
 
-def write(cell, ports, devices, capacitors, source):
+def write(cell, ports, devices, capacitors, source, passives=()):
     lines = [f"* {cell}, extracted by Magic with parallel fingers merged",
              f"* written by mullion.extraction from {source}",
              ".subckt " + cell + " " + " ".join(ports)]
@@ -134,6 +190,9 @@ def write(cell, ports, devices, capacitors, source):
         other = " ".join(f"{name}={number:.6g}" for name, number in device["other"].items())
         lines.append(f"X{index} {device['d']} {device['g']} {device['s']} {device['b']} "
                      f"{device['model']} l={device['l']:.6g} ng={device['ng']} {params} {other}".rstrip())
+    for index, device in enumerate(passives, start=len(devices)):
+        sizes = " ".join(f"{name}={number:.6g}" for name, number in sorted(device["params"].items()))
+        lines.append(f"X{index} {' '.join(device['nets'])} {device['model']} {sizes}")
     for index, ((a, b), farads) in enumerate(sorted(capacitors.items())):
         lines.append(f"C{index} {a} {b} {farads:.6g}")
     lines.append(".ends " + cell)
@@ -154,14 +213,15 @@ def main(argv=None):
         if sorted(ports) != sorted(order):
             raise ExtractionError(f"layout ports {sorted(set(ports) ^ set(order))} differ from the schematic's")
         merged = merge_devices(devices)
-        coupled = merge_capacitors(capacitors)
+        kept = passives(devices)
+        coupled = merge_capacitors(fold_resistor_bodies(devices, capacitors, ports))
     except (OSError, ExtractionError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
 
-    args.output.write_text(write(args.cell, order, merged, coupled, args.extraction.name))
-    print(f"extraction: {args.cell}: {len(devices)} devices merged into {len(merged)}, "
-          f"{len(coupled)} capacitors")
+    args.output.write_text(write(args.cell, order, merged, coupled, args.extraction.name, kept))
+    print(f"extraction: {args.cell}: {len(devices) - len(kept)} transistors merged into {len(merged)}, "
+          f"{len(kept)} passives, {len(coupled)} capacitors")
     return 0
 
 

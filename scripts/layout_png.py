@@ -1,4 +1,4 @@
-"""Layout picture of the pixel column."""
+"""Layout picture of a drawn block."""
 
 import os
 import sys
@@ -28,8 +28,14 @@ def main(gds, png):
             layer.visible = False
     view.zoom_fit()
 
-    print(f"writing {png}")
-    view.save_image(png, 320, 1100)
+    # Fit the longer side in 1100 pixels, as the column's picture has it
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = 1100 / max(box.width(), box.height())
+    width = max(200, round(box.width() * scale))
+    height = max(200, round(box.height() * scale))
+
+    print(f"writing {png} ({width} by {height})")
+    view.save_image(png, width, height)
     size = os.path.getsize(png)
     print(f"{size} bytes")
     if size > 150_000:

@@ -23,7 +23,7 @@ def rows_of(config):
 
 
 def sources(config):
-    """What each bench simulates: the extracted core where its deck holds the column."""
+    """What each bench simulates: extracted wherever its deck reaches a drawn block."""
     data = tomllib.loads(Path(config).read_text())
     drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
     found = {}
@@ -34,8 +34,8 @@ def sources(config):
                                     else "routed sequencer" if "flow/" in command else "RTL")
             continue
         deck = Path(bench["deck"]).read_text()
-        holds_core = "column_bench.sp" in deck or any(name in deck for name in drawn)
-        found[bench["name"]] = "extracted core" if drawn and holds_core else "schematic"
+        reaches = "column_bench.sp" in deck or any(re.search(rf"\b{name}\b", deck) for name in drawn)
+        found[bench["name"]] = "extracted" if drawn and reaches else "schematic"
     return found
 
 

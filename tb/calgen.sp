@@ -43,5 +43,12 @@ echo "gen_error_100p_pct = $&at100p"
 echo "gen_error_1u_pct = $&at1u"
 echo "calline_100n_v = $v100"
 echo "calline_1n_v = $v1"
+
+* report the worse output, sign kept
+let worst = e100
+if abs(e1) > abs(e100)
+  let worst = e1
+end
+echo "outputs_pct = $&worst"
 .endc
 .end

@@ -42,24 +42,32 @@ calibrated current follows the die's temperature and supply.
 
 ## Results
 
-The drawn core, `pixel_column`, signs off on its own in `signoff run signoff/pixel_column.toml`:
-zero DRC errors in the kit's KLayout deck, an LVS match, and a smallest pixel slope at col
-(every drawn pixel through its own select, from 100 pA to 1 uA) of 46.1 mV/decade at ss_cold
-against at least 40, on the extraction. Its area is 8868.4 um2 (44.3 um by 200.2 um), and the
-planted layout fault is caught by LVS. Its verdict in that run was SIGNOFF PASS.
+Five blocks are drawn in Magic and each signs off on its own configuration, with zero DRC
+errors in the kit's KLayout deck, an LVS match and one row on the block alone, simulated on its
+extraction:
 
-Every bench of the column that holds the core (sweep, settle, noise, calrow, column and scan)
-simulates its extraction from the layout (Magic's, with each device's fingers merged), with the
-other blocks as schematics. The buffer's
-phase margin (stab), the generator's accuracy (calgen) and the level shifters (drivers) come
-from those blocks' schematics, because they are not drawn yet. The model rows come from the
+| Block | Configuration | Row on the block | Figure, worst corner | Area |
+|---|---|---|---|---|
+| pixel_column | `signoff/pixel_column.toml` | pixel slope, every drawn pixel, >= 40 mV/decade | 46.1 mV/decade (ss_cold) | 8868.4 um2 |
+| calgen | `signoff/calgen.toml` | both outputs into a pixel-like load, within 1 % | 0.238 % (ff_hot) | 15021 um2 |
+| colload | `signoff/colload.toml` | vbn's copy into a pixel sink against 3 uA, within 10 % | +6.11 % (ff_hot) | 5212.5 um2 |
+| sample_hold | `signoff/sample_hold.toml` | hold pedestal at col levels, within 1 mV | -0.625 mV (ff_hot) | 923.1 um2 |
+| miller_amp | `signoff/miller_amp.toml` | phase margin in unity gain into 1 pF, >= 55 deg | 76.1 deg (ff_hot) | 8803.2 um2 |
+
+The level shifters (`levelshift`, in `drivers`) are still schematics. The planted layout faults
+(a select gate on the calibration line in the core, one generator diode unit's gate on the rail)
+are caught by LVS.
+
+Every bench of the column (sweep, settle, noise, calrow, column, scan, stab and calgen) simulates
+the extractions of every drawn block it reaches (Magic's, with each device's fingers merged),
+with the level shifters as schematics. The level shifters' own bench (drivers) is the one
+schematic row. The model rows come from the
 real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
-mismatch sample from its own sweep and `.noise` runs of the extracted core and then runs with
+mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 9248c3e, which gave
-SIGNOFF PASS on both configurations within CI's CPU budget (see the end of this page). Later
-revisions changed only documents and a comment, and took `ci_time` off the pending list. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision REVISION, which gave
+SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -207,15 +215,18 @@ load, and each pd bar lies in Metal1 under a vss Metal2 strip beside the substra
 photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
 `doc/pixel_column.png` from the GDS.
 
-`make layout` also extracts the GDS with Magic (flat, capacitance only, every coupling kept)
-and merges each device's parallel fingers into one device with their summed width, finger
-count and junctions (`mullion/extraction.py`), because Magic lists every one of a load's 28
-fingers as a device. The result, `build/layout/pixel_column.spice`, is the core's `extracted`
-netlist in both configurations, and `signoff` matches it against the schematic in LVS. The
-inner nets (each row's follower source, the dummies' pd and the reference rows' nodes) carry
-labels with the schematic's flattened names, such as `xpix1_src`. `tests/test_extraction.py`
-checks that every net's capacitance and every coupling onto pd equal those of the extraction
-that `signoff extract` makes from the same GDS.
+`make layout` also extracts each GDS with Magic (flat, capacitance only, every coupling kept)
+and merges the parallel fingers and units of every device into one device with their summed
+width, finger count and junctions (`mullion/extraction.py`), because Magic lists every one of a
+load's 28 fingers as a device. It keeps each MIM capacitor and resistor as drawn, drops dummies
+whose drain, gate and source share one net (as LVS does), and shares a resistor body's
+capacitance between the resistor's ends, since Magic gives the body a net of its own. The
+result, `build/layout/BLOCK.spice`, is the block's `extracted` netlist in its own configuration
+and in `signoff/mullion.toml`, and `signoff` matches it against the schematic in LVS. Inner nets
+carry labels with the schematic's names, such as `xpix1_src` in the core and `cs0` to `cs3` in
+the generator's stack. `tests/test_extraction.py` checks for every drawn block that each net's
+capacitance, each finger's junctions and each passive equal those of the extraction that
+`signoff extract` makes from the same GDS, and that every coupling onto pd survives.
 
 ![Layout of the pixel column core, reference rows at the foot](doc/pixel_column.png)
 
@@ -239,12 +250,45 @@ The cal lines move only during calibration, and each row's calibration points ar
 its own switch holds pd on calline. During readout only the select lines and col move, which
 the `scan` bench measures.
 
+The readout and the generator are drawn the same way, one script a block, and `make layout-png`
+draws each picture from its GDS.
+
+The generator (`layout/calgen.tcl`, 104.9 um by 143.2 um) places every mirror unit with its cascode
+unit on one shared diffusion, sources on the left, in arrays with a dummy row at each end. The
+10:1 mirror has its two output units in the middle of the ten diode units, the pMOS turnaround
+is ABBA, and the 1 nA stack of five sits in the middle of the twenty parallel diode units, so
+each group shares one centroid. The 1 nA output's node runs about 3.5 um in Metal2 between
+grounded Metal2 and over grounded Metal1 (1.93 fF in all, 0.14 fF of it to hi and hi_b).
+
+![Layout of the calibration current generator](doc/calgen.png)
+
+The column load (`layout/colload.tcl`) has one row of ten units of the pixel sink's geometry
+(2 um / 4 um) with a dummy at each end, the bias diode in the middle of its group, and the pMOS
+1:3 mirror interdigitated in a row above. The two decoupling capacitors are 2 by 2 arrays of
+20 um MIM units beside the mirrors, with their bottom plates on vss.
+
+![Layout of the column load](doc/colload.png)
+
+The sample-and-hold (`layout/sample_hold.tcl`) places the switch beside its dummy, with sh and
+sh_b brought in on Metal1 below the devices and the hold node leaving from the top to the 1 pF
+capacitor (0.05 fF to sh and 0.12 fF to sh_b in the extraction).
+
+![Layout of the sample-and-hold](doc/sample_hold.png)
+
+The buffer's amplifier (`layout/miller_amp.tcl`) has its input pair as a cross-coupled quad
+(ABBA over BAAB, a dummy at each row end), the mirror interdigitated ABBA with its second stage
+at the same finger geometry, and the tail, bias and load current sources in one row at one pitch.
+The Miller and bias filter capacitors are 2 by 2 arrays of 25 um MIM units, with the bottom
+plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic leaves out.
+
+![Layout of the buffer's Miller amplifier](doc/miller_amp.png)
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block |
-| `layout/` | the Magic scripts of the drawn pixel column and of its extraction |
+| `layout/` | the Magic scripts of the drawn blocks and of their extraction |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model of the column and its testbench |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |

@@ -71,8 +71,8 @@ Each figure is the least, typical (tt) and greatest of the `signoff run signoff/
 of the CI run named in the README, over the corners tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
 ff_hot (3.63 V, 70 C), and over the fixed-seed mismatch samples where the row has them (where tt
 has only samples, typical is their median). The Simulated column says whether the figure comes
-from the extracted core (with the other blocks as schematics), from schematics alone, from the
-real-number model, from the RTL or from the routed sequencer.
+from the extractions of the drawn blocks (with the level shifters as schematics), from
+schematics alone, from the real-number model, from the RTL or from the routed sequencer.
 
 <!-- characteristics: written by scripts/datasheet_table.py from build/signoff/mullion/spec/values.csv -->
 
@@ -184,8 +184,8 @@ The drawn core keeps the row lines and col off every pd (see Layout below). In a
 of three frames at the sequencer's timing, a 100 pA row reads within 0.27 % of current of the
 same row held statically, both in a uniform scene and with rows alternating 100 pA and 1 uA.
 
-The buffer is a two-stage Miller op-amp in unity gain with a phase margin of 78 to 92 degrees
-into 1 pF (its schematic, since the buffer is not drawn yet). The readout noise at 1 nA and 70 C,
+The buffer is a two-stage Miller op-amp in unity gain with a phase margin of PM_RANGE degrees
+into 1 pF, on the drawn amplifier and column load. The readout noise at 1 nA and 70 C,
 estimated from `.noise` from 1 kHz to the buffer's bandwidth while the sample-and-hold tracks,
 is about 150 uV rms. ngspice has no periodic noise analysis, so the noise folded by the hold is
 not in that figure.
@@ -297,16 +297,43 @@ logic together draw about 0.42 mW against the 0.7 mW that the specification allo
 
 ## Layout
 
+Five blocks are drawn in Magic from the PDK's own device generators, one script a block, and
+each signs off on its own (`signoff run signoff/BLOCK.toml`) with zero DRC errors, an LVS match
+and one row on the block alone. The level shifters (`levelshift`, 37 of them in `drivers`) are
+still schematics.
+
+| Block | Drawn | Size | Area | Matching |
+|---|---|---|---|---|
+| pixel_column | yes | 44.3 um by 200.2 um | 8,868 um2 | rows at one pitch and orientation, a dummy pixel at each end |
+| calgen | yes | 104.9 um by 143.2 um | 15,021 um2 | common-centroid mirror arrays, a dummy row at each end |
+| colload | yes | 86.6 um by 60.2 um | 5,213 um2 | one row of sink units with end dummies, pMOS mirror interdigitated |
+| sample_hold | yes | 27.0 um by 34.2 um | 923 um2 | switch beside its dummy |
+| miller_amp | yes | 133.1 um by 66.1 um | 8,803 um2 | cross-coupled input quad, mirror ABBA, one row of current sources |
+| levelshift | schematic | | | |
+
+The drawn blocks add up to 38,828 um2 (0.039 mm2). The macro's area is that plus the level
+shifters and the wiring between blocks, which are not drawn yet.
+
 The pixel column core is drawn in one orientation at a 10 um row pitch: the 1 nA and the 100 nA
-reference row at the foot, a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. It
-measures 44.3 um by 200.2 um (8868 um2, `signoff run signoff/pixel_column.toml`), is clean in DRC and matches its schematic in
-LVS. Each pd bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal3 over
-the load's vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and
-nothing from col or any other select line. You attach each photodiode to its labelled pd pin.
-The column's benches simulate the core as `make layout` extracts it: Magic's netlist of the GDS
-with every coupling kept and each device's fingers merged into one device.
+reference row at the foot, a dummy pixel, pixels 0 to 15 and a dummy pixel at the top. Each pd
+bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal3 over the load's
+vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and nothing
+from col or any other select line. You attach each photodiode to its labelled pd pin.
+
+The generator's 1 nA output node is 1.93 fF of wiring in all, 0.14 fF of it to hi and hi_b. The
+hold node couples 0.05 fF to sh and 0.12 fF to sh_b. The column's benches simulate every drawn
+block as `make layout` extracts it: Magic's netlist of the GDS with every coupling kept and each
+device's fingers and units merged into one device.
 
 ![Layout of the pixel column core, drawn by make layout-png](pixel_column.png)
+
+![Layout of the calibration current generator, drawn by make layout-png](calgen.png)
+
+![Layout of the column load, drawn by make layout-png](colload.png)
+
+![Layout of the sample-and-hold, drawn by make layout-png](sample_hold.png)
+
+![Layout of the buffer's Miller amplifier, drawn by make layout-png](miller_amp.png)
 
 ## Corner crossings
 

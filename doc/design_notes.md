@@ -639,3 +639,57 @@ log files:
 304 s at tt. The sweep and the model bench are now most of the run; their cost is the Newton
 iterations of the calibration handovers and the fresh operating points, which the notes above
 cover.
+
+## The hold pedestal passed 1 mV at ff_hot
+
+Drawn, the sample-and-hold held 1.11 mV below the tracked level at ff_hot with in at 1.3 V (1.32 mV
+on the schematic), against a limit of 1 mV. A half-size dummy takes back exactly half of the
+switch's channel charge, but with a selected follower's 10 kOhm on in and the 1 pF on out, more
+than half of the charge goes to the capacitor at a 2 ns edge. At reltol 1e-6 or a tenth of the
+step the figure stayed at 1.09 mV, so it was not the solver. The dummy is now 0.6 um wide (0.6 of
+the switch) in both the schematic and the layout, and the pedestal is -0.63 to +0.30 mV over
+the three corners and levels. The fit absorbs any pedestal, since calibration and readout use the
+same switch, so no column row moved by more than its solver tolerance.
+
+## MIM capacitors larger than the generator allows
+
+The kit's cap_cmim generator stops at 30 um a side, and the schematics had 40 um and 50 um
+squares. Each is now four repeated unit instances of the same total area in both schematic and
+layout. The extra perimeter adds 1.0 % to the Miller and filter capacitors (3.788 to 3.826 pF)
+and 1.25 % to the column load's two capacitors by the generator's figures (0.27 % in the kit's
+simulation model). The phase margin moved from 84.39 to 84.11 degrees at tt on the schematic.
+
+## The kit's guard rings failed DRC in thick oxide
+
+In the generator, the kit's guard-ring procedure drew a thick-oxide band 0.84 um wide, under the
+0.86 um of TGO.f, and the N-well reached only 0.55 um past the ring's ties where NW.e1 asks for
+0.62 um. Each ring is now four tie strips 0.3 um wide, with the N-well 0.9 um past them. The
+40 um pMOS units were also more than 20 um from a well tie (LU.a), so a tie strip runs across the
+middle of the turnaround, in a gap between rows 4 and 5 that keeps the ABBA centroid.
+
+## Magic left EXTBlock off the nulling resistor
+
+The amplifier's rppd came out of Magic without the EXTBlock layer (111/0), and the kit's own
+output rule writes nothing for it. The resistor's cell now carries a MASKHINTS_EXTBLOCK
+property over the poly plus the 0.18 um enclosure of Rppd.d. Magic reads the hint in the current
+units, so the script sets microns first. The GDS then holds one 111/0 shape over the resistor.
+
+## Opens that only LVS or the extraction saw
+
+- The trimmed top unit of the 1 nA stack is 1.9 um longer, and its source link landed 0.95 um
+  short. The link now follows the unit's source stripe, 1.9 um further left.
+- The four pMOS output rows of the turnaround each had their own inner node, so LVS saw four
+  series pairs where the schematic has one shared nb1. Their inner nodes are joined in Metal2.
+- The Metal1 bar across the amplifier's pair ties started 0.95 um short of them. LVS did not see
+  it, but `mullion/extraction.py` refused a net that touches only capacitors. The gap is closed.
+
+## The planted ratio slip stopped reaching the benches
+
+The generator's planted fault changed only `cells/calgen.sp` (eighteen diode units for twenty).
+Once the benches simulate the drawn generator, signoff refuses to run an extraction that no
+longer matches its schematic, so the fault would have been caught only as a row that could not be
+measured. Drawing two of the diode rows as dummies as well shorts the cascode gate line, which
+runs through those rows, and drawing the stack's top unit at 28 um without moving its source link
+leaves an open. The planted fault is now the missing trim in both schematic and layout (the top
+unit at 28 um, its link moved with it): LVS matches and the 1 nA output reads 1.18 to 1.52 %
+high, which `generator_1n` catches at every corner.
