@@ -66,7 +66,7 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision REVISION, which gave
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision c2cf358, which gave
 SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
@@ -75,44 +75,44 @@ the worst of their fixed-seed samples.
 
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.01015 | % | ss_cold sample 6 | extracted core | pass |
-| fpn_uncalibrated | printed only | 13.3 | % |  | extracted core | stretch |
-| slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
-| accuracy | <= 10 | 0.8506 | % | ff_hot | extracted core | pass |
-| law_10pA | <= 10 | 8.092 | % |  | extracted core | stretch |
-| settling | <= 1 | 0.198 | mV | tt | extracted core | pass |
-| phase_margin | >= 55 | 77.88 | deg | ff_hot | schematic | pass |
-| noise | <= 500 | 153.9 | uV rms | ff_hot temp=70 | extracted core | pass |
-| calrow_strobes | = 32 | 32 |  | tt | extracted core | pass |
-| calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted core | pass |
-| calrow_settled | <= 0.1 | 0.009936 | mV | ff_hot | extracted core | pass |
-| calrow_time | <= 125 | 106.6 | us | tt | extracted core | pass |
-| power | <= 0.7 | 0.3813 | mW | tt | extracted core | pass |
-| column_function | <= 10 | 0.5474 | % | tt | extracted core | pass |
-| fpn_model | <= 2 | 0.7794 | % | ss_cold sample 2 | model | pass |
+| fpn | <= 1.5 | 0.0101 | % | ss_cold sample 6 | extracted | pass |
+| fpn_uncalibrated | printed only | 13.31 | % |  | extracted | stretch |
+| slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted | pass |
+| accuracy | <= 10 | 0.8499 | % | ff_hot | extracted | pass |
+| law_10pA | <= 10 | 8.095 | % |  | extracted | stretch |
+| settling | <= 1 | 0.203 | mV | ss_cold | extracted | pass |
+| phase_margin | >= 55 | 77.2 | deg | ff_hot | extracted | pass |
+| noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted | pass |
+| calrow_strobes | = 32 | 32 |  | tt | extracted | pass |
+| calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted | pass |
+| calrow_settled | <= 0.1 | 0.01182 | mV | ff_hot | extracted | pass |
+| calrow_time | <= 125 | 106.6 | us | tt | extracted | pass |
+| power | <= 0.7 | 0.3813 | mW | tt | extracted | pass |
+| column_function | <= 10 | 0.5382 | % | tt | extracted | pass |
+| fpn_model | <= 2 | 0.7788 | % | ss_cold sample 3 | model | pass |
 | calibration_time | <= 2 | 1.801 | ms | tt sample 1 | model | pass |
-| model_agreement | <= 2 | 0.05483 | mV | ff_hot sample 1 | model | pass |
+| model_agreement | <= 2 | 0.05466 | mV | ff_hot sample 1 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
 | flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
 | flow_setup | >= 0 | 195.8 | ns | tt | routed sequencer | pass |
 | flow_hold | >= 0 | 0.1233 | ns | tt | routed sequencer | pass |
-| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | schematic | pass |
-| generator_1n | >= -1 and <= 1 | 0.239 | % | ff_hot | schematic | pass |
-| generator_mismatch | >= -5 and <= 5 | -3.02 | % | ss_cold sample 8 | schematic | pass |
-| accuracy_mismatch | <= 10 | 3.099 | % | tt sample 9 | extracted core | pass |
-| drift_accuracy | <= 10 | 3.699 | % | ff_hot sample 9 | extracted core | pass |
-| drift_uncorrected | printed only | 99.17 | % |  | extracted core | stretch |
-| drift_spread | printed only | 0.1084 | % |  | extracted core | stretch |
-| reference_settled | <= 0.1 | 0.01914 | mV | ff_hot | extracted core | pass |
-| reference_strobes | = 32 | 32 |  | tt | extracted core | pass |
-| reference_scatter | printed only | 0.002071 | mV |  | extracted core | stretch |
-| supply_step | printed only | 7.328 | % |  | extracted core | stretch |
-| scan_coupling | <= 1 | 0.2647 | % | ff_hot scene=1 | extracted core | pass |
+| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | extracted | pass |
+| generator_1n | >= -1 and <= 1 | 0.238 | % | ff_hot | extracted | pass |
+| generator_mismatch | >= -5 and <= 5 | 2.611 | % | ff_hot sample 9 | extracted | pass |
+| accuracy_mismatch | <= 10 | 5.051 | % | ff_hot sample 9 | extracted | pass |
+| drift_accuracy | <= 10 | 5.233 | % | ss_cold sample 9 | extracted | pass |
+| drift_uncorrected | printed only | 99.17 | % |  | extracted | stretch |
+| drift_spread | printed only | 0.1096 | % |  | extracted | stretch |
+| reference_settled | <= 0.1 | 0.02309 | mV | ff_hot | extracted | pass |
+| reference_strobes | = 32 | 32 |  | tt | extracted | pass |
+| reference_scatter | printed only | 0.002334 | mV |  | extracted | stretch |
+| supply_step | printed only | 7.318 | % |  | extracted | stretch |
+| scan_coupling | <= 1 | 0.2861 | % | ff_hot scene=1 | extracted | pass |
 | level_shift_delay | <= 20 | 1.532 | ns | ss_cold | schematic | pass |
-| model_noise | >= -10 and <= 10 | 3.796 | % | ss_cold sample 3 | model | pass |
-| model_reproduces_sweep | <= 0.01 | 6.979e-06 | % | ss_cold sample 1 | model | pass |
-| fpn_model_tt | <= 2 | 0.7703 | % | tt sample 2 | model | pass |
+| model_noise | >= -10 and <= 10 | 3.787 | % | ss_cold sample 2 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 7.102e-06 | % | ss_cold sample 1 | model | pass |
+| fpn_model_tt | <= 2 | 0.7702 | % | tt sample 3 | model | pass |
 
 Verdict of that run: PASS.
 
@@ -152,7 +152,7 @@ To build everything from source and run every test and sign-off check, as CI doe
 
     make test
 
-`make test` builds the sequencer for co-simulation, the model and the drawn core's GDS, runs the unit
+`make test` builds the sequencer for co-simulation, the model and the drawn blocks' GDS and extractions, runs the unit
 tests of the correction code and the benches' scripts (pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
 `signoff run` whole on every configuration in `signoff/`, two runs at a time as on the two cores
 that CI gets (`make test SIGNOFF_JOBS=8` runs more at once). The last line that `signoff` prints
@@ -299,13 +299,17 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 9248c3e on 8 cores with an empty HOME, with
-signoff on two jobs as in `make test`, took 3,330 s of wall time and 6,195 s of CPU (6,118 s user
-and 77 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
-from each run's log files: `sweep` 2,049 s (36 runs), `calrow` 992 s (3), `scan` 872 s (6),
-`model` 649 s (9), `column` 558 s, the planted model fault about 400 s, the flow 186 s, `settle`
-118 s, the unit tests 82 s. Drift tracking had taken the run to 8,607 s (revision 8e4df60); the
-co-simulated benches now run at ngspice's own truncation tolerance (ngspice lowers it seven times
-in any deck with XSPICE devices) with 2 ns clock edges, the transients on the column use the KLU
-solver, and the scan's static holds and the drivers bench take fewer time points. Each cut, with
-what it moved and what was tried and not kept, is in `doc/design_notes.md`.
+CI time: the clean-clone `.ci/run` of revision c2cf358 on 8 cores with an empty HOME, with
+signoff on two jobs as in `make test`, took 3,440 s of wall time and 6,395 s of CPU (6,315 s user
+and 80 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
+from each run's files: `sweep` 2,260 s (36 runs), `calrow` 1,113 s (3), `scan` 748 s (6),
+`column` 574 s, `model` 9 runs over 418 s of wall time on two jobs, the planted model fault
+387 s of wall time, the flow 151 s, `settle` 109 s, the unit tests 77 s, and the five drawn
+blocks' own configurations with their DRC, LVS, rows and faults about 90 s. Drift tracking had
+taken the run to 8,607 s (revision 8e4df60); the co-simulated benches now run at ngspice's own
+truncation tolerance (ngspice lowers it seven times in any deck with XSPICE devices) with 2 ns
+clock edges, the transients on the column use the KLU solver, and the scan's static holds and
+the drivers bench take fewer time points. Drawing the generator and the readout added only about
+200 s against the run of 9248c3e (6,195 s), since the extraction merges their units and fingers back
+into the schematic's devices. Each cut, with what it moved and what was tried and not kept, is
+in `doc/design_notes.md`.

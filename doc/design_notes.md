@@ -693,3 +693,16 @@ runs through those rows, and drawing the stack's top unit at 28 um without movin
 leaves an open. The planted fault is now the missing trim in both schematic and layout (the top
 unit at 28 um, its link moved with it): LVS matches and the 1 nA output reads 1.18 to 1.52 %
 high, which `generator_1n` catches at every corner.
+
+## The iref tolerance narrowed with the drawn generator
+
+With the generator, column load and readout simulated from their extractions, the fixed-seed
+mismatch is drawn anew, since the instances of the netlist changed. In the clean-clone run of
+revision c2cf358, sample 9 puts 2.4 to 2.6 % of generator error on a calibrated 100 pA in the
+same direction as the pixels' own error, so `accuracy_mismatch` rose from 3.1 % to 5.1 % and
+`drift_accuracy` from 3.7 % to 5.2 %, both inside 10 %. The datasheet's tolerance on iref
+between calibration and readout is the headroom left above the worst sample, about 1.06 % of
+error for each percent of iref, so it narrowed from ±5 % to ±4 %. The nominal column figures moved by
+less than the solver's tolerance, the phase margin, now on the drawn amplifier and column load,
+from 77.9 to 77.2 degrees at ff_hot, and the run took 6,395 s of CPU, about 200 s more than the
+run of 9248c3e.
