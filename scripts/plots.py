@@ -53,7 +53,7 @@ def transfer():
     right.set_title("After two-point calibration")
     right.grid(True, which="both", linewidth=0.3)
     figure.suptitle("signoff sim signoff/mullion.toml model --corner tt --samples 2, sample 1 "
-                    "(extracted core with mismatch)", fontsize=8)
+                    "(extracted blocks with mismatch)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "transfer.png", dpi=90)
 
@@ -94,7 +94,7 @@ def loop():
     bottom.set_ylabel("loop phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml stab --corner tt (schematic), input 1.3 V", fontsize=8)
+    figure.suptitle("signoff sim signoff/mullion.toml stab --corner tt (extracted blocks), input 1.3 V", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "loop.png", dpi=90)
 
@@ -114,7 +114,7 @@ def calrow():
         axis.set_ylabel("held output less last strobe (mV)")
         axis.set_title(f"Row 0 at {label}")
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml calrow --corner tt (extracted core)", fontsize=8)
+    figure.suptitle("signoff sim signoff/mullion.toml calrow --corner tt (extracted blocks)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "calrow.png", dpi=90)
 
@@ -148,7 +148,7 @@ def drift():
         axis.set_ylabel("calibrated error (%)")
         axis.set_title(title)
         axis.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (extracted core): "
+    figure.suptitle("signoff sim signoff/mullion.toml sweep --corner tt --samples 0 (extracted blocks): "
                     "calibrated at 27 C and 3.3 V, read at 47 C and 3.4 V", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "drift.png", dpi=90)

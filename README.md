@@ -67,7 +67,8 @@ mismatch sample from its own sweep and `.noise` runs of the extracted column and
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
 `signoff run signoff/mullion.toml` of the clean-clone CI run of revision c2cf358, which gave
-SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). The corners
+SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Later
+revisions changed only documents, the datasheet's plots and their titles. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
