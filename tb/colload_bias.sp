@@ -16,8 +16,9 @@ xbuf_diode ibuf ibuf buf_top vdd sg13_hv_pmos w=20u l=1u ng=5 ad=4.4p as=4.4p pd
 .control
 * Keep the operating point from falling back to a transient, which would hide a failure.
 optran 1 1 1 0 1u 0
-let sink_pct = vector(2)
-let buf_pct = vector(2)
+* Preset every figure out of range, because a failed operating point can still open a new plot
+let sink_pct = vector(2) * 0 + 1e9
+let buf_pct = vector(2) * 0 + 1e9
 let failures = 0
 let point = 0
 
@@ -37,6 +38,11 @@ foreach level 1.3 1.8
     echo "col $level V: sink error $&sink %, ibuf error $&buf %, vbn $&v(vbn) V, ibuf $&v(ibuf) V"
   end
   let point = point + 1
+end
+
+* count the levels that kept a preset figure
+if sink_pct[0] > 1e8 or sink_pct[1] > 1e8 or buf_pct[0] > 1e8 or buf_pct[1] > 1e8
+  let failures = failures + 1
 end
 
 * report the worse level of each, sign kept

@@ -706,3 +706,13 @@ error for each percent of iref, so it narrowed from ±5 % to ±4 %. The nominal 
 less than the solver's tolerance, the phase margin, now on the drawn amplifier and column load,
 from 77.9 to 77.2 degrees at ff_hot, and the run took 6,395 s of CPU, about 200 s more than the
 run of 9248c3e.
+
+## The column load's bench printed a figure without an operating point
+
+Tried on a stand-in load that leaves vbn open, `tb/colload_bias.sp` printed a sink error of
+1 % and an ibuf error of 1 %. The failed operating point still opened a new plot, so the deck's
+check for a new plot passed, the figures kept their initial values, and only ngspice's own exit
+code flagged the run. The figures are now preset out of range and the deck fails with an error
+line when any of them keeps its preset. `tests/test_block_decks.py` runs every drawn block's own
+deck on stand-in blocks with known answers, in both orders where a deck picks a worst, and with
+a missing value that must fail.
