@@ -66,9 +66,9 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision c2cf358, which gave
-SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Later
-revisions changed only documents, the datasheet's plots and their titles. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 5634d37, which gave
+SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Its
+figures equal those of the run of c2cf358, the first with every block drawn. The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -300,17 +300,19 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision c2cf358 on 8 cores with an empty HOME, with
-signoff on two jobs as in `make test`, took 3,440 s of wall time and 6,395 s of CPU (6,315 s user
-and 80 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
-from each run's files: `sweep` 2,260 s (36 runs), `calrow` 1,113 s (3), `scan` 748 s (6),
-`column` 574 s, `model` 9 runs over 418 s of wall time on two jobs, the planted model fault
-387 s of wall time, the flow 151 s, `settle` 109 s, the unit tests 77 s, and the five drawn
-blocks' own configurations with their DRC, LVS, rows and faults about 90 s. Drift tracking had
-taken the run to 8,607 s (revision 8e4df60); the co-simulated benches now run at ngspice's own
+CI time: the clean-clone `.ci/run` of revision 5634d37 on 8 cores with an empty HOME, with
+signoff on two jobs as in `make test`, took 3,580 s of wall time and 6,644 s of CPU (6,562 s user
+and 82 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
+from each run's files: `sweep` 2,503 s (36 runs), `calrow` 1,069 s (3), `scan` 786 s (6),
+`column` 563 s, `model` 9 runs over 403 s of wall time on two jobs, the planted model fault
+436 s of wall time, the flow 157 s, `settle` 91 s, the unit tests 76 s, and the five drawn
+blocks' own configurations with their DRC, LVS, rows and faults about 90 s. The run of c2cf358
+took 6,395 s of CPU and 3,440 s of wall time with the same figures. The later revision adds only
+the block decks' tests, which take about a second, so most of the difference is the machine's
+load. Drift tracking had taken the run to 8,607 s (revision 8e4df60); the co-simulated benches now run at ngspice's own
 truncation tolerance (ngspice lowers it seven times in any deck with XSPICE devices) with 2 ns
 clock edges, the transients on the column use the KLU solver, and the scan's static holds and
 the drivers bench take fewer time points. Drawing the generator and the readout added only about
-200 s against the run of 9248c3e (6,195 s), since the extraction merges their units and fingers back
+200 to 450 s against the run of 9248c3e (6,195 s), since the extraction merges their units and fingers back
 into the schematic's devices. Each cut, with what it moved and what was tried and not kept, is
 in `doc/design_notes.md`.
