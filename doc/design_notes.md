@@ -667,6 +667,13 @@ In the generator, the kit's guard-ring procedure drew a thick-oxide band 0.84 um
 40 um pMOS units were also more than 20 um from a well tie (LU.a), so a tie strip runs across the
 middle of the turnaround, in a gap between rows 4 and 5 that keeps the ABBA centroid.
 
+## Small DRC faults in the amplifier
+
+- An N-well that reached too little past the pair's HV n-tap (NW.e1, 0.62 um) was grown.
+- A via1 stacked under a via2 left too little Metal2 (M2.d); each stack now has a 0.5 um Metal2 pad.
+- Tying the mirror's drains to the gate bar left a thin Metal1 piece (M1.a); the bar was widened
+  over the ties.
+
 ## Magic left EXTBlock off the nulling resistor
 
 The amplifier's rppd came out of Magic without the EXTBlock layer (111/0), and the kit's own
