@@ -38,7 +38,7 @@ plots:
 
 # Run the short benches where the supply, temperature and passive ranges cross, outside CI
 crossings: rtl layout
-	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow scan --out build/crossings
+	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow scan xcal --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * Calibration current generator
-.subckt calgen vdd vss iref calline hi hi_b ref_line
+.subckt calgen vdd vss iref calline hi hi_b ref_line xsel xbus
 
 * 1 uA to 100 nA, nMOS cascode mirror
 * Unit 2 um / 40 um sits near inversion coefficient 8, where 1 mV of threshold offset moves the
@@ -47,6 +47,10 @@ xs_hi_cal calline hi x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd
 xs_hi_dump dump100 hi_b x100 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_lo_cal calline hi_b x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs_lo_dump ref_line hi x1 vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Cross switch from calline to the shared reference pixel of an array on xbus. The size of a
+* steering switch is enough, because it drops under 20 mV at either output current and the
+* cascoded outputs do not follow it.
+xs_cross xbus xsel calline vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica of a pixel, its own load and calibration switch
 xrep_load100 vdd vdd rep100 vss sg13_hv_nmos w=140u l=0.5u ng=28 ad=26.6p as=28.1p pd=151u ps=161u

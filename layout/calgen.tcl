@@ -393,6 +393,30 @@ rect metal2 [expr {$hib_x - 0.20}] [expr {$y_high + 0.7}] [expr {$hib_x + 0.20}]
 pin hi metal2 [expr {$hi_x - 0.20}] [expr {$y_high - 1.2}] [expr {$hi_x + 0.20}] [expr {$y_high - 0.8}]
 pin hi_b metal2 [expr {$hib_x - 0.20}] [expr {$y_low + 0.8}] [expr {$hib_x + 0.20}] [expr {$y_low + 1.2}]
 
+# Cross switch below the high pair, at the pitch of the pairs
+# calline drops to it in Metal3, since the gate contact of the high pair blocks the Metal1 bar and
+# x100 crosses its path in Metal2.
+set y_cross [expr {$y_high - 2.2}]
+place calgen_switch_bottom $xs [expr {$y_cross - 0.095}]
+via via1 [expr {$xs - 0.54}] [expr {$y_cross - 0.30}] [expr {$xs - 0.34}] [expr {$y_cross + 0.30}]
+via via2 [expr {$xs - 0.59}] [expr {$y_cross - 0.15}] [expr {$xs - 0.29}] [expr {$y_cross + 0.15}]
+rect metal3 [expr {$xs - 0.60}] [expr {$y_cross - 0.20}] [expr {$xs - 0.20}] [expr {$y_mid + 0.20}]
+
+# xbus leaves the right stripe in Metal3
+via via1 [expr {$xs + 0.34}] [expr {$y_cross - 0.30}] [expr {$xs + 0.54}] [expr {$y_cross + 0.30}]
+rect metal2 [expr {$xs + 0.32}] [expr {$y_cross - 0.20}] [expr {$xs + 1.0}] [expr {$y_cross + 0.20}]
+via via2 [expr {$xs + 0.7}] [expr {$y_cross - 0.15}] [expr {$xs + 1.0}] [expr {$y_cross + 0.15}]
+rect metal3 [expr {$xs + 0.7}] [expr {$y_cross - 0.20}] $edge [expr {$y_cross + 0.20}]
+pin xbus metal3 [expr {$edge - 0.5}] [expr {$y_cross - 0.20}] $edge [expr {$y_cross + 0.20}]
+
+# xsel gate line, its pin under hi
+set y [expr {$y_cross - 0.80}]
+rect metal1 $xs $y [expr {$hi_x + 0.25}] [expr {$y + 0.16}]
+rect metal1 [expr {$hi_x - 0.25}] [expr {$y - 0.30}] [expr {$hi_x + 0.25}] [expr {$y + 0.16}]
+via via1 [expr {$hi_x - 0.20}] [expr {$y - 0.27}] [expr {$hi_x + 0.20}] [expr {$y - 0.05}]
+rect metal2 [expr {$hi_x - 0.20}] [expr {$y - 0.40}] [expr {$hi_x + 0.20}] $y
+pin xsel metal2 [expr {$hi_x - 0.20}] [expr {$y - 0.40}] [expr {$hi_x + 0.20}] $y
+
 # Replica pixel, drawn as the column's own load and calibration switch
 set y0 105.0
 rect metal1 0.5 104.6 44.3 $y0

@@ -23,3 +23,12 @@ from .calibration import (
     worst,
     worst_fpn_pct,
 )
+from .cross import (
+    CURRENT_NAMES,
+    GeneratorCurrents,
+    cross_correct,
+    fit_slices,
+    generator_currents,
+    nominal_current,
+    xref_means,
+)

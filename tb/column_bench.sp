@@ -4,6 +4,7 @@
 * levels above the listed blocks
 .include $ROOT/cells/drivers.sp
 .include $ROOT/cells/buffer.sp
+.include $ROOT/cells/slice.sp
 .include $ROOT/cells/column.sp
 
 * bench references

@@ -23,7 +23,7 @@ echo "column_level_v = $level"
 
 * Print a net that only the extracted core has, so the log shows which core ran. The drawn
 * follower source of row 1 is xpix1_src in the flat extraction, xpix1.src in the schematic.
-echo "extracted_source_1_v = $&v(xcolumn.xarray.xpix1_src)"
+echo "extracted_source_1_v = $&v(xcolumn.xslice.xarray.xpix1_src)"
 
 * buffer bandwidth
 alter vin_bw dc = $level

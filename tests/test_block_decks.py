@@ -64,6 +64,28 @@ def test_generator_outputs_worse_of_both_with_its_sign(tmp_path, error_100, erro
     assert figures["outputs_pct"] == pytest.approx(worst, abs=1e-3), log
 
 
+def test_generator_errors_finer_than_six_digits(tmp_path):
+    # 1.2 ppm and -3.4 ppm vanish when the currents are rounded to six digits
+    code, figures, log = generator(tmp_path, 0.00012, -0.00034)
+    assert code == 0, log
+    assert figures["e100_pct"] == pytest.approx(0.00012, abs=1e-7), log
+    assert figures["e1_pct"] == pytest.approx(-0.00034, abs=1e-7), log
+    assert figures["gen_error_100p_pct"] == pytest.approx(-0.00057, abs=1e-7), log
+    assert figures["outputs_pct"] == pytest.approx(-0.00034, abs=1e-7), log
+
+
+def test_generator_without_operating_point_fails(tmp_path):
+    # a current into a node with no DC path leaves the first output without an operating point
+    floating = "cline calline 0 55f\nifloat 0 floating 1n\ncfloating floating 0 1p"
+    code, figures, log = run_block_deck(tmp_path, "calgen.sp", "calgen_law.sp",
+                                        {"error_100": 0.4, "error_1": -0.7},
+                                        {"cline calline 0 55f": floating})
+    assert code != 0
+    assert "outputs_pct" not in figures
+    assert "e100_pct" not in figures
+    assert "error:" in log
+
+
 # Column load copy
 
 def column_load(tmp_path, vbn_volts, drain_slope, ibuf_amps=5.1e-6, stand_in="colload_law.sp"):

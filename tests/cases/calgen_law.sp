@@ -1,7 +1,7 @@
 * Stand-in generator with set output errors
 * calline sinks 100 nA plus error_100 % while hi is above hi_b, and 1 nA plus error_1 % otherwise.
 * The errors are .param lines of the test.
-.subckt calgen vdd vss iref calline hi hi_b ref_line
+.subckt calgen vdd vss iref calline hi hi_b ref_line xsel xbus
 riref iref vss 1k
 rref ref_line vss 1g
 bgen calline vss i = v(hi) > v(hi_b) ? 100e-9 * (1 + error_100 / 100) : 1e-9 * (1 + error_1 / 100)
