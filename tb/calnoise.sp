@@ -6,6 +6,9 @@
 .control
 shell rm -f calnoise_*.txt
 
+* Switch the sweep's KLU back to Sparse, because KLU runs no noise analysis.
+option sparse
+
 * the rows that the model reads, NOISE_ROWS in mullion/model_params.py
 foreach r 0 8 15
   * spectrum at out with 100 nA in the row

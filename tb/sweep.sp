@@ -6,16 +6,17 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * point counter
-* One dc sweep of vpoint walks all 942 points, so that a point starts from the solution of the
-* one before wherever Newton can reach it from there. Row r owns points 20r to 20r+19 (the last
-* row only the first ten). Its photocurrent rises from 10 pA to 1 uA in half decades above
-* 100 pA at points 20r to 20r+9. The points after them, which are not read, take the row back
-* down to 10 pA, light the next row at 100 fA, 1 pA and 10 pA, select both rows and then the
-* next row alone. Points 310+21r and 941-21r are row r's 100 nA and 1 nA calibration points at
-* dark, with rows 0 to 15 at 100 nA and then rows 15 to 0 at 1 nA. Points 942 and 943 read the
-* 100 nA and the 1 nA reference row with every row dark and deselected. Its ac value only serves
-* as the input that a noise analysis must name. Every drive is a step function of the point, so
-* no signal reaches the circuit from it.
+* One dc sweep of vpoint walks all 954 points from -12 to 941, so that a point starts from the
+* solution of the one before wherever Newton can reach it from there. Points -12 and -10 read the
+* 100 nA and the 1 nA reference row with every row dark and deselected, and points -9 to -1 hand
+* the column over to row 0. Row r owns points 20r to 20r+19 (the last row only the first ten).
+* Its photocurrent rises from 10 pA to 1 uA in half decades above 100 pA at points 20r to 20r+9.
+* The points after them, which are not read, take the row back down to 10 pA, light the next row
+* at 100 fA, 1 pA and 10 pA, select both rows and then the next row alone. Points 310+21r and
+* 941-21r are row r's 100 nA and 1 nA calibration points at dark, with rows 0 to 15 at 100 nA and
+* then rows 15 to 0 at 1 nA. The ac value of vpoint only serves as the input that a noise
+* analysis must name. Every drive is a step function of the point, so no signal reaches the
+* circuit from it.
 vpoint point 0 dc 0 ac 1
 .func inside(x, first, last) {x > first - 0.5 && x < last + 0.5}
 
@@ -46,12 +47,29 @@ vpoint point 0 dc 0 ac 1
 + + 3.16227766e-4 * inside(x, start + 16, start + 16)
 + + 1e-3 * inside(x, start + 17, start + 19)}
 
+* handover from the reference rows
+* The reference rows are read first, from the walk's own operating point, because park and hi
+* fall back to gmin stepping on every return from the calibration points. Row 0 takes the column
+* from the 1 nA reference row at 1 nA, and both reference rows are selected together for one
+* point, so that col never floats. Handing over at 10 pA instead fell back in some mismatch
+* samples.
+.func from_references(x) {1e-13 * inside(x, -9, -9)
++ + 1e-12 * inside(x, -8, -8)
++ + 1e-11 * (inside(x, -7, -7) + inside(x, -1, -1))
++ + 1e-10 * (inside(x, -6, -6) + inside(x, -2, -2))
++ + 1e-9 * inside(x, -5, -3)}
+
 * convergence
 * The first calibration point and the change of hi still fall back to gmin stepping, because the
 * park load and the generator's 100 nA replica move between no current and the full current, and
 * no photocurrent can hold them. Those fallbacks start with no plain iteration and step gmin down
 * in larger factors, which takes about 520 iterations instead of 760.
 .option noopiter gminfactor=1e5
+
+* KLU, not Sparse: at ss_cold Sparse's pivoting fills the matrix in, and the walk took twice as
+* long. The noise analyses that the model bench appends switch back to Sparse, because KLU runs
+* no noise analysis in this ngspice.
+.option klu
 
 * row drive and photocurrent
 * Every drive is constant around each point, so the first Newton iteration of a step holds the
@@ -68,7 +86,10 @@ vpoint point 0 dc 0 ac 1
 * handovers with the previous and the next row
 .param with_previous = {index > 0}
 .param with_next = {index < 15}
-bsel sel_drive 0 v = {vddd} * (inside(v(point), {first - 2}, {min(first + 18, 309)})
+* row 0 after the reference rows
+.param first_row = {index < 1}
+.param select_from = {index > 0 ? first - 2 : -4}
+bsel sel_drive 0 v = {vddd} * (inside(v(point), {select_from}, {min(first + 18, 309)})
 + || inside(v(point), {max(high - 3, 310)}, {high + 18})
 + || inside(v(point), {low - 3}, {min(low + 18, 941)}))
 rsel sel_drive sel_in 2k
@@ -79,7 +100,7 @@ bcal cal_drive 0 v = {vddd} * (inside(v(point), {max(high - 3, 310)}, {high + 18
 rcal cal_drive cal_in 2k
 bcalb calb_drive 0 v = {vddd} - v(cal_drive)
 rcalb calb_drive cal_inb 2k
-bphoto pd 0 i = (v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
+bphoto pd 0 i = (v(point) > -0.5 && v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
 + + 1e-12 * inside(v(point), {first - 4}, {first - 4})
 + + 1e-11 * (inside(v(point), {first - 3}, {first}) + inside(v(point), {first + 14}, {first + 19}))
 + + 1e-10 * (inside(v(point), {first + 1}, {first + 1}) + inside(v(point), {first + 13}, {first + 13}))
@@ -91,6 +112,7 @@ bphoto pd 0 i = (v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {fir
 + + 1e-7 * (inside(v(point), {first + 7}, {first + 7}) + inside(v(point), {first + 10}, {first + 10}))
 + + 3.16227766e-7 * inside(v(point), {first + 8}, {first + 8})
 + + 1e-6 * inside(v(point), {first + 9}, {first + 9}))
++ + {first_row} * from_references(v(point))
 + + {with_previous} * (handover(v(point), {high - 21}) + handover(v(point), {low}))
 + + {with_next} * (handover(v(point), {high}) + handover(v(point), {low - 21}))
 .ends sweep_row
@@ -113,21 +135,21 @@ xrow14 point pd14 sel_in14 sel_inb14 cal_in14 cal_inb14 sweep_row index=14
 xrow15 point pd15 sel_in15 sel_inb15 cal_in15 cal_inb15 sweep_row index=15
 
 * steering, park, reference rows and hold
-* Park is on for the photocurrent and reference points and off for the calibration points, hi is
+* Park is on for the reference and photocurrent points and off for the calibration points, hi is
 * low from the first 1 nA point to the last, and sh always tracks.
-bhi hi_drive 0 v = {vddd} * (v(point) < 625.5 || v(point) > 941.5)
+bhi hi_drive 0 v = {vddd} * (v(point) < 625.5)
 rhi hi_drive hi_in 2k
 bhib hib_drive 0 v = {vddd} - v(hi_drive)
 rhib hib_drive hi_inb 2k
-bpark park_drive 0 v = {vddd} * (v(point) < 309.5 || v(point) > 941.5)
+bpark park_drive 0 v = {vddd} * (v(point) < 309.5)
 rpark park_drive park_in 2k
 bparkb parkb_drive 0 v = {vddd} - v(park_drive)
 rparkb parkb_drive park_inb 2k
-bref_sel0 ref_sel0_drive 0 v = {vddd} * inside(v(point), 942, 942)
+bref_sel0 ref_sel0_drive 0 v = {vddd} * inside(v(point), -12, -11)
 rref_sel0 ref_sel0_drive ref_sel_in0 2k
 bref_selb0 ref_selb0_drive 0 v = {vddd} - v(ref_sel0_drive)
 rref_selb0 ref_selb0_drive ref_sel_inb0 2k
-bref_sel1 ref_sel1_drive 0 v = {vddd} * inside(v(point), 943, 943)
+bref_sel1 ref_sel1_drive 0 v = {vddd} * inside(v(point), -11, -4)
 rref_sel1 ref_sel1_drive ref_sel_in1 2k
 bref_selb1 ref_selb1_drive 0 v = {vddd} - v(ref_sel1_drive)
 rref_selb1 ref_selb1_drive ref_sel_inb1 2k
@@ -148,27 +170,28 @@ shell rm -f sweep.txt sweep_col.txt
 set csnumprec = 10
 
 * walk every point and log the Newton iterations
-dc vpoint 0 941 1
+dc vpoint -12 941 1
 rusage time totiter
 
 * check that the sweep reached its last point
 let points = length(v(out))
-if points < 942
-  echo "sweep: stopped after $&points of 942 points"
+if points < 954
+  echo "sweep: stopped after $&points of 954 points"
   quit 1
 end
 
 * write each row's points at out and on the column line
+* A point's index in the vectors is its number plus 12.
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let high_out = v(out)[310 + 21 * $r]
-  let low_out = v(out)[941 - 21 * $r]
-  let high_col = v(xcolumn.col)[310 + 21 * $r]
-  let low_col = v(xcolumn.col)[941 - 21 * $r]
+  let high_out = v(out)[322 + 21 * $r]
+  let low_out = v(out)[953 - 21 * $r]
+  let high_col = v(xcolumn.col)[322 + 21 * $r]
+  let low_col = v(xcolumn.col)[953 - 21 * $r]
   echo "$r cal 1e-7 $&high_out" >> sweep.txt
   echo "$r cal 1e-9 $&low_out" >> sweep.txt
   echo "$r cal 1e-7 $&high_col" >> sweep_col.txt
   echo "$r cal 1e-9 $&low_col" >> sweep_col.txt
-  let point = 20 * $r
+  let point = 12 + 20 * $r
   foreach light 1e-11 1e-10 3.16227766e-10 1e-9 3.16227766e-9 1e-8 3.16227766e-8 1e-7 3.16227766e-7 1e-6
     let held = v(out)[point]
     let column = v(xcolumn.col)[point]
@@ -195,29 +218,23 @@ echo "sweep: calibrated at $&temperature_base C and $&vdd_corner V, moved to $&t
 set temperature_moved = "$&temperature_moved"
 set vdd_moved = "$&vdd_moved"
 
-* read the reference rows at the calibration's temperature and supply
-dc vpoint 942 943 1
-rusage time totiter
-if length(v(out)) < 2
-  echo "sweep: reference baseline not reached"
-  quit 1
-end
+* reference rows at the calibration's temperature and supply
 let ref100_out = v(out)[0]
-let ref1_out = v(out)[1]
+let ref1_out = v(out)[2]
 echo "ref100 base 1e-7 $&ref100_out" >> sweep.txt
 echo "ref1 base 1e-9 $&ref1_out" >> sweep.txt
 
 * walk the moved die through the photocurrent points and the reference rows, uncalibrated
 option temp = $temperature_moved
 alter vdd dc = $vdd_moved
-dc vpoint 0 309 1
+dc vpoint -12 309 1
 rusage time totiter
-if length(v(out)) < 310
+if length(v(out)) < 322
   echo "sweep: moved walk stopped early"
   quit 1
 end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let point = 20 * $r
+  let point = 12 + 20 * $r
   foreach light 1e-11 1e-10 3.16227766e-10 1e-9 3.16227766e-9 1e-8 3.16227766e-8 1e-7 3.16227766e-7 1e-6
     let held = v(out)[point]
     echo "$r moved $light $&held" >> sweep.txt
@@ -225,14 +242,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-dc vpoint 942 943 1
-rusage time totiter
-if length(v(out)) < 2
-  echo "sweep: moved reference rows not reached"
-  quit 1
-end
+* moved reference rows
 let ref100_out = v(out)[0]
-let ref1_out = v(out)[1]
+let ref1_out = v(out)[2]
 echo "ref100 moved 1e-7 $&ref100_out" >> sweep.txt
 echo "ref1 moved 1e-9 $&ref1_out" >> sweep.txt
 .endc

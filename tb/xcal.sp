@@ -99,6 +99,9 @@ btemperature temperature 0 v = temper
 * current, which no plain Newton step follows, so those points start gmin stepping at once.
 .option noopiter gminfactor=1e5
 
+* KLU, as in the sweep, because Sparse's pivoting fills the matrix in at ss_cold.
+.option klu
+
 .control
 shell rm -f xcal.txt
 set csnumprec = 10

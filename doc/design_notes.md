@@ -723,3 +723,112 @@ code flagged the run. The figures are now preset out of range and the deck fails
 line when any of them keeps its preset. `tests/test_block_decks.py` runs every drawn block's own
 deck on stand-in blocks with known answers, in both orders where a deck picks a worst, and with
 a missing value that must fail.
+
+## The cross calibration walk fell back at every point
+
+The first `xcal` walk gave each slice's turn on the reference pixel an idle point after it, so
+that every turn started from the same state, and read row 0's currents after the four turns:
+fifteen points at the corner and two after the move. Every point fell back to gmin stepping,
+because each one moves a park row, `xref` or calline between no current and the full current,
+which no photocurrent can hold. At tt the run took 9,284 Newton iterations and 12 s. Without
+`noopiter`, so that each point first tried plain Newton, it took 10,890 iterations. The idle
+points are gone: a turn now starts straight from the one before, in ten points at the corner
+and two after the move, 6,540 iterations and 11 s a run at tt (about 10 s a sample with eight
+runs side by side). Every reading repeats the first walk's to the last printed digit (1e-18 A,
+10 nV).
+
+## The reference rows read inside the sweep
+
+The sweep ran four dc analyses: the walk, the reference baseline (`dc vpoint 942 943 1`), the
+walk of the moved die and the moved reference rows. Each started from a fresh operating point,
+and each of those fell back to gmin stepping at 500 to 750 iterations. The walk now starts at
+the reference rows. Point -12 reads the 100 nA reference row from the walk's own operating point,
+point -11 selects both reference rows so that col never floats, and point -10 reads the 1 nA
+row. Points -9 to -5 light row 0 from 100 fA to 1 nA while it is deselected, point -4 selects it
+beside the 1 nA reference row, point -3 deselects the reference row, and row 0 returns to 10 pA
+by point 0. The moved die walks from -12 to 309 in one dc, so a run holds two fresh operating
+points instead of four. Every point from 0 on keeps its number, so `tb/calnoise.sp` and the model
+bench need no change, and only the index into the vectors moves by 12.
+
+Park and hi are high at the reference points as in the photocurrent walk, so no step of the new
+points changes either. The reference rows cannot follow the last 1 nA point instead, because park
+and hi both return there and fall back to gmin stepping (above).
+
+Newton iterations and fallbacks of a sweep run on revision efff48c, old deck against new, with
+the means of the ten mismatch samples:
+
+| Run | Fallbacks | Newton iterations | Change |
+|---|---|---|---|
+| tt | 6 to 4 | 16,167 to 15,249 | -5.7 % |
+| tt at 70 C | 7 to 4 | 16,490 to 15,169 | -8.0 % |
+| tt samples | 10.9 to 8.3 | 20,716 to 19,537 | -5.7 % |
+| ss_cold | 6 to 4 | 14,750 to 13,852 | -6.1 % |
+| ss_cold at 70 C | 6 to 4 | 14,721 to 13,534 | -8.1 % |
+| ss_cold samples | 7.1 to 5.1 | 15,794 to 14,831 | -6.1 % |
+| ff_hot | 6 to 4 | 14,389 to 12,995 | -9.7 % |
+| ff_hot samples | 6.5 to 4.6 | 14,795 to 13,623 | -7.9 % |
+
+ff_hot already runs at 70 C, so its run at 70 C is the same as the nominal one.
+
+The 36 runs of CI took 563,714 iterations against 603,961, and the model bench's sweep at tt took
+14,232, 13,411 and 14,952 against 14,698, 13,932 and 15,765 in its three samples. The cost of an
+iteration did not change (the same fill-in, 2,099 non-zeroes at tt and 11,523 at ss_cold), but
+the analysis times in the runs' logs varied by a factor of two with the other jobs on the
+machine. Run one at a time beside the same load, the nominal run took 17.9 s of CPU against
+20.0 s at ff_hot, and 23.7 s against 23.8 s at tt, where the gain is less than the spread of
+repeated runs (mean of three runs each).
+
+Every read point of `sweep.txt` and `sweep_col.txt` equals the old deck's within 0.025 uV in all
+36 runs, the largest at the 10 pA points, and the reference records within 1 nV. The figures moved
+in the sixth digit at most: `law_10pA` 6.944967 to 6.944984 % at ss_cold and 70 C,
+`accuracy_mismatch` 4.396482 to 4.396494 % and `drift_accuracy` 3.307168 to 3.307179 % in ff_hot
+sample 9, and `fpn` 0.0047793 to 0.0047807 % in ff_hot sample 5. In the model bench at tt
+`fpn_model` moved from 0.7694611 to 0.7694599 % and `model_noise` from 3.676937 to 3.676939 %, and
+the calibration-point spectra are equal.
+
+One run of the 36, tt sample 5, took 430 iterations more. In that draw both reference select
+flips at points -11 and -10 fall back, where the old deck's direct move from one reference row to
+the other fell back once. Note also that the new start moves every later solution by a few tens
+of nanovolts, which can tip a marginal step either way. On the revision before (8575cc9), tt
+sample 2 gained two fallbacks in the calibration handovers that way, at the 1 mA handover from
+row 7 to row 8 (around point 475) and in the 1 nA block.
+
+Tried and not kept:
+
+1. The handover at 10 pA, as between two pixel rows, with the 1 nA row read straight after the
+   100 nA row. A step of the handover or the direct move between the reference rows fell back
+   in 5 of the 12 runs at tt.
+2. The direct move between the reference rows with the handover at 1 nA. Over the 36 runs the
+   walk from -12 to 1 fell back nine times beyond its operating point, against five times with
+   both reference rows selected for one point.
+3. A larger DC iteration limit (`itl2`, 50 by default), at tt on revision 8575cc9. At 200 the
+   samples fell back 5.5 times a run instead of 8.7, but every step that still fails spends its
+   200 iterations first. The samples took 7 % more iterations and the nominal run 17,432 against
+   15,249. At
+   100 the samples took 1.8 % fewer on average, with two of them more, and the nominal runs took
+   more (15,267 against 15,249 at tt, 15,847 against 15,188 at 70 C).
+4. `pivrel` at 1e-2 and at 1e-5, to reduce the fill-in at ss_cold. The fill-in did not change
+   (11,534 and 11,523 non-zeroes), so factoring at ss_cold still takes about seven times as long
+   as at tt.
+
+## KLU holds the sweep now
+
+KLU had stopped an earlier sweep deck at ss_cold (above). On the present deck, with the merged
+extractions and the calibration handovers, it walks all 36 runs of CI (every corner, its ten
+mismatch samples and 70 C) with the same Newton iterations and fallbacks as Sparse, and every
+read point of `sweep.txt` and `sweep_col.txt` equals Sparse's within 47 nV. The sweep's analysis
+time, Sparse against KLU, with the other runs of each corner side by side:
+
+| Corner (12 runs each) | Sparse (s) | KLU (s) |
+|---|---|---|
+| tt | 383 | 323 |
+| ss_cold | 470 | 257 |
+| ff_hot | 321 | 284 |
+
+At ss_cold Sparse's pivoting fills the matrix in (11,523 non-zeroes against 2,099 at tt), and KLU
+halves the time there. KLU runs no noise analysis in this ngspice, so `tb/calnoise.sp`, which the
+model bench appends to the sweep, switches back to Sparse with `option sparse` before its noise
+analyses. Its six spectra equal those of an all-Sparse run within a relative 5e-9. The `xcal`
+walk takes KLU too: ten samples at ss_cold in 68 s of CPU against 102 s, and at tt in 68 s
+against 88 s, with every cross figure equal within 1e-7 points of %. The noise bench keeps
+Sparse.
