@@ -6,7 +6,8 @@ specification and the locked limits. A second review of the plan added cases 6 t
 of the landed netlists, benches and sequencer, before the core was drawn, added cases 10 to 12,
 and a review of the plan for the work beyond the specification added case 13. A review of the
 drawn core, the model and the flow added cases 14 and 15, and the review of the plan for drift
-tracking added cases 16 to 18.
+tracking added cases 16 to 18. The review of the plan for several columns added cases 19 and
+20, and the review of drift tracking and the drawn blocks added cases 21 to 25.
 Each row gives the failing case that was worked through, its severity, the fix, and the test or run in
 this project that covers it.
 
@@ -210,3 +211,59 @@ this project that covers it.
      - The datasheet states the change of iref that the accuracy allows (5 %).
      - ``scripts/iref_drift.sh``, run once outside CI: the drift walk with iref 5 % higher and
        5 % lower after calibration, at every corner without mismatch.
+   * - 19
+     - Each reference pixel read is a strobe mean like a calibration point, about 80 uV at
+       1 nA (0.4 % of current), common to the slice's sixteen pixels and about 0.6 % at
+       100 pA. Against a spread of about 1.3 % between generators the stripes shrink only
+       threefold, while a noiseless cross row and a 2 % model row would both pass.
+     - serious
+     - The noiseless correction is held to 0.3 % (aim 0.1 %), and the array's FPN with noise
+       is aimed at 1.2 % on the model. The cross pass is not bound by the 2 ms of calibration
+       and may take more strobes.
+     - ``xcal`` at every corner with ten mismatch samples (row ``cross_error``, with
+       ``cross_spread`` printed beside it). The array's FPN with noise is not built yet: it
+       belongs to the array's model.
+   * - 20
+     - A cross-pass transient of about 850 us at three corners costs 2,200 to 6,600 s of CPU,
+       and static walks with calibration-style handovers 900 to 1,800 s, against the 556 s that
+       revision 5634d37 left under the 7,200 s that CI checks.
+     - serious
+     - Every new bench is priced at tt before it joins CI, and CI pays for it elsewhere first,
+       with a budget of 6,000 s. ``xcal`` is one DC walk of ten points, so it needs no
+       handovers.
+     - The CPU time of the clean-clone CI run, in the README.
+   * - 21
+     - The datasheet's corner-crossings table predated the reference rows and the drawn
+       generator and readout.
+     - minor
+     - ``make crossings`` runs again on every drawn block's extraction, with the reference
+       rows and the cross calibration.
+     - The crossings table of the datasheet, which names its run.
+   * - 22
+     - ``tb/calgen.sp`` kept the measured current as a string of about six digits, so the
+       100 nA error came in steps of 0.001 % and the datasheet printed -1.11e-14 %.
+     - minor
+     - The bench keeps both currents as vectors at full precision and fails when an
+       operating point is missing.
+     - ``tests/test_block_decks.py``: errors of 1.2 and -3.4 ppm must come through the deck,
+       and a missing operating point must fail it.
+   * - 23
+     - The running reference refuses fewer than N frames, so the first N - 1 frames after
+       cal_done have no corrected current, which the datasheet did not say.
+     - minor
+     - The datasheet says so in its section on the frames averaged.
+     - ``tests/test_drift.py``: a running reference over more frames than were read is
+       refused.
+   * - 24
+     - The column load's 1:3 pMOS mirror is placed dummy, source, diode, source, source,
+       dummy: interdigitated but not common-centroid. It moves only the common sink current,
+       which calibration removes.
+     - minor
+     - A common-centroid order when the column load is next drawn. Waiting for that redraw.
+     - Not covered yet. ``colload``'s own row holds the sink copy within 10 %.
+   * - 25
+     - Both reference rows sit below the bottom dummy pixel, so the 1 nA row is an edge row.
+       Only their changes are used, and the drift spread is 0.13 to 0.24 %.
+     - minor
+     - A dummy below them when the core is next drawn. Waiting for that redraw.
+     - Not covered yet. ``drift_spread`` prints the spread that remains.

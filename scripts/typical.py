@@ -40,11 +40,15 @@ RUNS = [
         ("agree_mv", "model against the extracted sweep", "mV"),
         ("noise_gap_pct", "strobe-mean variance, model against spectrum", "%"),
     ]),
+    ("xcal", ["--samples", "2"], [
+        ("cross_error_pct", "array: generators after the cross correction", "%"),
+        ("cross_spread_pct", "array: generators without it", "%"),
+    ]),
 ]
 
 
 def start_bench(bench, options):
-    """Start one bench; each writes its own folder, so the four run side by side."""
+    """Start one bench; each writes its own folder, so they run side by side."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *options]
     print("running", " ".join(command), flush=True)
     return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

@@ -10,7 +10,9 @@ averages the strobes, fits each pixel to V = a + b·ln(I) and inverts the fit, s
 decades of photocurrent come out with a small residual fixed pattern noise. Two reference rows,
 pixels without a photodiode that carry the generator's 100 nA and 1 nA, are read in every frame,
 and the correction code moves every pixel's fit by their change since calibration, so the
-calibrated current follows the die's temperature and supply.
+calibrated current follows the die's temperature and supply. Four columns form an array of
+slices with one reference pixel that measures every slice's generator, so the correction code can
+put all slices on one scale (see Array below).
 
 ```
   pd0..pd15 (photodiodes)          iref 1 uA                  ibias 1 uA
@@ -135,8 +137,9 @@ installed by `.ci/run`, and matplotlib only for `make plots`.
 
 To run the typical corner, which sweeps photocurrent through all sixteen rows and moves the
 die for the drift figures, calibrates row 0 with the sequencer in co-simulation through the
-reference phase and two frames, shows the buffer's phase margin and runs the real-number model
-on two mismatch samples, side by side, ending with a table (about 7 minutes on 8 cores, most of
+reference phase and two frames, shows the buffer's phase margin, runs the real-number model
+on two mismatch samples and the array's cross calibration on two more, side by side, ending
+with a table (about 3.5 minutes on 8 cores, most of
 it the co-simulation):
 
     make typical
@@ -199,6 +202,49 @@ accuracy allows.
 
 The generator needs about 60 us after the supply is up before its 1 nA output is settled, so
 reset must be released at least 100 us after power-up.
+
+## Array
+
+Several columns are built as an array of slices (`cells/array.sp`, four slices). A slice
+(`cells/slice.sp`) is the column without its level shifters, and the single column
+(`cells/column.sp`) is one slice with its drivers, with the cross switch held open. In the array,
+one set of level shifters drives the row lines `sel`, `cal`, `ref_sel` and `sh` of all four
+slices, and each slice has its own `hi`, `park` and cross select `xsel`. One 1 uA `iref_a` and
+one 1 uA `ibias_a` are copied into every slice by the bias distribution (`cells/biasdist.sp`).
+
+```
+  iref_a, ibias_a
+        |
+   +----v-----+  iref[k], ibias[k]  +---------+ +---------+ +---------+ +---------+
+   | biasdist |-------------------->| slice 0 | | slice 1 | | slice 2 | | slice 3 |--> out0..out3
+   +----------+                     +-+-----+-+ +----+----+ +----+----+ +----+----+
+                            col0, vbn0 |     | xsel0  | xsel1     | xsel2     | xsel3
+        +--------+            +--------+     +--------+-----------+-----------+----- xbus
+        | xref   |<-----------+ (read through slice 0's hold and buffer)
+        | pixel  |<----------------------------------------------------------------+
+        +--------+
+```
+
+Each slice calibrates against its own generator, whose mismatch moves all sixteen calibrated
+currents of the slice together and would show as vertical stripes. The generator has a cross
+switch from calline to `xbus`. In the cross pass each slice in turn opens every calibration
+switch and its park switch and closes its cross switch, so its generator's 100 nA and then 1 nA
+flow into the reference pixel `xref` (a pixel without a photodiode), which is read through slice
+0's readout. The correction code (`mullion/cross.py`) turns the reads into each slice's currents
+against the array's mean, i100[k] = 100 nA · exp((y100[k] − mean y100) / b_r) with
+b_r = mean(y100 − y1) / ln 100, and likewise at 1 nA, and fits each slice's pixels with them.
+The array's pins, the pass and its figures are in the datasheet. The sequencer does not run the
+pass yet: the `xcal` bench drives the lines itself.
+
+| Port | Level | Function |
+|---|---|---|
+| iref_a, ibias_a | 1 uA each | the array's references, drawn from the pins |
+| out0 to out3 | analog | each slice's buffer output |
+| sel_in, cal_in, ref_sel_in, sh_in and complements | 1.2 V | row lines shared by the four slices |
+| hi_inK, park_inK, xsel_inK and complements | 1.2 V | steering, park and cross select of slice K |
+| xref_sel_in, xref_sel_inb | 1.2 V | puts `xref` on slice 0's column |
+
+<!-- array results: from the CI run named at the end of this page -->
 
 ## Layout
 
@@ -288,7 +334,7 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block |
+| `cells/` | one SPICE subcircuit per block, with the slice, the single column and the four-slice array |
 | `layout/` | the Magic scripts of the drawn blocks and of their extraction |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model of the column and its testbench |

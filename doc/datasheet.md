@@ -249,7 +249,9 @@ Averaging N frames lowers that noise by √N, while a change of supply takes up 
 come through. The reference rows follow vdd within nanoseconds, and a 100 pA pixel follows with
 a time constant of about 30 us.
 
-N = 4 is the setting that the benches use. The `column` bench reads eight frames after cal_done
+The running reference needs N frames, so the first N − 1 frames after cal_done have no
+corrected current, and the correction code refuses them with an error. N = 4 is the setting
+that the benches use. The `column` bench reads eight frames after cal_done
 at tt with rows lit from 100 pA to 1 uA, and vdd steps up by 3 mV before frame 4. The table gives
 the worst corrected error of the sixteen rows in each frame, from the CI run named in the README.
 The rows for N = 1 and 2 come from
@@ -284,6 +286,83 @@ Each percent of iref moves the error by about 1.06 %. Added to the worst mismatc
 5.2 % after the move, a 5 % change could pass ±10 % and a 4 % change stays within it, so iref must
 stay within ±4 % of its value at calibration. Either hold it to that, or release reset again to
 recalibrate after it moves.
+
+## Array of four slices
+
+Several columns are built as an array of slices (`cells/array.sp`). A slice (`cells/slice.sp`)
+is the column without its level shifters: the core, the generator, the column load, the
+sample-and-hold and the buffer, with its own `out`. The single column (`cells/column.sp`) is one
+slice with its drivers. In the array the row lines `sel`, `cal`, `ref_sel` and `sh` come from one
+set of level shifters and load all four slices, while `hi`, `park` and the cross select `xsel`
+have level shifters of their own in every slice. The bias distribution (`cells/biasdist.sp`)
+copies one 1 uA `iref_a` and one 1 uA `ibias_a` into every slice through cascoded pMOS mirrors of
+10 um / 4 um units.
+
+```
+  iref_a, ibias_a (1 uA each, drawn from the pins)
+        |
+   +----v-----+  iref[k], ibias[k]  +---------+ +---------+ +---------+ +---------+
+   | biasdist |-------------------->| slice 0 | | slice 1 | | slice 2 | | slice 3 |--> out0..out3
+   +----------+                     +-+-----+-+ +----+----+ +----+----+ +----+----+
+                            col0, vbn0 |     | xsel0  | xsel1     | xsel2     | xsel3
+        +--------+            +--------+     +--------+-----------+-----------+----- xbus
+        | xref   |<-----------+ (read through slice 0's hold and buffer)
+        | pixel  |<----------------------------------------------------------------+
+        +--------+     (its node, through its own calibration switch, always on)
+   row drivers (sel, cal, ref_sel, sh) shared by the four slices; hi[k], park[k], xsel[k] a slice each
+```
+
+Each slice calibrates its pixels against its own generator. The generator's mismatch moves all
+sixteen calibrated currents of a slice together, so an image of several slices shows vertical
+stripes, 1.0 to 3.2 % between slices in the `xcal` bench with mismatch. The cross correction
+measures every generator through one reference pixel, `xref`, a pixel without a photodiode whose
+calibration switch is always on from the shared line `xbus`. Its select `xref_sel` puts it on
+slice 0's column, and its follower sink sits on slice 0's `vbn`.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss, vddd | supply | 3.3 V, 0 V, 1.2 V | as for one column |
+| pdK_0 to pdK_15 | analog | 1.9 to 2.9 V | photodiode cathodes of slice K |
+| iref_a | current out | 1 uA | generator reference of the array, drawn from the pin |
+| ibias_a | current out | 1 uA | column bias reference of the array, drawn from the pin |
+| out0 to out3 | analog out | 0.9 to 2.0 V | each slice's buffer output, up to 1 pF |
+| sel_in, cal_in, ref_sel_in, sh_in and complements | logic in | 1.2 V | row lines shared by the four slices |
+| hi_inK, park_inK and complements | logic in | 1.2 V | steering and park of slice K |
+| xsel_inK, xsel_inbK | logic in | 1.2 V | cross select of slice K, connects its calline to xbus |
+| xref_sel_in, xref_sel_inb | logic in | 1.2 V | puts the reference pixel on slice 0's column |
+
+### Cross correction
+
+The cross pass gives every slice a turn on `xref`. During slice k's turn every calibration switch
+is open, `park[k]` is low, `xsel[k]` is high and `xref_sel` is high, so all of the slice's
+generator current flows through `xbus` into the reference pixel, which is read at `out0` with the
+generator at 100 nA (`hi[k]` high) and then at 1 nA (`hi[k]` low). The other slices keep `park`
+and `hi` high. For each slice the correction code takes the means y100[k] and y1[k] of its reads
+at the two currents and works out
+
+b_r = mean(y100 − y1) / ln(100)
+
+i100[k] = 100 nA · exp((y100[k] − mean y100) / b_r), i1[k] = 1 nA · exp((y1[k] − mean y1) / b_r)
+
+and every pixel of slice k is then fitted with i100[k] and i1[k] in place of the nominal
+currents (`mullion.cross_correct` and `mullion.fit_slices`). This is the correction of the
+reference thesis (chapter 4, equation 4.6) written in terms of current, with the geometric mean
+of the array's generators as the standard. With one slice it is the identity. A read that is
+missing, given twice, out of the array's range or not a number is refused, and so is a slice
+whose 100 nA read is not below its 1 nA read (swapped currents).
+
+Leakage onto calline is the same in a slice's turn and in its own calibration, so it cancels.
+A change of vdd or temperature during the pass moves the slices read later: 0.1 mV of vdd or
+15 mK across the pass is worth about 0.3 %, so keep both still while it runs. The sequencer does
+not run the pass yet, and the `xcal` bench drives the lines itself.
+
+The `xcal` bench holds the bias distribution, the four generators with their level shifters,
+each slice's park row, 1 nA reference row and row-0 pixel at dark behind a meter, `xbus`, `xref`
+and slice 0's readout. In one DC walk it reads `xref` at `out0` in every slice's turn and then
+closes row 0's calibration switch in all four slices at once, as calibration does, and reads the
+current that each generator gives its own pixel. Each figure is referred to the array's mean.
+
+<!-- array: figures of the CI run named in the README -->
 
 ## Power
 
@@ -339,29 +418,30 @@ device's fingers and units merged into one device.
 ## Corner crossings
 
 Besides the three signed-off corners, each block's shortest bench, one row's calibration with
-the sequencer (`calrow`) and the readout scan were run once, outside CI, where the ranges cross:
-fast and hot at 2.97 V (ff_hot_low), slow and cold at 3.63 V (ss_cold_high), slow transistors
-with fast passives (ss_bcs), and fast transistors with slow passives (ff_wcs). The run was
-`make crossings` (`signoff sim scripts/crossings.toml ...`) on the extracted core, and no row
-was missed. That run took Magic's extraction with every load finger as a device of its own,
-before the reference rows and the reference phase were added, and it was not repeated on the
-present core and sequencer. Each figure is the worst of the four crossings.
+the sequencer (`calrow`), the readout scan and the generators' cross calibration (`xcal`, three
+mismatch samples) were run once, outside CI, where the ranges cross: fast and hot at 2.97 V
+(ff_hot_low), slow and cold at 3.63 V (ss_cold_high), slow transistors with fast passives
+(ss_bcs), and fast transistors with slow passives (ff_wcs). The run was `make crossings` on the
+sources of revision efff48c, with every drawn block's merged extraction, and no row was missed.
+Each figure is the worst of the four crossings.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | slope | >= 40 mV/decade | 46.1 | ss_bcs |
-| accuracy | <= 10 % | 1.16 | ff_wcs |
-| generator_1n | +-1 % | 0.24 | ff_wcs |
-| generator_100n | +-1 % | 0.005 | ff_wcs |
-| phase_margin | >= 55 deg | 77.4 | ff_hot_low |
+| accuracy | <= 10 % | 0.85 | ff_wcs |
+| generator_1n | +-1 % | 0.238 | ff_wcs |
+| generator_100n | +-1 % | 0.0046 | ff_wcs |
+| phase_margin | >= 55 deg | 76.7 | ff_hot_low |
 | level_shift_delay | <= 20 ns | 1.53 | ss_bcs |
-| settling | <= 1 mV | 0.215 | ss_cold_high |
-| noise, at the corner's temperature | <= 500 uV rms | 151 | ff_hot_low |
+| settling | <= 1 mV | 0.217 | ff_wcs |
+| noise, at the corner's temperature | <= 500 uV rms | 152 | ff_hot_low |
 | calrow_strobes | = 32 | 32 | every crossing |
 | calrow_slope | >= 40 mV/decade | 46.1 | ss_bcs |
-| calrow_settled | <= 0.1 mV | 0.0067 | ff_wcs |
+| calrow_settled | <= 0.1 mV | 0.0118 | ff_wcs |
 | calrow_time | <= 125 us | 106.6 | every crossing |
-| scan_coupling | <= 1 % | 0.32 | ss_cold_high |
+| reference_settled | <= 0.1 mV | 0.035 | ff_wcs |
+| scan_coupling | <= 1 % | 0.32 | ss_cold_high, alternating scene |
+| cross_error | <= 0.3 % | 0.0055 | ff_hot_low, sample 3 |
 
-The calibration row draws 0.32 to 0.40 mW at the crossings (0.40 mW at ff_wcs), against the
+The calibration row draws 0.34 to 0.42 mW at the crossings (0.42 mW at ff_wcs), against the
 0.7 mW that the specification sets at typical.
