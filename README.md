@@ -68,9 +68,11 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 5634d37, which gave
-SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Its
-figures equal those of the run of c2cf358, the first with every block drawn. The corners
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 1fa36b5, which gave
+SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Against
+the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
+switch joined the generator, and the nominal rows repeat within the solver's tolerance (see
+`doc/design_notes.md`). The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
@@ -79,10 +81,10 @@ the worst of their fixed-seed samples.
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
 | fpn | <= 1.5 | 0.0101 | % | ss_cold sample 6 | extracted | pass |
-| fpn_uncalibrated | printed only | 13.31 | % |  | extracted | stretch |
+| fpn_uncalibrated | printed only | 13.32 | % |  | extracted | stretch |
 | slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted | pass |
-| accuracy | <= 10 | 0.8499 | % | ff_hot | extracted | pass |
-| law_10pA | <= 10 | 8.095 | % |  | extracted | stretch |
+| accuracy | <= 10 | 0.8502 | % | ff_hot | extracted | pass |
+| law_10pA | <= 10 | 8.093 | % |  | extracted | stretch |
 | settling | <= 1 | 0.203 | mV | ss_cold | extracted | pass |
 | phase_margin | >= 55 | 77.2 | deg | ff_hot | extracted | pass |
 | noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted | pass |
@@ -92,30 +94,33 @@ the worst of their fixed-seed samples.
 | calrow_time | <= 125 | 106.6 | us | tt | extracted | pass |
 | power | <= 0.7 | 0.3813 | mW | tt | extracted | pass |
 | column_function | <= 10 | 0.5382 | % | tt | extracted | pass |
-| fpn_model | <= 2 | 0.7788 | % | ss_cold sample 3 | model | pass |
+| fpn_model | <= 2 | 0.7783 | % | ss_cold sample 1 | model | pass |
 | calibration_time | <= 2 | 1.801 | ms | tt sample 1 | model | pass |
-| model_agreement | <= 2 | 0.05466 | mV | ff_hot sample 1 | model | pass |
+| model_agreement | <= 2 | 0.05431 | mV | ff_hot sample 2 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
 | flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
 | flow_setup | >= 0 | 195.8 | ns | tt | routed sequencer | pass |
 | flow_hold | >= 0 | 0.1233 | ns | tt | routed sequencer | pass |
-| generator_100n | >= -1 and <= 1 | 0.005 | % | ff_hot | extracted | pass |
-| generator_1n | >= -1 and <= 1 | 0.238 | % | ff_hot | extracted | pass |
-| generator_mismatch | >= -5 and <= 5 | 2.611 | % | ff_hot sample 9 | extracted | pass |
-| accuracy_mismatch | <= 10 | 5.051 | % | ff_hot sample 9 | extracted | pass |
-| drift_accuracy | <= 10 | 5.233 | % | ss_cold sample 9 | extracted | pass |
+| generator_100n | >= -1 and <= 1 | 0.004633 | % | ff_hot | extracted | pass |
+| generator_1n | >= -1 and <= 1 | 0.2385 | % | ff_hot | extracted | pass |
+| generator_mismatch | >= -5 and <= 5 | -2.787 | % | ss_cold sample 10 | extracted | pass |
+| accuracy_mismatch | <= 10 | 4.396 | % | ff_hot sample 9 | extracted | pass |
+| drift_accuracy | <= 10 | 4.506 | % | ss_cold sample 9 | extracted | pass |
 | drift_uncorrected | printed only | 99.17 | % |  | extracted | stretch |
 | drift_spread | printed only | 0.1096 | % |  | extracted | stretch |
 | reference_settled | <= 0.1 | 0.02309 | mV | ff_hot | extracted | pass |
 | reference_strobes | = 32 | 32 |  | tt | extracted | pass |
-| reference_scatter | printed only | 0.002334 | mV |  | extracted | stretch |
+| reference_scatter | printed only | 0.002335 | mV |  | extracted | stretch |
 | supply_step | printed only | 7.318 | % |  | extracted | stretch |
 | scan_coupling | <= 1 | 0.2861 | % | ff_hot scene=1 | extracted | pass |
 | level_shift_delay | <= 20 | 1.532 | ns | ss_cold | schematic | pass |
-| model_noise | >= -10 and <= 10 | 3.787 | % | ss_cold sample 2 | model | pass |
-| model_reproduces_sweep | <= 0.01 | 7.102e-06 | % | ss_cold sample 1 | model | pass |
-| fpn_model_tt | <= 2 | 0.7702 | % | tt sample 3 | model | pass |
+| model_noise | >= -10 and <= 10 | 3.775 | % | ss_cold sample 1 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 4.913e-06 | % | tt sample 3 | model | pass |
+| fpn_model_tt | <= 2 | 0.7706 | % | tt sample 2 | model | pass |
+| cross_error | <= 0.3 | 0.006402 | % | ff_hot sample 6 | extracted | pass |
+| cross_spread | printed only | 1.725 | % |  | extracted | stretch |
+| cross_drift | printed only | 0.08473 | % |  | extracted | stretch |
 
 Verdict of that run: PASS.
 
@@ -244,7 +249,10 @@ pass yet: the `xcal` bench drives the lines itself.
 | hi_inK, park_inK, xsel_inK and complements | 1.2 V | steering, park and cross select of slice K |
 | xref_sel_in, xref_sel_inb | 1.2 V | puts `xref` on slice 0's column |
 
-<!-- array results: from the CI run named at the end of this page -->
+From the CI run named at the end of this page, worst of ten mismatch samples at each corner:
+after the cross correction each slice's generator agrees with its own pixel's current within
+0.0064 % (`cross_error`, limit 0.3 %), against a spread of up to 3.2 % without it, and one
+pass stays good to 0.14 % after the die has moved 20 K and 100 mV.
 
 ## Layout
 
@@ -346,19 +354,16 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 5634d37 on 8 cores with an empty HOME, with
-signoff on two jobs as in `make test`, took 3,580 s of wall time and 6,644 s of CPU (6,562 s user
-and 82 s system), inside the 7,200 s of CPU that two cores give in two hours. Where it went, read
-from each run's files: `sweep` 2,503 s (36 runs), `calrow` 1,069 s (3), `scan` 786 s (6),
-`column` 563 s, `model` 9 runs over 403 s of wall time on two jobs, the planted model fault
-436 s of wall time, the flow 157 s, `settle` 91 s, the unit tests 76 s, and the five drawn
-blocks' own configurations with their DRC, LVS, rows and faults about 90 s. The run of c2cf358
-took 6,395 s of CPU and 3,440 s of wall time with the same figures. The later revision adds only
-the block decks' tests, which take about a second, so most of the difference is the machine's
-load. Drift tracking had taken the run to 8,607 s (revision 8e4df60); the co-simulated benches now run at ngspice's own
-truncation tolerance (ngspice lowers it seven times in any deck with XSPICE devices) with 2 ns
-clock edges, the transients on the column use the KLU solver, and the scan's static holds and
-the drivers bench take fewer time points. Drawing the generator and the readout added only about
-200 to 450 s against the run of 9248c3e (6,195 s), since the extraction merges their units and fingers back
-into the schematic's devices. Each cut, with what it moved and what was tried and not kept, is
+CI time: the clean-clone `.ci/run` of revision 1fa36b5 on 8 cores with an empty HOME, with
+signoff on two jobs as in `make test`, took 2,585 s of wall time and 4,845 s of CPU (4,778 s user
+and 67 s system), inside the 6,000 s that the project keeps to under the 7,200 s that CI checks.
+Other simulations ran on the machine beside this run, and CPU time rises with the machine's load
+(see the Makefile's note on jobs): the clean-clone run of efff48c, before the sweep's reference
+reads moved into its walks and the sweep took KLU, took 3,515 s. Where it went, read from each run's analysis times:
+`sweep` 2,215 s (36 runs), `calrow` 828 s (3), `xcal` 492 s (30), `column` 424 s, and the
+planted faults 327 s of wall time. The run of 5634d37 had taken 6,644 s of CPU; the sweep now
+reads the reference rows inside its walks, and the sweep and `xcal` use the KLU solver. Drift
+tracking had taken the run to 8,607 s (revision 8e4df60) before the co-simulated benches ran at
+ngspice's own truncation tolerance with 2 ns clock edges and the column's transients took KLU.
+Each cut, with what it moved and what was tried and not kept, is
 in `doc/design_notes.md`.

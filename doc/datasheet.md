@@ -14,7 +14,7 @@ supply after calibration.
 - Two-point electronic calibration at 100 nA and 1 nA, 32 held samples at each, all sixteen rows
   and the reference baseline in 1.80 ms
 - Drift tracking: two reference rows in every 18-slot frame hold the calibrated current within
-  5.3 % after 20 K and 100 mV of drift, with mismatch
+  4.5 % after 20 K and 100 mV of drift, with mismatch
 - Sample-and-hold on a 1 pF MIM capacitor and a unity-gain Miller buffer into 1 pF
 - One 3.3 V analog supply, sg13_hv devices throughout, level shifters from the 1.2 V logic
 - SystemVerilog sequencer, placed and routed through the PDK's stock OpenROAD flow
@@ -78,44 +78,47 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 
 | Parameter | Row | Min | Typ | Max | Limit | Unit | Simulated |
 |---|---|---|---|---|---|---|---|
-| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003957 | 0.005815 | 0.0101 | <= 1.5 | % | extracted |
-| FPN before calibration, printed only | fpn_uncalibrated | 10.16 | 13.33 | 20.62 | printed only | % | extracted |
+| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003959 | 0.005822 | 0.0101 | <= 1.5 | % | extracted |
+| FPN before calibration, printed only | fpn_uncalibrated | 10.17 | 13.33 | 20.61 | printed only | % | extracted |
 | logarithmic slope at the buffer output, smallest of the sixteen pixels | slope | 46.12 | 51.12 | 58.64 | >= 40 | mV/decade | extracted |
-| calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6183 | 0.7145 | 0.8499 | <= 10 | % | extracted |
-| logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.946 | 7.635 | 8.095 | <= 10 | % | extracted |
+| calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6183 | 0.7145 | 0.8502 | <= 10 | % | extracted |
+| logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.945 | 7.634 | 8.093 | <= 10 | % | extracted |
 | buffer output error 1 us after row select, worst of both step directions | settling | 0.169 | 0.194 | 0.203 | <= 1 | mV | extracted |
 | buffer loop phase margin into 1 pF | phase_margin | 77.2 | 84.72 | 91.02 | >= 55 | deg | extracted |
 | buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 141.5 | 147.2 | 154 | <= 500 | uV rms | extracted |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted |
 | slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.1 | 58.67 | >= 40 | mV/decade | extracted |
-| change between the first and last eight strobes of a calibration point | calrow_settled | 0.003255 | 0.006104 | 0.01182 | <= 0.1 | mV | extracted |
+| change between the first and last eight strobes of a calibration point | calrow_settled | 0.003256 | 0.006101 | 0.01182 | <= 0.1 | mV | extracted |
 | one row's calibration sequence from reset release, a sixteenth of 2 ms | calrow_time | 106.6 | 106.6 | 106.6 | <= 125 | us | extracted |
 | power | power | 0.3813 | 0.3813 | 0.3813 | <= 0.7 | mW | extracted |
 | row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5382 | 0.5382 | 0.5382 | <= 10 | % | extracted |
-| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7599 | 0.7692 | 0.7788 | <= 2 | % | model |
+| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7595 | 0.7703 | 0.7783 | <= 2 | % | model |
 | all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.801 | 1.801 | 1.801 | <= 2 | ms | model |
-| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03467 | 0.03597 | 0.05466 | <= 2 | mV | model |
+| model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03506 | 0.0363 | 0.05431 | <= 2 | mV | model |
 | logic_bench | logic_bench | 0 | 0 | 0 | <= 0 |  | RTL |
 | logic_reset | logic_reset | 0 | 0 | 0 | <= 0 |  | RTL |
 | flow_violations | flow_violations | 0 | 0 | 0 | <= 0 |  | routed sequencer |
 | flow_setup | flow_setup | 195.8 | 195.8 | 195.8 | >= 0 | ns | routed sequencer |
 | flow_hold | flow_hold | 0.1233 | 0.1233 | 0.1233 | >= 0 | ns | routed sequencer |
-| 100 nA output against nominal, into a pixel-like load | generator_100n | -1.11e-14 | -1.11e-14 | 0.005 | >= -1 and <= 1 | % | extracted |
-| 1 nA output against nominal, into a pixel-like load | generator_1n | -0.0957 | 0.033 | 0.238 | >= -1 and <= 1 | % | extracted |
-| error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -1.733 | -0.3562 | 2.611 | >= -5 and <= 5 | % | extracted |
-| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.8792 | 1.671 | 5.051 | <= 10 | % | extracted |
-| calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 1.257 | 1.991 | 5.233 | <= 10 | % | extracted |
-| the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.11 | 99.16 | 7076 | printed only | % | extracted |
-| FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.0864 | 0.1482 | 0.244 | printed only | % | extracted |
+| 100 nA output against nominal, into a pixel-like load | generator_100n | 4.018e-05 | 0.0002874 | 0.004633 | >= -1 and <= 1 | % | extracted |
+| 1 nA output against nominal, into a pixel-like load | generator_1n | -0.09571 | 0.03277 | 0.2385 | >= -1 and <= 1 | % | extracted |
+| error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -2.787 | -0.704 | 2.176 | >= -5 and <= 5 | % | extracted |
+| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.8332 | 1.656 | 4.396 | <= 10 | % | extracted |
+| calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 1.196 | 1.845 | 4.506 | <= 10 | % | extracted |
+| the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.12 | 99.17 | 7076 | printed only | % | extracted |
+| FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.08645 | 0.1481 | 0.2438 | printed only | % | extracted |
 | each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.013 | 0.013 | 0.02309 | <= 0.1 | mV | extracted |
 | baseline strobes of each reference row in the reference phase, fewest of the two | reference_strobes | 32 | 32 | 32 | = 32 |  | extracted |
-| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002334 | 0.002334 | 0.003886 | printed only | mV | extracted |
+| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002335 | 0.002335 | 0.003886 | printed only | mV | extracted |
 | worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.318 | 7.318 | 7.318 | printed only | % | extracted |
 | readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2496 | 0.2804 | 0.2861 | <= 1 | % | extracted |
 | slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.123 | 1.254 | 1.532 | <= 20 | ns | schematic |
-| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.505 | 3.662 | 3.787 | >= -10 and <= 10 | % | model |
-| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 7.085e-07 | 1.726e-06 | 7.102e-06 | <= 0.01 | % | model |
-| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7682 | 0.7692 | 0.7702 | <= 2 | % | model |
+| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.486 | 3.677 | 3.775 | >= -10 and <= 10 | % | model |
+| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 1.293e-06 | 2.752e-06 | 4.913e-06 | <= 0.01 | % | model |
+| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7695 | 0.7703 | 0.7706 | <= 2 | % | model |
+| each slice's generator current after the cross correction against its current into its own row-0 pixel, both against the array's mean, worst slice and current | cross_error | 0.0003725 | 0.001364 | 0.006402 | <= 0.3 | % | extracted |
+| the same without the cross correction, printed only | cross_spread | 0.9957 | 1.804 | 3.185 | printed only | % | extracted |
+| the corrections of one pass against the slices' current ratios after the die moved 20 K and vdd 100 mV, printed only | cross_drift | 0.05442 | 0.09142 | 0.1403 | printed only | % | extracted |
 
 <!-- end of characteristics -->
 
@@ -142,7 +145,7 @@ is not on calline always flows, the 100 nA into a replica pixel and the 1 nA int
 reference row, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of
 twenty parallel units and an output stack of five units in series. Its mismatch is the largest
 error that calibration cannot remove, because it is common to the sixteen pixels of a column:
-with ten fixed-seed samples it moves a calibrated 100 pA by up to about 2.6 %.
+with ten fixed-seed samples it moves a calibrated 100 pA by up to about 2.8 %.
 
 | Step | Clocks | Time at 4 MHz |
 |---|---|---|
@@ -229,12 +232,12 @@ samples at each corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| calibrated error after the move, with the reference rows, worst of the samples | 4.88 | 5.23 | 3.99 | % |
+| calibrated error after the move, with the reference rows, worst of the samples | 4.20 | 4.51 | 3.31 | % |
 | the same without the reference rows, worst of the samples | 99.2 | 99.5 | 7076 | % |
 | FPN after the move, with the reference rows, worst of the samples | 0.20 | 0.24 | 0.16 | % |
 
 These are the figures of the CI run named in the README. Most of the corrected error is the
-calibration's own error with mismatch, which reaches 5.1 % before the move (`accuracy_mismatch`).
+calibration's own error with mismatch, which reaches 4.4 % before the move (`accuracy_mismatch`).
 The FPN after the move is the pixels' spread of temperature and supply coefficient, which the
 reference rows cannot see. The plot is the nominal sweep at tt of `make typical`.
 
@@ -283,8 +286,8 @@ move, at every corner without mismatch, outside CI (`scripts/iref_drift.sh 0.05`
 | 5 % lower | 6.03 % | 5.91 % | 6.14 % |
 
 Each percent of iref moves the error by about 1.06 %. Added to the worst mismatch sample's
-5.2 % after the move, a 5 % change could pass ±10 % and a 4 % change stays within it, so iref must
-stay within ±4 % of its value at calibration. Either hold it to that, or release reset again to
+4.5 % after the move, a 5 % change reaches about 9.8 %, at the edge of ±10 %, and a 4 % change
+stays within it with room, so iref must stay within ±4 % of its value at calibration. Either hold it to that, or release reset again to
 recalibrate after it moves.
 
 ## Array of four slices
@@ -362,7 +365,17 @@ and slice 0's readout. In one DC walk it reads `xref` at `out0` in every slice's
 closes row 0's calibration switch in all four slices at once, as calibration does, and reads the
 current that each generator gives its own pixel. Each figure is referred to the array's mean.
 
-<!-- array: figures of the CI run named in the README -->
+The figures of the CI run named in the README, the worst of ten mismatch samples at each corner:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| `cross_error`: each slice's generator after the cross correction against its own pixel's current | 0.0049 % | 0.0054 % | 0.0064 % | 0.3 % |
+| `cross_spread`: the same without the correction | 3.07 % | 3.19 % | 2.86 % | printed |
+| `cross_drift`: one pass's corrections after the die moved 20 K and vdd 100 mV | 0.131 % | 0.140 % | 0.123 % | printed |
+
+Without noise the correction recovers each slice's generator to 0.0064 % against a spread of up
+to 3.2 %. A pass keeps its correction to 0.14 % after the die has moved 20 K and 100 mV, so the
+pass need not run again for drifts of that size.
 
 ## Power
 
