@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest typical plots crossings clean
+.PHONY: all test pytest typical plots crossings array clean
 
 all: rtl layout model
 
@@ -39,6 +39,10 @@ plots:
 # Run the short benches where the supply, temperature and passive ranges cross, outside CI
 crossings: rtl layout
 	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow scan xcal --out build/crossings
+
+# Run the whole four-slice array in one transient at the typical corner, outside CI
+array: rtl layout
+	$(SIGNOFF) sim scripts/array.toml array --corner tt --out build/array
 
 clean:
 	rm -rf build

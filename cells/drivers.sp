@@ -48,19 +48,26 @@ xcal14 vdd vss vddd cal_in14 cal_inb14 cal14 levelshift
 xcal15 vdd vss vddd cal_in15 cal_inb15 cal15 levelshift
 
 * sample strobe and its complement
-* sh passes an always-on transmission gate sized to delay it as much as
-* the inverter delays sh_b, so the dummy switch turns with the main switch.
-xsh vdd vss vddd sh_in sh_inb sh_shifted levelshift
-xsh_passn sh_shifted vdd sh vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsh_passp sh_shifted vss sh vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsh_bn sh_b sh_shifted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsh_bp sh_b sh_shifted vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsh vdd vss vddd sh_in sh_inb sh sh_b hold_driver
 
 * reference row select
 xref_sel0 vdd vss vddd ref_sel_in0 ref_sel_inb0 ref_sel0 levelshift
 xref_sel1 vdd vss vddd ref_sel_in1 ref_sel_inb1 ref_sel1 levelshift
 
 .ends row_drivers
+
+* Sample strobe and its complement
+.subckt hold_driver vdd vss vddd sh_in sh_inb sh sh_b
+
+* sh passes an always-on transmission gate sized to delay it as much as
+* the inverter delays sh_b, so the dummy switch turns with the main switch.
+xshift vdd vss vddd sh_in sh_inb shifted levelshift
+xpassn shifted vdd sh vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpassp shifted vss sh vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvn sh_b shifted vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvp sh_b shifted vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+.ends hold_driver
 
 * Steering and park lines, one set a slice
 .subckt slice_drivers vdd vss vddd hi_in hi_inb park_in park_inb hi hi_b park

@@ -7,7 +7,8 @@ of the landed netlists, benches and sequencer, before the core was drawn, added 
 and a review of the plan for the work beyond the specification added case 13. A review of the
 drawn core, the model and the flow added cases 14 and 15, and the review of the plan for drift
 tracking added cases 16 to 18. The review of the plan for several columns added cases 19 and
-20, and the review of drift tracking and the drawn blocks added cases 21 to 25.
+20, and the review of drift tracking and the drawn blocks added cases 21 to 25. Cases 26 to 28
+come from the same review of several columns, and were taken up with the sequencer's cross pass.
 Each row gives the failing case that was worked through, its severity, the fix, and the test or run in
 this project that covers it.
 
@@ -267,3 +268,41 @@ this project that covers it.
      - minor
      - A dummy below them when the core is next drawn. Waiting for that redraw.
      - Not covered yet. ``drift_spread`` prints the spread that remains.
+   * - 26
+     - A cross pass inside calibration, between the last row and the reference phase, adds
+       96 N + 200 + 288 N clocks and puts cal_done at 2.24 ms for four slices and 3.39 ms for
+       sixteen, while a calibration_time row judged on one column would still pass.
+     - serious
+     - Calibration of the array is unchanged: every slice in parallel, every ``hi[k]`` driven
+       together, cal_done within 2 ms. The cross pass is a mode of its own, run on request
+       after cal_done, with ``hi`` and ``park`` one line a slice and its own ``cross_done``.
+     - ``tb/logic/run.sh`` at ``COLUMNS = 4``: cal_done after 7204 clocks, the pass's lines
+       clock by clock and every case of the request. The pass's time for four and sixteen
+       slices is worked out in the datasheet; ``calibration_time`` on the array's model is not
+       built yet.
+   * - 27
+     - With every slice's 100 nA turn first and a 200-clock wait in which every 1 nA flows into
+       the park rows, the reference pixel carries only leakage and rises about 72 mV above its
+       1 nA level, which leaves 0.03 to 0.1 mV in the first slice's strobe mean (0.1 to 0.4 %
+       against the array's mean). The static ``xcal`` cannot see it.
+     - serious
+     - Each slice's turn is shaped like a row's calibration: 100 nA first, which empties the
+       reference pixel within half a microsecond, then 1 nA from the slice's own 100 nA level
+       after 200 clocks, so every slice settles the same way.
+     - ``xpass`` at ff_hot in CI, with the sequencer in co-simulation: ``cross_settled`` holds
+       each turn's last sixteen strobes against its first sixteen within 0.02 mV, and
+       ``cross_return`` each slice's 1 nA reference row after the pass within 0.1 mV. Run once
+       at tt and ss_cold outside CI, recorded in the datasheet.
+   * - 28
+     - One reference read carries about 0.21 mV rms, 0.75 % of current at 100 pA after four
+       frames. Each slice reads its own reference rows, so drift tracking slice by slice puts
+       independent offsets on the slices that change every few frames: stripes seven times the
+       correction's aim, which no time-averaged FPN row sees.
+     - serious
+     - The array's drift correction takes the die's common change from the mean of all slices'
+       reference reads over the caller's few frames, and each slice's departure from it over
+       many frames (``mullion.drift.array_running``). With one slice it is the column's.
+     - ``tests/test_array_drift.py``: a known common drift with noise drawn in each slice
+       (fixed seed) leaves the slices' corrections within 74.2 uV of each other after the
+       array correction, and not slice by slice; one slice is the column's correction; a
+       missing or garbled read of one slice fails. The stripes on the model are not built yet.

@@ -10,6 +10,9 @@ export VERILOG_FILES = $(MULLION_ROOT)/rtl/sequencer.sv
 export SDC_FILE = $(MULLION_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Four slices, as in the array
+export VERILOG_TOP_PARAMS = COLUMNS 4
+
 # Die
 export DIE_AREA = 0 0 170 170
 export CORE_AREA = 17.5 17.5 152.5 152.5

@@ -6,10 +6,10 @@ current_design sequencer
 set clk_period 250
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# rst_n and read come from the chip's logic on the same clock, which
+# rst_n, read and cross_request come from the chip's logic on the same clock, which
 # leaves them 20 % of the period
 set input_budget [expr {0.2 * $clk_period}]
-set inputs [get_ports {rst_n read}]
+set inputs [get_ports {rst_n read cross_request}]
 set_input_delay -max $input_budget -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs

@@ -37,4 +37,4 @@ FLOW_RESULTS=$results FLOW_REPORTS=$reports \
 }
 
 # Read the figures from the flow's reports
-python3 -m mullion.flow_reports "$reports" "$work/logs/$design"
+python3 -m mullion_bench.flow_reports "$reports" "$work/logs/$design"

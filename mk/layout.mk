@@ -15,8 +15,8 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 build/layout/%_magic.spice: build/layout/%.gds layout/extract.tcl
 	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/layout/$*_extract.log
 
-build/layout/%.spice: build/layout/%_magic.spice cells/%.sp mullion/extraction.py
-	$(PYTHON) -m mullion.extraction $* $< cells/$*.sp $@
+build/layout/%.spice: build/layout/%_magic.spice cells/%.sp mullion_bench/extraction.py
+	$(PYTHON) -m mullion_bench.extraction $* $< cells/$*.sp $@
 
 # Draw the layout picture for the documents
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell).png)

@@ -21,6 +21,11 @@ module column_model_tb;
     logic        strobe, cal_done;
     logic [4:0]  row;
 
+    // one column has no cross pass
+    logic        cross_request = 1'b0;
+    logic        xsel, xsel_b, xref_sel, xref_sel_b, cross_done;
+    logic [3:0]  column;
+
     real light = 0.0;
     real col, held, out;
     int  model_errors;

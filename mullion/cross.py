@@ -1,12 +1,11 @@
 """Cross correction of the slices' generators."""
 
-import operator
 from typing import NamedTuple
 
 import numpy as np
 
 from . import calibration as cal
-from .records import CURRENT_TOLERANCE
+from .records import CURRENT_TOLERANCE, slice_read
 
 CURRENT_NAMES = {cal.NOMINAL_HI_A: "100 nA", cal.NOMINAL_LO_A: "1 nA"}
 
@@ -48,14 +47,7 @@ def xref_means(reads, slices, count=cal.STROBES):
 
     means = {}
     for number, read in enumerate(reads):
-        try:
-            index, current, strobes = read
-        except (TypeError, ValueError):
-            raise cal.RecordError(f"read {number}: expected (slice, current, strobes), got {read!r}") from None
-        try:
-            index = operator.index(index)
-        except TypeError:
-            raise cal.RecordError(f"read {number}: slice {index!r} is not a slice number") from None
+        index, current, strobes = slice_read(read, ("slice", "current", "strobes"), f"read {number}")
         current = nominal_current(current, f"read {number}, slice {index}")
 
         where = f"slice {index}, {CURRENT_NAMES[current]}"

@@ -1,35 +1,12 @@
-"""Bench record files."""
+"""Readout record files."""
 
 import math
-import os
-import sys
+import operator
 from pathlib import Path
 
-from .calibration import CalibrationError, RecordError
+from .calibration import RecordError
 
-POINTS_A = {
-    "10p": 1e-11,
-    "100p": 1e-10,
-    "316p": 3.16227766e-10,
-    "1n": 1e-9,
-    "3.16n": 3.16227766e-9,
-    "10n": 1e-8,
-    "31.6n": 3.16227766e-8,
-    "100n": 1e-7,
-    "316n": 3.16227766e-7,
-    "1u": 1e-6,
-}
 CURRENT_TOLERANCE = 1e-3
-
-
-def input_path(name, argv):
-    """The file named on the command line, else NAME in $SIGNOFF_DIR."""
-    if len(argv) > 1:
-        return Path(argv[1])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RecordError(f"no input: give a path or set SIGNOFF_DIR to the folder holding {name}")
-    return Path(folder) / name
 
 
 def read_lines(path, fields):
@@ -65,31 +42,23 @@ def to_int(word, where, low, high):
 def to_float(word, where):
     try:
         value = float(word)
-    except ValueError:
+    except (TypeError, ValueError):
         raise RecordError(f"{where}: {word!r} is not a number") from None
     if not math.isfinite(value):
         raise RecordError(f"{where}: non-finite value {word!r}")
     return value
 
 
-def to_point(word, where):
-    """Name of the nominal decade or half decade that a current in amperes sits on."""
-    current = to_float(word, where)
-    for name, nominal in POINTS_A.items():
-        if abs(current / nominal - 1.0) <= CURRENT_TOLERANCE:
-            return name, current
-    raise RecordError(f"{where}: current {word} is not a nominal sweep point")
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-
-
-def run(script, main):
-    """Run MAIN with the command line; a bad input ends with a message and exit 1."""
+def slice_read(read, names, where):
+    """One read as a tuple of the values NAMES, the first a slice number."""
     try:
-        main(sys.argv)
-    except CalibrationError as error:
-        print(f"{script}: error: {error}", file=sys.stderr)
-        sys.exit(1)
+        values = tuple(read)
+    except TypeError:
+        values = ()
+    if len(values) != len(names):
+        raise RecordError(f"{where}: expected ({', '.join(names)}), got {read!r}")
+    try:
+        number = operator.index(values[0])
+    except TypeError:
+        raise RecordError(f"{where}: slice {values[0]!r} is not a slice number") from None
+    return (number,) + values[1:]

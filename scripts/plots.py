@@ -29,7 +29,7 @@ def transfer():
     """Output against photocurrent, every row with mismatch, and the calibrated error."""
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from mullion import calibration
-    from mullion.sweep_post import read_sweep
+    from mullion_bench.sweep_post import read_sweep
 
     points = read_sweep(need(MODEL / "sweep.txt"))
     rows = range(16)
@@ -123,7 +123,7 @@ def drift():
     """Calibrated error after the temperature and supply move, with and without the reference rows."""
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from mullion import calibration, drift as tracking
-    from mullion.sweep_post import pixel_fit, read_sweep
+    from mullion_bench.sweep_post import pixel_fit, read_sweep
 
     points = read_sweep(need(SWEEP / "sweep.txt"), moved=True)
     fit = pixel_fit(points)

@@ -9,7 +9,7 @@ shell rm -f calnoise_*.txt
 * Switch the sweep's KLU back to Sparse, because KLU runs no noise analysis.
 option sparse
 
-* the rows that the model reads, NOISE_ROWS in mullion/model_params.py
+* the rows that the model reads, NOISE_ROWS in mullion_bench/model_params.py
 foreach r 0 8 15
   * spectrum at out with 100 nA in the row
   let high_point = 310 + 21 * $r

@@ -19,9 +19,14 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(read vss)] [d_clk d_rst_n d_read] seque
 .model sequencer_inputs adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=100p fall_delay=100p
 
+* Hold the cross request low, because one column has no cross pass
+across d_cross sequencer_low
+.model sequencer_low d_pulldown
+
 * Run the compiled RTL in Icarus
-* Outputs follow the module's port order, each vector most significant bit first.
-asequencer [d_clk d_rst_n d_read]
+* Outputs follow the module's port order, each vector most significant bit first. The cross
+* pass's outputs of the one-column build stay at their reset levels and drive nothing.
+asequencer [d_clk d_rst_n d_read d_cross]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +  d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 +  d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8
@@ -31,7 +36,9 @@ asequencer [d_clk d_rst_n d_read]
 +  d_calb15 d_calb14 d_calb13 d_calb12 d_calb11 d_calb10 d_calb9 d_calb8
 +  d_calb7 d_calb6 d_calb5 d_calb4 d_calb3 d_calb2 d_calb1 d_calb0
 +  d_hi d_hib d_sh d_shb d_park d_parkb d_refsel1 d_refsel0 d_refselb1 d_refselb0
-+  d_strobe d_done d_row4 d_row3 d_row2 d_row1 d_row0] sequencer_rtl
++  d_strobe d_done d_row4 d_row3 d_row2 d_row1 d_row0
++  d_xsel0 d_xselb0 d_xref_sel d_xref_selb d_cross_done d_column3 d_column2 d_column1 d_column0]
++ sequencer_rtl
 * A bench that needs readout soon after reset sets cal_rows to 1, which loads the build that
 * calibrates row 0 alone.
 .if (cal_rows == 1)

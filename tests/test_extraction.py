@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mullion import extraction
+from mullion_bench import extraction
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extraction"

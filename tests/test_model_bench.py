@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mullion.model_bench import BenchError, compose_deck
+from mullion_bench.model_bench import BenchError, compose_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from mullion import model_params as params
-from mullion import model_post as post
 from mullion.calibration import CalibrationError, RecordError
-from mullion.records import POINTS_A
+from mullion_bench import model_params as params
+from mullion_bench import model_post as post
+from mullion_bench.bench import POINTS_A
 
 ROWS = 16
 KNOT_A = [1e-11, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6]

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from mullion.calibration import RecordError
-from mullion.sweep_post import read_sweep
+from mullion_bench.sweep_post import read_sweep
 from post_run import failed, figures, post
 
 ROOT = Path(__file__).resolve().parents[1]

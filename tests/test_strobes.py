@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from mullion.calibration import RecordError
-from mullion.strobes import (falling_edges, held_samples, read_currents, read_step, read_wave, step_frame,
+from mullion_bench.strobes import (falling_edges, held_samples, read_currents, read_step, read_wave, step_frame,
                              strobe_records)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -215,7 +215,7 @@ def test_currents_follow_their_row_numbers(tmp_path):
 
 def run_strobes(bench, folder):
     print(f"running strobes {bench} in {folder}")
-    return subprocess.run([sys.executable, "-m", "mullion.strobes", bench, str(folder)],
+    return subprocess.run([sys.executable, "-m", "mullion_bench.strobes", bench, str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

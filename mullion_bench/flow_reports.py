@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from .records import print_figures, run
-from .calibration import RecordError
+from mullion.calibration import RecordError
+
+from .bench import print_figures, run
 
 CORNERS = ("slow", "fast")
 ROUTE_METRICS = "5_2_route.json"
@@ -145,7 +146,7 @@ def flow_figures(reports, logs):
 
 def main(argv):
     if len(argv) != 3:
-        raise RecordError("usage: python3 -m mullion.flow_reports REPORTS_DIR LOGS_DIR")
+        raise RecordError("usage: python3 -m mullion_bench.flow_reports REPORTS_DIR LOGS_DIR")
     print_figures(flow_figures(argv[1], argv[2]))
 
 

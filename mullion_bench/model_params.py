@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .calibration import NOMINAL_HI_A, NOMINAL_LO_A, CalibrationError, RecordError, slope_mv_dec
-from .records import POINTS_A
+from mullion.calibration import NOMINAL_HI_A, NOMINAL_LO_A, CalibrationError, RecordError, slope_mv_dec
+
+from .bench import POINTS_A
 from .sweep_post import REFERENCE_POINTS, ROWS, read_sweep
 
 KNOTS = ("10p", "100p", "1n", "10n", "100n", "1u")

@@ -5,10 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration as cal
-from .calibration import RecordError
+from mullion import calibration as cal
+from mullion.calibration import RecordError
+from mullion.records import read_lines, to_float, to_int
+
+from .bench import POINTS_A, to_point
 from .model_params import CLOCK_S, LAGS, REFERENCE_ROWS, covariance, mean_spectrum
-from .records import POINTS_A, read_lines, to_float, to_int, to_point
 from .sweep_post import FPN_DECADES, HALF_DECADES, REFERENCE_POINTS, ROWS, read_sweep, sweep_figures
 
 POINTS = ("high", "low")

@@ -7,8 +7,10 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import calibration as cal
-from .records import print_figures, run, to_float, to_int
+from mullion import calibration as cal
+from mullion.records import to_float, to_int
+
+from .bench import print_figures, run
 from .strobes import held_samples, read_wave
 
 ROWS = 16

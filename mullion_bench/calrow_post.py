@@ -1,15 +1,16 @@
 """Row calibration strobe figures."""
 
-from . import calibration as cal
-from .records import input_path, print_figures, run
-from .strobes import POINTS, read_records
+from mullion import calibration as cal
+from mullion.strobes import POINTS, read_records
+
+from .bench import input_path, print_figures, run
 
 REFERENCES = {"ref100": 16, "ref1": 17}
 
 
 def read_calrow(path):
     """Strobes of each point and reference row in strobe order, and the reads of each frame."""
-    strobes, frames, _ = read_records(path)
+    strobes, frames = read_records(path)
     for name, values in strobes.items():
         if not values:
             kind = "point" if name in POINTS else "reference"

@@ -6,9 +6,10 @@ import sys
 import time
 from pathlib import Path
 
+from mullion.calibration import CalibrationError
+
 from . import model_params, model_post
-from .calibration import CalibrationError
-from .records import print_figures
+from .bench import print_figures
 
 DRAWS = 200
 NOISE_SEED = 1

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration as cal
-from . import drift
-from .records import input_path, print_figures, run
-from .strobes import read_currents, read_records
+from mullion import calibration as cal
+from mullion import drift
+
+from .bench import input_path, print_figures, run
+from .strobes import read_currents, read_step_records
 
 ROWS = 16
 CAL_ROW = 0
@@ -19,7 +20,7 @@ FRAMES_AVERAGED = 4
 
 def read_column(path):
     """Row 0's strobes, the reference strobes, the reads of each frame and the step record."""
-    strobes, frames, steps = read_records(path, ("cal", "base", "read", "step"))
+    strobes, frames, steps = read_step_records(path)
     if not frames:
         raise cal.RecordError(f"{path}: no rows read")
     if len(steps) != 1:

@@ -183,7 +183,7 @@ def merge_capacitors(capacitors):
 
 def write(cell, ports, devices, capacitors, source, passives=()):
     lines = [f"* {cell}, extracted by Magic with parallel fingers merged",
-             f"* written by mullion.extraction from {source}",
+             f"* written by mullion_bench.extraction from {source}",
              ".subckt " + cell + " " + " ".join(ports)]
     for index, device in enumerate(devices):
         params = " ".join(f"{name}={device[name]:.6g}" for name in SUMMED)

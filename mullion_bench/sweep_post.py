@@ -4,9 +4,11 @@ import csv
 
 import numpy as np
 
-from . import calibration as cal
-from . import drift
-from .records import input_path, print_figures, read_lines, run, to_float, to_int, to_point
+from mullion import calibration as cal
+from mullion import drift
+from mullion.records import read_lines, to_float, to_int
+
+from .bench import input_path, print_figures, run, to_point
 
 ROWS = 16
 CAL_POINTS = ("1n", "100n")

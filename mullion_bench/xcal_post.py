@@ -2,9 +2,11 @@
 
 import numpy as np
 
-from . import calibration as cal
-from . import cross
-from .records import input_path, print_figures, read_lines, run, to_float, to_int
+from mullion import calibration as cal
+from mullion import cross
+from mullion.records import read_lines, to_float, to_int
+
+from .bench import input_path, print_figures, run
 
 SLICES = 4
 KINDS = ("pixel", "xref", "moved")

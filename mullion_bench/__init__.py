@@ -1,0 +1,1 @@
+"""Mullion-Log bench measurements."""

@@ -151,6 +151,13 @@ it the co-simulation):
 
 `make plots` then redraws the datasheet's plots from those runs (it needs matplotlib).
 
+To run the whole four-slice array in one transient at tt, outside CI: row 0 of every slice
+calibrated, the cross pass run by the sequencer, then one frame with row 0 of every slice lit
+with 100 pA, printing the spread between slices with and without the cross correction (about an
+hour of one core, in `build/array`):
+
+    make array
+
 To place and route the sequencer through the PDK's stock OpenROAD flow, at the slow and fast
 Liberty corners, and print its routing and antenna violations, worst setup and hold slack and
 its power at the typical corner (about 2 minutes, on two threads, in `build/flow`):
@@ -238,8 +245,16 @@ flow into the reference pixel `xref` (a pixel without a photodiode), which is re
 0's readout. The correction code (`mullion/cross.py`) turns the reads into each slice's currents
 against the array's mean, i100[k] = 100 nA · exp((y100[k] − mean y100) / b_r) with
 b_r = mean(y100 − y1) / ln 100, and likewise at 1 nA, and fits each slice's pixels with them.
-The array's pins, the pass and its figures are in the datasheet. The sequencer does not run the
-pass yet: the `xcal` bench drives the lines itself.
+The sequencer, built with `COLUMNS = 4`, calibrates all slices in parallel as one column and
+runs the cross pass on request: a rising edge of `cross_request` after `cal_done` (or before it,
+kept until calibration ends) starts the pass once the frame being read is finished. Each slice
+takes a turn of 424 clocks on `xref`, shaped like a row's calibration, its strobes marked with
+row 18 and the slice's number on `column`; after 160 clocks more `cross_done` rises and frames
+resume. The pass takes 464 us for four slices and 1.74 ms for sixteen. Frames before the first
+pass carry the uncorrected spread between slices. In frames, the array's drift correction
+(`mullion.drift.array_running`) takes the die's common change from the mean of all slices'
+reference reads and each slice's own departure over many more frames, so it draws no stripes.
+The array's pins, the request's cases, the pass and its figures are in the datasheet.
 
 | Port | Level | Function |
 |---|---|---|
@@ -248,6 +263,8 @@ pass yet: the `xcal` bench drives the lines itself.
 | sel_in, cal_in, ref_sel_in, sh_in and complements | 1.2 V | row lines shared by the four slices |
 | hi_inK, park_inK, xsel_inK and complements | 1.2 V | steering, park and cross select of slice K |
 | xref_sel_in, xref_sel_inb | 1.2 V | puts `xref` on slice 0's column |
+| cross_request | 1.2 V | the sequencer's input: a rising edge requests one cross pass |
+| cross_done, column | 1.2 V | the sequencer's outputs: the pass has ended; the slice a pass strobe measured |
 
 From the CI run named at the end of this page, worst of ten mismatch samples at each corner:
 after the cross correction each slice's generator agrees with its own pixel's current within
@@ -272,7 +289,7 @@ photodiode attaches to the labelled pd pin on that bar. `make layout-png` draws
 
 `make layout` also extracts each GDS with Magic (flat, capacitance only, every coupling kept)
 and merges the parallel fingers and units of every device into one device with their summed
-width, finger count and junctions (`mullion/extraction.py`), because Magic lists every one of a
+width, finger count and junctions (`mullion_bench/extraction.py`), because Magic lists every one of a
 load's 28 fingers as a device. It keeps each MIM capacitor and resistor as drawn, drops dummies
 whose drain, gate and source share one net (as LVS does), and shares a resistor body's
 capacitance between the resistor's ends, since Magic gives the body a net of its own. The
@@ -348,7 +365,8 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `model/` | the real-number model of the column and its testbench |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
-| `mullion/` | correction code and the benches' post scripts |
+| `mullion/` | the correction code that you run on the strobes: calibration, strobes, drift and the cross correction |
+| `mullion_bench/` | the benches' measurement code, the model's parameters and bench, the flow's reports and the extraction's merge |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, datasheet plots |

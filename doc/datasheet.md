@@ -356,8 +356,8 @@ whose 100 nA read is not below its 1 nA read (swapped currents).
 
 Leakage onto calline is the same in a slice's turn and in its own calibration, so it cancels.
 A change of vdd or temperature during the pass moves the slices read later: 0.1 mV of vdd or
-15 mK across the pass is worth about 0.3 %, so keep both still while it runs. The sequencer does
-not run the pass yet, and the `xcal` bench drives the lines itself.
+15 mK across the pass is worth about 0.3 %, so keep both still while it runs. The sequencer runs
+the pass on request (see Cross pass below); the `xcal` bench drives the lines itself.
 
 The `xcal` bench holds the bias distribution, the four generators with their level shifters,
 each slice's park row, 1 nA reference row and row-0 pixel at dark behind a meter, `xbus`, `xref`
@@ -376,6 +376,109 @@ The figures of the CI run named in the README, the worst of ten mismatch samples
 Without noise the correction recovers each slice's generator to 0.0064 % against a spread of up
 to 3.2 %. A pass keeps its correction to 0.14 % after the die has moved 20 K and 100 mV, so the
 pass need not run again for drifts of that size.
+
+### Cross pass
+
+The sequencer of an array is built with `COLUMNS` set to its slices (`rtl/sequencer.sv`,
+`COLUMNS = 4` here); with `COLUMNS = 1` it is the column's sequencer, with no pass. Calibration
+is unchanged in the array: every slice calibrates its sixteen rows and reads its reference
+baseline in parallel, with every `hi[k]` driven together, and `cal_done` rises after 7204
+clocks (1.80 ms) as in one column. The cross pass is a mode of its own, run on request.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| cross_request | logic in | 1.2 V | a rising edge, from the clk domain, requests one cross pass |
+| cross_done | logic out | 1.2 V | low from reset and from the clock after a request, high once a pass has ended |
+| column | logic out | 1.2 V, 4 bits | the slice whose generator a pass strobe measured |
+| row | logic out | 1.2 V, 5 bits | as for one column, and 18 for a strobe of the reference pixel |
+| hi[k], park[k] | logic out | 1.2 V | a line a slice, to hi_inK and park_inK through their level shifters |
+| xsel[k], xsel_b[k] | logic out | 1.2 V | cross select of slice K, to xsel_inK and xsel_inbK |
+| xref_sel, xref_sel_b | logic out | 1.2 V | puts the reference pixel on slice 0's column |
+
+A pass gives each slice in turn 424 clocks, shaped like a row's calibration on the reference
+pixel: every `cal` off, `xref_sel` high, `park[k]` low and `xsel[k]` high, then 100 nA
+(`hi[k]` high) with a wait of 32 clocks and 32 strobes 2 clocks apart, then 1 nA (`hi[k]` low)
+with a wait of 200 clocks and 32 strobes 4 clocks apart. Every strobe of the pass carries row 18
+and the slice's number on `column`. The other slices keep `park` and `hi` high, so their
+reference rows are held as in calibration. Starting each turn at 100 nA empties the reference
+pixel of whatever the last turn left within half a microsecond, so every slice's 1 nA point
+starts from its own 100 nA level, as a pixel's does. After the last turn the sequencer waits
+160 clocks for the slices' reference rows to recover, raises `cross_done` and resumes frames
+from row 0 while `read` is high.
+
+| Slices | Turns | Wait | Pass | At 4 MHz |
+|---|---|---|---|---|
+| 4 | 4 × 424 clocks | 160 clocks | 1,856 clocks | 464 us |
+| 16 | 16 × 424 clocks | 160 clocks | 6,944 clocks | 1.74 ms |
+
+The pass keeps the 32 strobes a point of calibration. Each reference pixel read then carries
+about 80 uV of noise at 1 nA, common to a slice's sixteen pixels and about 0.6 % at 100 pA; the
+array's FPN with that noise is estimated at 1.0 to 1.1 % over four slices, within the 1.2 %
+aimed at, where one column reaches 0.78 %. Four times the strobes would halve that slice term.
+The array's model, with noise, is not built yet.
+
+The request:
+- A rising edge of `cross_request` is one request; holding it high asks for nothing more.
+- Requested while frames are read, the pass starts once the frame's last slot has been read, so
+  no frame is cut short. Requested while idle, it starts on the next clock.
+- Requested before `cal_done`, the request is kept and the pass starts one clock after the
+  reference phase, before any frame. `cross_done` stays low until it ends.
+- Requested while a pass runs, it is served by that pass: no second pass follows.
+- Held high through reset, it counts as a request at reset release, and the pass follows
+  calibration.
+- With `COLUMNS = 1` a request does nothing and `cross_done` stays low.
+
+Frames read before the first pass carry the uncorrected spread between slices (1.0 to 3.2 % in
+the `xcal` bench with mismatch), because the correction code has no pass reads to correct them
+with. Request the pass right after `cal_done`, and again when the die has moved far: the
+slices' spread changes by about 0.2 % over 20 K. Keep vdd and the temperature still while it
+runs.
+
+The sequencer's self-checking bench and its reset test run at `COLUMNS = 1` and at
+`COLUMNS = 4` (`tb/logic/run.sh`): the pass's lines clock by clock, every request above and the
+frames after the pass. The flow places and routes the sequencer with `COLUMNS = 4`.
+
+The `xpass` bench runs the pass on transistors with the sequencer in co-simulation
+(`COLUMNS = 4`, `CAL_ROWS = 0`, so it calibrates no pixel row): the bias distribution, the four
+generators with their drivers and cross switches, each slice's park row, reference rows and
+row-0 pixel at dark, the reference pixel and slice 0's hold and buffer, from the supply ramp
+through reset, `cal_done`, the request, the pass and one frame. Its rows: `cross_strobes`, the
+strobes of each slice at each current (32), `cross_settled`, each turn's last sixteen strobes
+against its first sixteen at each current (at most 0.02 mV), and `cross_return`, each slice's
+1 nA reference row in the frame after the pass against its baseline (at most 0.1 mV). The
+100 nA row's return and the spread of the generators that the pass finds are printed beside
+them. CI runs it at ff_hot, where n·Ut and the leakage onto calline and into the reference
+pixel are largest, so the 1 nA point settles slowest.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cross_strobes | 32 | 32 | 32 | 32 |
+| cross_settled, worst turn and current | <= 0.02 mV | 0.00071 mV | 0.00063 mV | 0.00073 mV |
+| cross_return, 1 nA reference row after the pass | <= 0.1 mV | 0.042 mV | 0.037 mV | 0.056 mV |
+| 100 nA reference row after the pass | printed | 0.00005 mV | 0.00023 mV | 0.00019 mV |
+| pass_spread, generators against the array's mean | printed | 0.0024 % | 0.0014 % | 0.0011 % |
+
+The ff_hot column comes from the CI run named in the README; tt and ss_cold were run once
+outside CI on the same deck (`signoff sim signoff/mullion.toml xpass --corner tt`, and
+`ss_cold`), each in about 580 s of CPU. Without mismatch the four generators agree within
+0.003 %, so the pass's figures here show its settling, not a spread. Each slice's 1 nA reference row,
+starved while its slice's 1 nA flows into the reference pixel, is back within 0.06 mV of its
+baseline in the first frame after the 160-clock wait.
+
+### Drift tracking in the array
+
+Each slice reads its own two reference rows in every frame through its own hold and buffer, and
+each read carries about 0.21 mV of noise. Applied slice by slice, as for one column, that noise
+is independent between slices and would draw stripes of about 0.75 % rms that change every few
+frames. The array's correction (`mullion.drift.array_running`) therefore has two parts: the
+die's common change, the mean over all slices of each read's change against its own slice's
+baseline, averaged over the last N frames, and each slice's own departure from that common
+change, averaged over the last M frames, M set by the caller in the hundreds. The departure
+moves only with temperature, as the slices' coefficients differ, so a long average costs
+nothing. With one slice it is the column's correction. The first corrected currents come after
+max(N, M) frames; a frame of eighteen slots takes 18 us, so M = 256 is 4.6 ms of frames.
+
+<!-- array transient: the whole array in one run -->
 
 ## Power
 

@@ -364,7 +364,7 @@ Magic's extraction of the core held 623 transistors where the schematic has 92, 
 each of the 28 fingers of the nineteen loads as a device of its own (532 of the 623). Every
 Newton iteration of a column bench paid for them, and the sweep at tt took 125 s of analysis
 time. `make layout` now extracts the GDS with Magic itself, with the settings that `signoff`
-uses (flat, capacitance only, `cthresh 0`), and `mullion/extraction.py` merges every set of
+uses (flat, capacitance only, `cthresh 0`), and `mullion_bench/extraction.py` merges every set of
 parallel fingers (same model, length, gate, bulk and channel nets) into one device with their
 summed width, finger count, junction areas and perimeters, turning each finger to the first
 one's orientation. Capacitors between the same two nets are added up and those of zero value
@@ -688,7 +688,7 @@ units, so the script sets microns first. The GDS then holds one 111/0 shape over
 - The four pMOS output rows of the turnaround each had their own inner node, so LVS saw four
   series pairs where the schematic has one shared nb1. Their inner nodes are joined in Metal2.
 - The Metal1 bar across the amplifier's pair ties started 0.95 um short of them. LVS did not see
-  it, but `mullion/extraction.py` refused a net that touches only capacitors. The gap is closed.
+  it, but `mullion_bench/extraction.py` refused a net that touches only capacitors. The gap is closed.
 
 ## The planted ratio slip stopped reaching the benches
 
@@ -857,3 +857,46 @@ at ff_hot. Worst figures of the clean-clone runs of 5634d37 and efff48c:
 Magic's SPICE output does not list the devices in the order of its own extraction file or of
 the script's placement, so moving the switch to keep the old draws was not tried. The iref
 tolerance in the datasheet stays at ±4 %, which the new worst sample leaves with more room.
+
+## The cross request could not be called cross
+
+The plan names the sequencer's request input `cross`, but `cross` is a keyword of SystemVerilog
+(the cross coverage of a covergroup), and Icarus refused the port. The input is
+`cross_request`; the benches' node that drives it is still called `cross`.
+
+## A request on the clock that read rose waited a frame
+
+In the first cut of the pass, the idle state went to the scan on any clock with `read` high,
+and a request that came on that same clock was kept until the frame's last slot: the pass began
+18 us late, where the datasheet says a request while idle starts it on the next clock. The
+self-checking bench's request cases at `COLUMNS = 4` found it. The idle state now starts a frame
+only when no request comes with `read`, and a pending request wins.
+
+## The flow places the array's sequencer
+
+The flow's bench now builds the sequencer with `COLUMNS = 4` (`VERILOG_TOP_PARAMS` in
+`flow/config.mk`), and `cross_request` joins `rst_n` and `read` among the inputs that get 20 %
+of the period in `flow/constraint.sdc`. Against the column's sequencer: setup slack 195.44 ns
+(196.12), hold slack 0.1089 ns (0.1126), power 53.65 uW (47.76 uW), cell area after routing
+14,189 um² (12,363), no violations, and 223 s for the flow (146 s).
+
+## The cross pass bench within the CI budget
+
+The first `xpass` deck held the whole array's row drivers and all four readouts. Over its first
+300 us at tt it took 361 s of CPU, so the whole run, 692 us, would have cost about 960 s at one
+corner. Each step below was priced on the same 300 us at tt:
+
+| Deck | CPU, 300 us at tt | Kept |
+|---|---|---|
+| row drivers of the array, four holds and buffers | 361 s | no |
+| level shifters only on the lines that the pass moves (sel0, cal0, both ref_sel, sh, xref_sel, each slice's drivers and xsel) | 227 s | yes |
+| and one hold and buffer, on slice 0, the others read at col as the hold closes | 193 s | yes |
+| and a clock of tanh edges in place of the pulse | 155 s | no |
+
+The hold's chain of level shifter and transmission gate left `row_drivers` for a subcircuit of
+its own, `hold_driver`, so that the bench takes it alone; the column and the array use it
+through `row_drivers` as before, and every row of the single column repeats its figure. The
+smooth clock was not kept, because every other bench with the sequencer clocks it with the
+pulse, and a clock of other edges would have judged the pass on a sequencer driven unlike the
+column's. The full deck at tt gave cross_strobes 32, cross_settled 0.00075 mV and cross_return
+0.042 mV; the kept deck's figures at every corner are in the datasheet.
