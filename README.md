@@ -68,9 +68,10 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 1fa36b5, which gave
-SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Against
-the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 94174c6, which gave
+SIGNOFF PASS on every configuration (see the end of this page for its time). Every row of the
+single column repeats the figure of the run of 1fa36b5, and the flow rows come from the
+sequencer built for four slices. Against the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
 switch joined the generator, and the nominal rows repeat within the solver's tolerance (see
 `doc/design_notes.md`). The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
@@ -100,8 +101,8 @@ the worst of their fixed-seed samples.
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
 | logic_reset | <= 0 | 0 |  | tt | RTL | pass |
 | flow_violations | <= 0 | 0 |  | tt | routed sequencer | pass |
-| flow_setup | >= 0 | 195.8 | ns | tt | routed sequencer | pass |
-| flow_hold | >= 0 | 0.1233 | ns | tt | routed sequencer | pass |
+| flow_setup | >= 0 | 195.5 | ns | tt | routed sequencer | pass |
+| flow_hold | >= 0 | 0.1107 | ns | tt | routed sequencer | pass |
 | generator_100n | >= -1 and <= 1 | 0.004633 | % | ff_hot | extracted | pass |
 | generator_1n | >= -1 and <= 1 | 0.2385 | % | ff_hot | extracted | pass |
 | generator_mismatch | >= -5 and <= 5 | -2.787 | % | ss_cold sample 10 | extracted | pass |
@@ -121,6 +122,11 @@ the worst of their fixed-seed samples.
 | cross_error | <= 0.3 | 0.006402 | % | ff_hot sample 6 | extracted | pass |
 | cross_spread | printed only | 1.725 | % |  | extracted | stretch |
 | cross_drift | printed only | 0.08473 | % |  | extracted | stretch |
+| cross_strobes | = 32 | 32 |  | ff_hot | extracted | pass |
+| cross_settled | <= 0.02 | 0.0007325 | mV | ff_hot | extracted | pass |
+| cross_return | <= 0.1 | 0.05637 | mV | ff_hot | extracted | pass |
+| cross_return_ref100 | printed only | 0.0001869 | mV |  | extracted | stretch |
+| pass_spread | printed only | 0.00111 | % |  | extracted | stretch |
 
 Verdict of that run: PASS.
 
@@ -372,14 +378,16 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 1fa36b5 on 8 cores with an empty HOME, with
-signoff on two jobs as in `make test`, took 2,585 s of wall time and 4,845 s of CPU (4,778 s user
-and 67 s system), inside the 6,000 s that the project keeps to under the 7,200 s that CI checks.
-Other simulations ran on the machine beside this run, and CPU time rises with the machine's load
-(see the Makefile's note on jobs): the clean-clone run of efff48c, before the sweep's reference
-reads moved into its walks and the sweep took KLU, took 3,515 s. Where it went, read from each run's analysis times:
-`sweep` 2,215 s (36 runs), `calrow` 828 s (3), `xcal` 492 s (30), `column` 424 s, and the
-planted faults 327 s of wall time. The run of 5634d37 had taken 6,644 s of CPU; the sweep now
+CI time: the clean-clone `.ci/run` of revision 94174c6 on 8 cores with an empty HOME, with
+signoff on two jobs as in `make test`, took 3,579 s of wall time and 6,245 s of CPU (6,164 s user
+and 81 s system), inside the 7,200 s that CI checks but past the 6,000 s that the project keeps
+to. Three whole-array transients, the model bench at tt and the unit tests ran on the machine
+beside it, and CPU time rises with the machine's load (see the Makefile's note on jobs): the
+clean-clone run of 1fa36b5, with less beside it, took 4,845 s, and that of efff48c 3,515 s.
+Where it went, read from each run's analysis times: `sweep` 2,351 s (36 runs), `calrow` 901 s (3),
+`xpass` 607 s (1, new), `xcal` 518 s (30), `column` 503 s, and the model's own ngspice runs
+398 s. `xpass` was priced at tt before it joined CI at 576 s, with the cuts in
+`doc/design_notes.md`. The run of 5634d37 had taken 6,644 s of CPU; the sweep now
 reads the reference rows inside its walks, and the sweep and `xcal` use the KLU solver. Drift
 tracking had taken the run to 8,607 s (revision 8e4df60) before the co-simulated benches ran at
 ngspice's own truncation tolerance with 2 ns clock edges and the column's transients took KLU.

@@ -98,8 +98,8 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 | logic_bench | logic_bench | 0 | 0 | 0 | <= 0 |  | RTL |
 | logic_reset | logic_reset | 0 | 0 | 0 | <= 0 |  | RTL |
 | flow_violations | flow_violations | 0 | 0 | 0 | <= 0 |  | routed sequencer |
-| flow_setup | flow_setup | 195.8 | 195.8 | 195.8 | >= 0 | ns | routed sequencer |
-| flow_hold | flow_hold | 0.1233 | 0.1233 | 0.1233 | >= 0 | ns | routed sequencer |
+| flow_setup | flow_setup | 195.5 | 195.5 | 195.5 | >= 0 | ns | routed sequencer |
+| flow_hold | flow_hold | 0.1107 | 0.1107 | 0.1107 | >= 0 | ns | routed sequencer |
 | 100 nA output against nominal, into a pixel-like load | generator_100n | 4.018e-05 | 0.0002874 | 0.004633 | >= -1 and <= 1 | % | extracted |
 | 1 nA output against nominal, into a pixel-like load | generator_1n | -0.09571 | 0.03277 | 0.2385 | >= -1 and <= 1 | % | extracted |
 | error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -2.787 | -0.704 | 2.176 | >= -5 and <= 5 | % | extracted |
@@ -119,6 +119,11 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 | each slice's generator current after the cross correction against its current into its own row-0 pixel, both against the array's mean, worst slice and current | cross_error | 0.0003725 | 0.001364 | 0.006402 | <= 0.3 | % | extracted |
 | the same without the cross correction, printed only | cross_spread | 0.9957 | 1.804 | 3.185 | printed only | % | extracted |
 | the corrections of one pass against the slices' current ratios after the die moved 20 K and vdd 100 mV, printed only | cross_drift | 0.05442 | 0.09142 | 0.1403 | printed only | % | extracted |
+| strobes of each slice's turn at each current, the same for every turn | cross_strobes | 32 |  | 32 | = 32 |  | extracted |
+| each turn's last sixteen strobes against its first sixteen, worst slice and current | cross_settled | 0.0007325 |  | 0.0007325 | <= 0.02 | mV | extracted |
+| each slice's 1 nA reference row in the frame after the pass against its baseline, worst slice | cross_return | 0.05637 |  | 0.05637 | <= 0.1 | mV | extracted |
+| the same for the 100 nA reference row, printed only | cross_return_ref100 | 0.0001869 |  | 0.0001869 | printed only | mV | extracted |
+| the generators' spread against the array's mean that the pass finds, without mismatch, printed only | pass_spread | 0.00111 |  | 0.00111 | printed only | % | extracted |
 
 <!-- end of characteristics -->
 

@@ -876,9 +876,11 @@ only when no request comes with `read`, and a pending request wins.
 
 The flow's bench now builds the sequencer with `COLUMNS = 4` (`VERILOG_TOP_PARAMS` in
 `flow/config.mk`), and `cross_request` joins `rst_n` and `read` among the inputs that get 20 %
-of the period in `flow/constraint.sdc`. Against the column's sequencer: setup slack 195.44 ns
-(196.12), hold slack 0.1089 ns (0.1126), power 53.65 uW (47.76 uW), cell area after routing
-14,189 um² (12,363), no violations, and 223 s for the flow (146 s).
+of the period in `flow/constraint.sdc`. In the clean-clone CI runs the setup slack went from
+195.8 ns (revision 1fa36b5, one column) to 195.5 ns (94174c6, four slices) and the hold slack from
+0.1233 to 0.1107 ns, with no violations. A run of the flow by hand before and after the change
+gave 47.76 and 53.65 uW at the typical corner, 12,363 and 14,189 um² of cells after routing, and
+146 and 223 s for the flow.
 
 ## The cross pass bench within the CI budget
 
