@@ -40,8 +40,10 @@ plots:
 crossings: rtl layout
 	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow scan xcal --out build/crossings
 
-# Run the whole four-slice array in one transient at the typical corner, outside CI
+# Find the four-slice array's power at every corner, then run it whole in one transient at the
+# typical corner, outside CI
 array: rtl layout
+	$(SIGNOFF) sim scripts/array.toml array_power --corner tt,ss_cold,ff_hot --out build/array_power
 	$(SIGNOFF) sim scripts/array.toml array --corner tt --out build/array
 
 clean:

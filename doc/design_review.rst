@@ -222,8 +222,10 @@ this project that covers it.
        is aimed at 1.2 % on the model. The cross pass is not bound by the 2 ms of calibration
        and may take more strobes.
      - ``xcal`` at every corner with ten mismatch samples (row ``cross_error``, with
-       ``cross_spread`` printed beside it). The array's FPN with noise is not built yet: it
-       belongs to the array's model.
+       ``cross_spread`` printed beside it). The array's model holds ``array_fpn_model`` at
+       every corner, the FPN of four slices with 200 fixed-seed noise draws, and prints each
+       slice's corrected error with noise beside it, the same without the cross correction
+       and the FPN of sixteen slices at tt.
    * - 20
      - A cross-pass transient of about 850 us at three corners costs 2,200 to 6,600 s of CPU,
        and static walks with calibration-style handovers 900 to 1,800 s, against the 556 s that
@@ -277,9 +279,9 @@ this project that covers it.
        together, cal_done within 2 ms. The cross pass is a mode of its own, run on request
        after cal_done, with ``hi`` and ``park`` one line a slice and its own ``cross_done``.
      - ``tb/logic/run.sh`` at ``COLUMNS = 4``: cal_done after 7204 clocks, the pass's lines
-       clock by clock and every case of the request. The pass's time for four and sixteen
-       slices is worked out in the datasheet; ``calibration_time`` on the array's model is not
-       built yet.
+       clock by clock and every case of the request. ``array_calibration_time`` holds cal_done
+       within 2 ms on the array's model at every corner, and the model prints the pass's time
+       for four slices and, at tt, for sixteen.
    * - 27
      - With every slice's 100 nA turn first and a 200-clock wait in which every 1 nA flows into
        the park rows, the reference pixel carries only leakage and rises about 72 mV above its
@@ -305,4 +307,6 @@ this project that covers it.
      - ``tests/test_array_drift.py``: a known common drift with noise drawn in each slice
        (fixed seed) leaves the slices' corrections within 74.2 uV of each other after the
        array correction, and not slice by slice; one slice is the column's correction; a
-       missing or garbled read of one slice fails. The stripes on the model are not built yet.
+       missing or garbled read of one slice fails. On the array's model ``array_stripes``
+       prints the slices' spread of drift corrections in one frame of a uniform scene, with the
+       array's correction and slice by slice.

@@ -2,7 +2,11 @@
 `timescale 1ns/1ps
 
 module column_model #(
-    parameter int DRAWS = 200
+    parameter int DRAWS = 200,
+    // slice of an array, read from +params<SLICE>= and +seed<SLICE>=; -1 for one column
+    parameter int SLICE = -1,
+    // carries the reference pixel as row 18, which then needs both of its noise lines
+    parameter bit XREF = 1'b0
 ) (
     input  logic [15:0] sel,
     input  logic [15:0] cal,
@@ -11,6 +15,9 @@ module column_model #(
     input  logic [1:0]  ref_sel,
     input  logic        sh,
     input  real         light,
+    input  logic        xref_sel = 1'b0,
+    input  logic        xref_high = 1'b0,
+    input  real         xref_level = 0.0,
     output real         col,
     output real         held,
     output real         out,
@@ -21,6 +28,12 @@ module column_model #(
     localparam int ALL_ROWS = ROWS + 2;
     localparam int HIGH_REFERENCE = 16;
     localparam int LOW_REFERENCE = 17;
+    localparam int XREF_ROW = 18;
+    localparam int NOISE_ROWS = ALL_ROWS + 1;
+
+    // Any slice of an array takes row 18's noise lines; one column goes on refusing them.
+    localparam int LAST_NOISE_ROW = SLICE >= 0 || XREF ? XREF_ROW : ALL_ROWS - 1;
+
     localparam int KNOTS = 6;
     localparam int HIGH = 0;
     localparam int LOW = 1;
@@ -35,7 +48,7 @@ module column_model #(
     real deviation[ROWS][KNOTS];
     real generator[ROWS][2];
     real reference_current[ALL_ROWS];
-    real offset_sigma[ALL_ROWS][2], pole_sigma[ALL_ROWS][2], pole_tau[ALL_ROWS][2], white_sigma[ALL_ROWS][2];
+    real offset_sigma[NOISE_ROWS][2], pole_sigma[NOISE_ROWS][2], pole_tau[NOISE_ROWS][2], white_sigma[NOISE_ROWS][2];
     bit  loaded = 1'b0;
 
     // Pixel and reference row state
@@ -46,15 +59,16 @@ module column_model #(
     // Column and hold
     int  selected = -1;
     logic [ALL_ROWS-1:0] selection;
+    bit  xref_on;
     real hold_ns;
     bit  noisy;
     real draws[DRAWS];
 
     // Correlated noise, one offset and one process per row, point and draw
-    real wander[ALL_ROWS][2][DRAWS];
-    real pole[ALL_ROWS][2][DRAWS];
-    real last_hold[ALL_ROWS][2];
-    bit  pole_started[ALL_ROWS][2];
+    real wander[NOISE_ROWS][2][DRAWS];
+    real pole[NOISE_ROWS][2][DRAWS];
+    real last_hold[NOISE_ROWS][2];
+    bit  pole_started[NOISE_ROWS][2];
 
     integer seed = 1;
     bit     spare_ready = 1'b0;
@@ -62,142 +76,24 @@ module column_model #(
 
     // Parameter file reading
 
-    localparam int MAX_WORDS = 16;
-
-    // Icarus misreads the escaped literals "\t" and "\r" against a byte, so blanks are compared by code.
-    localparam byte SPACE = 8'd32;
-    localparam byte TAB = 8'd9;
-    localparam byte NEWLINE = 8'd10;
-    localparam byte RETURN = 8'd13;
-
-    string words[MAX_WORDS];
-    int    word_count;
+    parameter_words::word_reader reader;
     bit    seen_readout, seen_settle;
     bit    seen_pixel[ROWS], seen_deviation[ROWS], seen_generator[ROWS];
-    bit    seen_reference[ALL_ROWS], seen_noise[ALL_ROWS][2];
-    string file_name;
-    int    line_number;
-
-    function automatic void split(string line);
-        string word;
-        byte   character;
-        word_count = 0;
-        word = "";
-        for (int i = 0; i < line.len(); i++) begin
-            character = line[i];
-            if (character == SPACE || character == TAB || character == NEWLINE || character == RETURN) begin
-                if (word.len() > 0)
-                    add_word(word);
-                word = "";
-            end else begin
-                word = {word, character};
-            end
-        end
-        if (word.len() > 0)
-            add_word(word);
-    endfunction
-
-    function automatic void add_word(string word);
-        if (word_count == MAX_WORDS)
-            refuse("too many values");
-        words[word_count] = word;
-        word_count++;
-    endfunction
-
-    function automatic void refuse(string message);
-        $fatal(1, "%s line %0d: %s", file_name, line_number, message);
-    endfunction
-
-    function automatic bit is_digit(byte character);
-        return character >= "0" && character <= "9";
-    endfunction
-
-    // Accept only a whole decimal number, so that a garbled value never reads as its prefix
-    function automatic real number(int index);
-        string word;
-        int    i, mantissa_digits, exponent_digits;
-        real   value;
-        if (index >= word_count)
-            refuse("too few values");
-        word = words[index];
-        i = 0;
-        mantissa_digits = 0;
-        exponent_digits = 0;
-        if (i < word.len() && (word[i] == "+" || word[i] == "-"))
-            i++;
-        while (i < word.len() && is_digit(word[i])) begin
-            i++;
-            mantissa_digits++;
-        end
-        if (i < word.len() && word[i] == ".") begin
-            i++;
-            while (i < word.len() && is_digit(word[i])) begin
-                i++;
-                mantissa_digits++;
-            end
-        end
-        if (mantissa_digits > 0 && i < word.len() && (word[i] == "e" || word[i] == "E")) begin
-            i++;
-            if (i < word.len() && (word[i] == "+" || word[i] == "-"))
-                i++;
-            while (i < word.len() && is_digit(word[i])) begin
-                i++;
-                exponent_digits++;
-            end
-            if (exponent_digits == 0)
-                mantissa_digits = 0;
-        end
-        if (mantissa_digits == 0 || i != word.len() || $sscanf(word, "%g", value) != 1)
-            refuse($sformatf("'%s' is not a number", word));
-        return value;
-    endfunction
-
-    function automatic real positive(int index);
-        real value;
-        value = number(index);
-        if (!(value > 0.0))
-            refuse($sformatf("'%s' must be positive", words[index]));
-        return value;
-    endfunction
-
-    function automatic real not_negative(int index);
-        real value;
-        value = number(index);
-        if (value < 0.0)
-            refuse($sformatf("'%s' must not be negative", words[index]));
-        return value;
-    endfunction
-
-    function automatic int row_word(int index);
-        string word;
-        int    row;
-        if (index >= word_count)
-            refuse("no row");
-        word = words[index];
-        row = 0;
-        if (word.len() == 0 || word.len() > 2)
-            refuse($sformatf("'%s' is not a row", word));
-        for (int i = 0; i < word.len(); i++) begin
-            if (!is_digit(word[i]))
-                refuse($sformatf("'%s' is not a row", word));
-            row = 10 * row + (word[i] - "0");
-        end
-        return row;
-    endfunction
+    bit    seen_reference[ALL_ROWS], seen_noise[NOISE_ROWS][2];
 
     function automatic int row_number(int index, int last = ROWS - 1);
         int row;
-        row = row_word(index);
+        row = reader.index_word(index, "row");
         if (row > last)
-            refuse($sformatf("row %0d is outside 0 to %0d", row, last));
+            reader.refuse($sformatf("row %0d is outside 0 to %0d", row, last));
         return row;
     endfunction
 
     function automatic int reference_number(int index);
         int row;
-        row = row_word(index);
+        row = reader.index_word(index, "row");
         if (row != HIGH_REFERENCE && row != LOW_REFERENCE)
-            refuse($sformatf("row %0d is not a reference row (%0d or %0d)", row, HIGH_REFERENCE, LOW_REFERENCE));
+            reader.refuse($sformatf("row %0d is not a reference row (%0d or %0d)", row, HIGH_REFERENCE, LOW_REFERENCE));
         return row;
     endfunction
 
@@ -210,136 +106,110 @@ module column_model #(
         return point == HIGH ? "high" : "low";
     endfunction
 
-    function automatic void expect_count(int count);
-        if (word_count != count)
-            refuse($sformatf("%s takes %0d values, found %0d", words[0], count - 1, word_count - 1));
-    endfunction
-
-    function automatic void refuse_second(bit seen, string item);
-        if (seen)
-            refuse($sformatf("second %s", item));
-    endfunction
-
-    function automatic void read_line(string line);
+    function automatic void read_line();
         int    row, point;
-        string keyword, point_name;
-        split(line);
-        if (word_count == 0)
-            return;
-
-        keyword = words[0];
-        if (keyword == "readout") begin
-            expect_count(3);
-            refuse_second(seen_readout, "readout line");
+        string point_name;
+        if (reader.is_line("readout", 2)) begin
+            reader.refuse_second(seen_readout, "readout line");
             seen_readout = 1'b1;
-            offset = number(1);
-            gain = number(2);
-        end else if (keyword == "settle") begin
-            expect_count(2);
-            refuse_second(seen_settle, "settle line");
+            offset = reader.number(1);
+            gain = reader.number(2);
+        end else if (reader.is_line("settle", 1)) begin
+            reader.refuse_second(seen_settle, "settle line");
             seen_settle = 1'b1;
-            settle = not_negative(1);
-        end else if (keyword == "scene") begin
-            expect_count(2);
-            scenes.push_back(not_negative(1));
-        end else if (keyword == "pixel") begin
-            expect_count(6);
+            settle = reader.not_negative(1);
+        end else if (reader.is_line("scene", 1)) begin
+            scenes.push_back(reader.not_negative(1));
+        end else if (reader.is_line("pixel", 5)) begin
             row = row_number(1);
-            refuse_second(seen_pixel[row], $sformatf("pixel line for row %0d", row));
+            reader.refuse_second(seen_pixel[row], $sformatf("pixel line for row %0d", row));
             seen_pixel[row] = 1'b1;
-            a[row] = number(2);
-            b[row] = number(3);
-            leak[row] = positive(4);
-            charge[row] = positive(5);
-        end else if (keyword == "deviation") begin
-            expect_count(2 + KNOTS);
+            a[row] = reader.number(2);
+            b[row] = reader.number(3);
+            leak[row] = reader.positive(4);
+            charge[row] = reader.positive(5);
+        end else if (reader.is_line("deviation", 1 + KNOTS)) begin
             row = row_number(1);
-            refuse_second(seen_deviation[row], $sformatf("deviation line for row %0d", row));
+            reader.refuse_second(seen_deviation[row], $sformatf("deviation line for row %0d", row));
             seen_deviation[row] = 1'b1;
             for (int k = 0; k < KNOTS; k++)
-                deviation[row][k] = number(2 + k);
-        end else if (keyword == "generator") begin
-            expect_count(4);
+                deviation[row][k] = reader.number(2 + k);
+        end else if (reader.is_line("generator", 3)) begin
             row = row_number(1);
-            refuse_second(seen_generator[row], $sformatf("generator line for row %0d", row));
+            reader.refuse_second(seen_generator[row], $sformatf("generator line for row %0d", row));
             seen_generator[row] = 1'b1;
-            generator[row][HIGH] = not_negative(2);
-            generator[row][LOW] = not_negative(3);
-        end else if (keyword == "reference") begin
-            expect_count(6);
+            generator[row][HIGH] = reader.not_negative(2);
+            generator[row][LOW] = reader.not_negative(3);
+        end else if (reader.is_line("reference", 5)) begin
             row = reference_number(1);
-            refuse_second(seen_reference[row], $sformatf("reference line for row %0d", row));
+            reader.refuse_second(seen_reference[row], $sformatf("reference line for row %0d", row));
             seen_reference[row] = 1'b1;
-            a[row] = number(2);
-            b[row] = number(3);
-            reference_current[row] = positive(4);
-            charge[row] = positive(5);
-        end else if (keyword == "noise") begin
-            expect_count(7);
-            row = row_number(1, ALL_ROWS - 1);
-            point_name = words[2];
+            a[row] = reader.number(2);
+            b[row] = reader.number(3);
+            reference_current[row] = reader.positive(4);
+            charge[row] = reader.positive(5);
+        end else if (reader.is_line("noise", 6)) begin
+            row = row_number(1, LAST_NOISE_ROW);
+            point_name = reader.word(2);
             if (point_name == "high")
                 point = HIGH;
             else if (point_name == "low")
                 point = LOW;
             else
-                refuse($sformatf("'%s' is not a point (high or low)", point_name));
-            if (row >= ROWS && point != reference_point(row))
-                refuse($sformatf("reference row %0d is read at %s only", row, point_word(reference_point(row))));
-            refuse_second(seen_noise[row][point], $sformatf("%s noise line for row %0d", point_name, row));
+                reader.refuse($sformatf("'%s' is not a point (high or low)", point_name));
+            if (row >= ROWS && row < XREF_ROW && point != reference_point(row))
+                reader.refuse($sformatf("reference row %0d is read at %s only", row, point_word(reference_point(row))));
+            reader.refuse_second(seen_noise[row][point], $sformatf("%s noise line for row %0d", point_name, row));
             seen_noise[row][point] = 1'b1;
-            offset_sigma[row][point] = not_negative(3);
-            pole_sigma[row][point] = not_negative(4);
-            pole_tau[row][point] = positive(5);
-            white_sigma[row][point] = not_negative(6);
+            offset_sigma[row][point] = reader.not_negative(3);
+            pole_sigma[row][point] = reader.not_negative(4);
+            pole_tau[row][point] = reader.positive(5);
+            white_sigma[row][point] = reader.not_negative(6);
         end else begin
-            refuse($sformatf("unknown keyword '%s'", keyword));
+            reader.refuse_keyword();
         end
-    endfunction
-
-    function automatic void missing(string item);
-        $fatal(1, "%s: no %s", file_name, item);
     endfunction
 
     function automatic void check_complete();
         if (!seen_readout)
-            missing("readout line");
+            reader.missing("readout line");
         if (!seen_settle)
-            missing("settle line");
+            reader.missing("settle line");
         for (int row = 0; row < ROWS; row++) begin
             if (!seen_pixel[row])
-                missing($sformatf("pixel line for row %0d", row));
+                reader.missing($sformatf("pixel line for row %0d", row));
             if (!seen_deviation[row])
-                missing($sformatf("deviation line for row %0d", row));
+                reader.missing($sformatf("deviation line for row %0d", row));
             if (!seen_generator[row])
-                missing($sformatf("generator line for row %0d", row));
+                reader.missing($sformatf("generator line for row %0d", row));
             if (!seen_noise[row][HIGH])
-                missing($sformatf("high noise line for row %0d", row));
+                reader.missing($sformatf("high noise line for row %0d", row));
             if (!seen_noise[row][LOW])
-                missing($sformatf("low noise line for row %0d", row));
+                reader.missing($sformatf("low noise line for row %0d", row));
         end
         for (int row = ROWS; row < ALL_ROWS; row++) begin
             if (!seen_reference[row])
-                missing($sformatf("reference line for row %0d", row));
+                reader.missing($sformatf("reference line for row %0d", row));
             if (!seen_noise[row][reference_point(row)])
-                missing($sformatf("%s noise line for row %0d", point_word(reference_point(row)), row));
+                reader.missing($sformatf("%s noise line for row %0d", point_word(reference_point(row)), row));
         end
+        if (XREF && !seen_noise[XREF_ROW][HIGH])
+            reader.missing($sformatf("high noise line for row %0d", XREF_ROW));
+        if (XREF && !seen_noise[XREF_ROW][LOW])
+            reader.missing($sformatf("low noise line for row %0d", XREF_ROW));
+    endfunction
+
+    // Name a plusarg of this slice
+    function automatic string argument(string name);
+        if (SLICE < 0)
+            return name;
+        return $sformatf("%s%0d", name, SLICE);
     endfunction
 
     task automatic load();
-        int    file;
-        string line;
-        if (!$value$plusargs("params=%s", file_name))
-            $fatal(1, "no parameter file (+params=PATH)");
-        file = $fopen(file_name, "r");
-        if (file == 0)
-            $fatal(1, "cannot open parameter file %s", file_name);
-        line_number = 0;
-        while ($fgets(line, file)) begin
-            line_number++;
-            read_line(line);
-        end
-        $fclose(file);
+        reader = new(argument("params"), "parameter file");
+        while (reader.next_line())
+            read_line();
         check_complete();
     endtask
 
@@ -419,7 +289,9 @@ module column_model #(
     endfunction
 
     function automatic real column_now();
-        if (selected >= 0)
+        if (selected == XREF_ROW)
+            col = xref_level;
+        else if (selected >= 0)
             col = pixel_level(selected);
         return col;
     endfunction
@@ -473,8 +345,9 @@ module column_model #(
     initial begin
         errors = 0;
         col = 0.0;
-        if (!$value$plusargs("seed=%d", seed))
-            seed = 1;
+        // Seed each slice apart by default, so that no two slices draw the same noise
+        if (!$value$plusargs({argument("seed"), "=%d"}, seed))
+            seed = SLICE < 0 ? 1 : SLICE + 1;
         load();
         for (int row = 0; row < ALL_ROWS; row++) begin
             target[row] = target_of(row);
@@ -500,15 +373,21 @@ module column_model #(
         end
     end
 
-    // Switch rows onto the column
-    always @(sel or ref_sel) begin
+    // Switch rows or the reference pixel onto the column
+    always @(sel or ref_sel or xref_sel) begin
         if (loaded) begin
             void'(column_now());
             selected = -1;
             selection = {ref_sel, sel};
+            xref_on = XREF && xref_sel === 1'b1;
             if ($countones(selection) > 1) begin
                 errors++;
                 $error("rows %b selected at once", selection);
+            end else if (xref_on && selection != '0) begin
+                errors++;
+                $error("rows %b selected with the reference pixel", selection);
+            end else if (xref_on) begin
+                selected = XREF_ROW;
             end else if (selection != '0) begin
                 for (int row = 0; row < ALL_ROWS; row++)
                     if (selection[row])
@@ -529,13 +408,16 @@ module column_model #(
         end
     end
 
-    // Hold, with noise draws while a row calibrates and on every reference row
+    // Hold, with noise draws while a row calibrates, on every reference row and on the reference pixel
     always @(negedge sh) begin
         if (loaded) begin
             held = column_now();
             out = offset + gain * held;
             hold_ns = $realtime;
-            if (selected >= ROWS) begin
+            if (selected == XREF_ROW) begin
+                noisy = 1'b1;
+                draw_noise(XREF_ROW, xref_high === 1'b1 ? HIGH : LOW);
+            end else if (selected >= ROWS) begin
                 noisy = 1'b1;
                 draw_noise(selected, reference_point(selected));
             end else begin

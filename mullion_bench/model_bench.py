@@ -8,14 +8,14 @@ from pathlib import Path
 
 from mullion.calibration import CalibrationError
 
-from . import model_params, model_post
+from . import array_model, array_model_post, model_params, model_post
 from .bench import print_figures
 
 DRAWS = 200
 NOISE_SEED = 1
 SPICE_MINUTES = 20
 MODEL_MINUTES = 5
-SOURCES = ("rtl/sequencer.sv", "model/column_model.sv", "model/column_model_tb.sv")
+SOURCES = ("rtl/sequencer.sv", "model/parameter_words.sv", "model/column_model.sv", "model/column_model_tb.sv")
 MOVED_WALK = "* walk the moved die"
 
 
@@ -91,6 +91,22 @@ def run_model(root, folder):
         raise BenchError(f"the model did not finish cleanly (log {folder / 'model_run.log'})")
 
 
+def run_arrays(root, folder):
+    """Figures of the array model at every slice count that this corner runs."""
+    slice_counts = array_model.corner_slices(array_model.environment_corner())
+    groups = array_model.run_generators(root, folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                                        max(slice_counts), run)
+    column_text = (folder / "model_params.txt").read_text()
+    figures = {}
+    for slices in slice_counts:
+        work = folder / f"array{slices}"
+        array_model.write_parameters(work, column_text, groups, slices)
+        array_model.run_array(root, work, slices, NOISE_SEED, run, array_model.stripe_frames(slices))
+        figures.update(array_model_post.array_figures(work, slices, DRAWS, groups[0] if slices == 4 else None,
+                                                      stripes=slices == 4))
+    return figures
+
+
 def main():
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
@@ -105,6 +121,9 @@ def main():
     # calibrate sixteen rows with the sequencer and read every scene
     run_model(root, folder)
     figures = model_post.model_figures(folder, DRAWS)
+
+    # run the array on the generators of the cross calibration deck
+    figures.update(run_arrays(root, folder))
     print_figures({**setting, **figures})
 
 

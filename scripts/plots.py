@@ -154,13 +154,38 @@ def drift():
     figure.savefig(DOC / "drift.png", dpi=90)
 
 
+def array():
+    """Each slice's calibrated current at 100 pA over the noise draws, before and after the cross
+    correction."""
+    table = np.loadtxt(need(MODEL / "array4" / "array_slices.csv"), delimiter=",", skiprows=1)
+    noisy = table[table[:, 0] > 0]
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for index in range(int(table[:, 1].max()) + 1):
+        chosen = noisy[noisy[:, 1] == index]
+        axis.scatter(np.full(len(chosen), index - 0.15), chosen[:, 2], s=4, color="0.6",
+                     label="each slice's generator taken as nominal" if index == 0 else None)
+        axis.scatter(np.full(len(chosen), index + 0.15), chosen[:, 3], s=4, color="C0",
+                     label="after the cross correction" if index == 0 else None)
+    axis.set_xticks(range(int(table[:, 1].max()) + 1))
+    axis.set_xlabel("slice")
+    axis.set_ylabel("mean calibrated error at 100 pA (%)")
+    axis.set_title("Four slices, 200 noise draws")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("signoff sim signoff/mullion.toml model --corner tt --samples 2, sample 1 "
+                    "(extracted blocks with mismatch)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "array.png", dpi=90)
+
+
 def main():
     transfer()
     fpn()
     calrow()
     loop()
     drift()
-    print("plots: wrote doc/transfer.png, fpn.png, calrow.png, loop.png and drift.png")
+    array()
+    print("plots: wrote doc/transfer.png, fpn.png, calrow.png, loop.png, drift.png and array.png")
 
 
 if __name__ == "__main__":

@@ -368,7 +368,7 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `cells/` | one SPICE subcircuit per block, with the slice, the single column and the four-slice array |
 | `layout/` | the Magic scripts of the drawn blocks and of their extraction |
 | `rtl/` | the sequencer |
-| `model/` | the real-number model of the column and its testbench |
+| `model/` | the real-number models of the column and of the array, with the reference pixel, their parameter-file reader and testbenches |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
 | `mullion/` | the correction code that you run on the strobes: calibration, strobes, drift and the cross correction |

@@ -483,7 +483,56 @@ moves only with temperature, as the slices' coefficients differ, so a long avera
 nothing. With one slice it is the column's correction. The first corrected currents come after
 max(N, M) frames; a frame of eighteen slots takes 18 us, so M = 256 is 4.6 ms of frames.
 
-<!-- array transient: the whole array in one run -->
+### The array on the model
+
+The real-number model of the array (`model/array_model_tb.sv`) runs the sequencer with
+`COLUMNS` set to four or sixteen, one column model a slice and the shared reference pixel
+(`model/xref_model.sv`). The reference pixel's node follows the same node equation as a pixel's,
+its current is the sum of what the turning slice's generator puts on `xbus`, and slice 0 reads it
+as row 18. The `model` bench sets it at each corner and mismatch sample, next to the column
+model:
+- Every slice takes the column model's sixteen pixels, fitted to the extracted sweep. Their
+  residual after calibration without noise is 0.004 %, far below what noise leaves.
+- Each slice's generator is one generator of the `xcal` deck, run on the same corner's netlist
+  at the sample's own mismatch seed. Sixteen slices take the four generators of the `xcal`
+  deck at the sample's seed and at the three seeds after it, so each group of four shares a
+  draw of the bias distribution, as a four-slice array does.
+- Each slice draws its own noise, from its own fixed seed, on every calibration and reference
+  strobe, and slice 0 draws it on every read of the reference pixel, all from the `.noise`
+  estimates of the calibration points.
+- The reference pixel's law is fitted to its eight reads in the `xcal` deck against the
+  currents that each generator gives its own row 0.
+
+The model calibrates every slice, runs the pass on a request one clock after `cal_done`, reads
+a frame of each uniform scene from 100 pA to 1 uA, and then 256 frames of a uniform scene at
+100 pA. The correction code calibrates each slice with its own strobe means, corrects the
+generators from the pass (`mullion.cross_correct`) and the drift from the 256 frames
+(`mullion.drift.array_running`, N = 4, M = 256), for each of 200 fixed-seed noise draws.
+
+<!-- array model: figures of the CI run named in the README -->
+
+### The whole array on transistors
+
+`make array` runs the whole array of `cells/array.sp` in one transient at tt (`tb/array_frame.sp`,
+`scripts/array.toml`): the four slices with their drivers, level shifters, bias distribution,
+readouts and reference pixel, with the sequencer in co-simulation built to calibrate row 0 alone.
+Row 0 of every slice is calibrated, the pass runs on a request right after `cal_done`, and the
+first frame after it reads row 0 of every slice lit with 100 pA. Each slice's row 0 is then
+calibrated with its generator taken as nominal and with the cross correction of the pass.
+
+| Run of revision 94174c6 at tt | Spread of row 0 between slices, cross corrected | The same, generators taken as nominal | Worst slice against 100 pA, corrected | The same, as nominal |
+|---|---|---|---|---|
+| no mismatch (`make array`) | 0.0087 % | 0.0092 % | 0.30 % | 0.30 % |
+| mismatch sample 1 | 0.014 % | 2.59 % | 0.09 % | 3.47 % |
+| mismatch sample 2 | 0.010 % | 1.21 % | 1.49 % | 2.30 % |
+
+The mismatch rows come from `signoff sim scripts/array.toml array --corner tt --samples 2`.
+Without noise the pass takes row 0's spread between the slices from 1.2 to 2.6 % down to 0.01 %,
+as the noiseless array model does (0.004 % over all pixels of four slices). What the correction
+leaves against the light is the array's common generator error, which no pass can see and which
+calibration puts on every pixel alike. In the same runs each turn of the pass settled within
+0.0004 mV and the 1 nA reference rows were back within 0.011 mV of their baseline in the first
+frame. Each run takes about 35 minutes of one core.
 
 ## Power
 

@@ -902,3 +902,40 @@ smooth clock was not kept, because every other bench with the sequencer clocks i
 pulse, and a clock of other edges would have judged the pass on a sequencer driven unlike the
 column's. The full deck at tt gave cross_strobes 32, cross_settled 0.00075 mV and cross_return
 0.042 mV; the kept deck's figures at every corner are in the datasheet.
+
+## The array model's slices share the column's pixels
+
+The array model needs sixteen pixel laws for every slice. A sweep of the column on four more
+mismatch seeds would cost about 40 s of CPU for each seed at every model run, and the pixels'
+own residual after a noiseless calibration is 0.004 %, against about 1 % that the noise of the
+calibration points and the pass leaves. Every slice therefore takes the sample's sixteen pixels
+from the column model, and what sets the array's figures, the generators and the noise, is drawn
+per slice: the generators from the `xcal` deck on the same netlist, the noise from a seed of each
+slice's own.
+
+## Sixteen slices from four seeds of the cross calibration
+
+The `xcal` deck gives four generators and one bias distribution a run, and a model run is one
+mismatch sample. Sixteen slices at tt take the `xcal` deck at the sample's seed and at the three
+seeds that follow it, as the `xcal` bench numbers its samples, so every group of four shares one
+draw of the bias distribution as a drawn four-slice array would. The four runs cost about 40 s of
+CPU a sample.
+
+## The drift correction leaves each slice's baseline noise
+
+With the array's drift correction the slices' corrections still spread by 0.33 % rms at 100 pA
+in one frame on the model at tt, against 0.73 % slice by slice. The rest is the noise of each
+slice's own baseline, the 32 strobes of the reference phase, which every later frame is measured
+against. It does not average out over the frames, and it stays the same for the session, so it
+adds to the slices' spread like a calibration error rather than drawing stripes that move. The
+array's FPN row is taken without drift tracking, so it does not hold this part, and the
+datasheet states it beside that row. Taking the baseline over many frames, as the departures are,
+would lower it.
+
+## The planted array fault
+
+The planted fault of the array gives slice 1's cross switch in the model the gate of slice 2's
+`xsel`. Slice 1's turn then reads the reference pixel starving on its leakage, and the cross
+correction puts slice 1 hundreds of percent off (412 % FPN on the tt parameters of the first
+sample). It is judged on `array_fpn_model_ff_hot`, the first two ff_hot samples, because ff_hot
+runs four slices alone and is the shortest model run.
