@@ -40,10 +40,11 @@ plots:
 crossings: rtl layout
 	$(SIGNOFF) sim scripts/crossings.toml sweep calgen stab drivers settle noise calrow scan xcal --out build/crossings
 
-# Find the four-slice array's power at every corner, then run it whole in one transient at the
-# typical corner, outside CI
+# Run the array outside CI: its power and its model at every corner, then the whole array in one
+# transient at the typical corner
 array: rtl layout
 	$(SIGNOFF) sim scripts/array.toml array_power --corner tt,ss_cold,ff_hot --out build/array_power
+	$(SIGNOFF) sim scripts/array.toml array_model --corner tt,ss_cold,ff_hot --out build/array_model
 	$(SIGNOFF) sim scripts/array.toml array --corner tt --out build/array
 
 clean:

@@ -46,7 +46,8 @@ this project that covers it.
      - Budget against the worst case: 1 nA point at most 0.4 % of an e-fold, 100 nA point at
        most 0.3 %, readout noise at most 0.2 mV a strobe, 1 nA strobes 4 clocks apart.
      - Unit test of the FPN statistic on synthetic pixels with a known spread; ``calrow``
-       prints each point's scatter; the model bench is not built yet (pending).
+       prints each point's scatter; the model bench holds ``fpn_model``, the worst decade of
+       the worst of 200 fixed-seed noise draws, at every corner.
    * - 4
      - With the larger load on pd, the time constant at 1 nA and 70 C reaches 7 us, and a 40 us
        wait leaves a drift near the 0.1 mV limit.

@@ -107,7 +107,7 @@ def run_arrays(root, folder):
     return figures
 
 
-def main():
+def main(argv):
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
 
@@ -123,13 +123,16 @@ def main():
     figures = model_post.model_figures(folder, DRAWS)
 
     # run the array on the generators of the cross calibration deck
-    figures.update(run_arrays(root, folder))
+    if argv == ["--array"]:
+        figures.update(run_arrays(root, folder))
+    elif argv:
+        raise BenchError(f"unknown arguments {' '.join(argv)}; the one option is --array")
     print_figures({**setting, **figures})
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, CalibrationError, OSError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,7 @@ import numpy as np
 
 RUNS = Path("build/signoff")
 MODEL = RUNS / "mullion.sim.model/spec/model/tt_sample_1"
+ARRAY_MODEL = Path("build/array_model/spec/array_model/tt_sample_1")
 CALROW = RUNS / "mullion.sim.calrow/spec/calrow/tt"
 SWEEP = RUNS / "mullion.sim.sweep/spec/sweep/tt"
 STAB = RUNS / "mullion.sim.stab/spec/stab/tt"
@@ -21,7 +22,7 @@ DOC = Path("doc")
 
 def need(path):
     if not path.exists():
-        sys.exit(f"plots: {path} is missing; run 'make typical' first")
+        sys.exit(f"plots: {path} is missing; run 'make typical' and 'make array' first")
     return path
 
 
@@ -157,7 +158,7 @@ def drift():
 def array():
     """Each slice's calibrated current at 100 pA over the noise draws, before and after the cross
     correction."""
-    table = np.loadtxt(need(MODEL / "array4" / "array_slices.csv"), delimiter=",", skiprows=1)
+    table = np.loadtxt(need(ARRAY_MODEL / "array4" / "array_slices.csv"), delimiter=",", skiprows=1)
     noisy = table[table[:, 0] > 0]
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for index in range(int(table[:, 1].max()) + 1):
@@ -172,7 +173,7 @@ def array():
     axis.set_title("Four slices, 200 noise draws")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    figure.suptitle("signoff sim signoff/mullion.toml model --corner tt --samples 2, sample 1 "
+    figure.suptitle("make array: signoff sim scripts/array.toml array_model, tt sample 1 "
                     "(extracted blocks with mismatch)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "array.png", dpi=90)

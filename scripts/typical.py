@@ -39,10 +39,6 @@ RUNS = [
         ("fpn_noiseless_pct", "FPN without noise, worst sample", "%"),
         ("agree_mv", "model against the extracted sweep", "mV"),
         ("noise_gap_pct", "strobe-mean variance, model against spectrum", "%"),
-        ("array4_fpn_pct", "array of four slices: FPN with the cross correction", "%"),
-        ("array4_fpn_uncorrected_pct", "array of four slices: FPN without it", "%"),
-        ("array16_fpn_pct", "array of sixteen slices: FPN with the cross correction", "%"),
-        ("array4_pass_ms", "cross pass of four slices", "ms"),
     ]),
     ("xcal", ["--samples", "2"], [
         ("cross_error_pct", "array: generators after the cross correction", "%"),

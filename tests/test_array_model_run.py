@@ -354,3 +354,40 @@ def test_seeds_fix_each_slice_draws(image, tmp_path):
     noise = cal["draws"] - cal["out"][:, None]
     assert noise[cal["slice"] == 1].std() == pytest.approx(math.sqrt(2) * 1e-3, rel=0.2)
     assert not np.allclose(noise[cal["slice"] == 1], noise[cal["slice"] == 2])
+
+
+# Planted fault
+
+def test_planted_cross_gate_slip_is_caught(tmp_path):
+    # Apply the planted fault to a copy of the model, and check that slice 1's pass reads leave
+    # the reference pixel's law while the other slices still follow it.
+    copy = tmp_path / "copy"
+    for source in SOURCES:
+        (copy / source).parent.mkdir(parents=True, exist_ok=True)
+        (copy / source).write_text((ROOT / source).read_text())
+    patch = ROOT / "tests" / "faults" / "xref_gate_slip.patch"
+    print(f"applying {patch.name} to a copy of the model")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    faulty = tmp_path / "faulty.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "array_model_tb", f"-Parray_model_tb.COLUMNS={COLUMNS}",
+               f"-Parray_model_tb.DRAWS={DRAWS}", f"-Parray_model_tb.STRIPE_FRAMES={STRIPE_FRAMES}",
+               "-o", str(faulty), *SOURCES]
+    result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    ratios = (1.1, 0.9, 1.3, 0.7)
+    params = slice_files(tmp_path / "params")
+    xref = write_case(tmp_path / "xref.txt", xref_lines(ratios))
+    folder = run_passing(faulty, tmp_path / "run", params, xref)
+    values = parameters(case_lines())
+    readout = values["offset"], values["gain"]
+    passes = read_strobes(folder)["pass"]
+    gaps = {}
+    for k, ratio in enumerate(ratios):
+        outs = passes["out"][(passes["slice"] == k) & (passes["point"] == "low")]
+        gaps[k] = outs[-SETTLED:].mean() - xref_out(readout, ratio * 1e-9)
+    print("1 nA reads against the law by slice, in mV:", {k: round(1e3 * gap, 3) for k, gap in gaps.items()})
+    assert gaps[1] > 0.05
+    assert all(abs(gaps[k]) < TOLERANCE for k in (0, 2, 3))

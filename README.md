@@ -277,6 +277,15 @@ after the cross correction each slice's generator agrees with its own pixel's cu
 0.0064 % (`cross_error`, limit 0.3 %), against a spread of up to 3.2 % without it, and one
 pass stays good to 0.14 % after the die has moved 20 K and 100 mV.
 
+On the array's real-number model (`model/array_model_tb.sv`), with the sequencer at
+`COLUMNS = 4` and generators drawn from the `xcal` deck at the same corner, the FPN over all
+pixels of four slices after calibration and the cross correction is 1.06 % in the worst of 200
+noise draws (`array_fpn_model`, limit 2 %, aim 1.2 %), against 2.8 % without the correction and
+0.78 % for one column. Sixteen slices print 0.89 % at tt. cal_done still rises 1.80 ms after
+reset release, and the pass takes 0.46 ms for four slices and 1.74 ms for sixteen. The whole
+array on transistors (`make array`) takes row 0's spread between slices from 1.2 to 2.6 % down
+to 0.01 % in two mismatch samples, and four slices draw 1.54 mW at tt.
+
 ## Layout
 
 The pixel column core is drawn in Magic by `layout/pixel_column.tcl` from the PDK's own device

@@ -418,9 +418,9 @@ from row 0 while `read` is high.
 
 The pass keeps the 32 strobes a point of calibration. Each reference pixel read then carries
 about 80 uV of noise at 1 nA, common to a slice's sixteen pixels and about 0.6 % at 100 pA; the
-array's FPN with that noise is estimated at 1.0 to 1.1 % over four slices, within the 1.2 %
-aimed at, where one column reaches 0.78 %. Four times the strobes would halve that slice term.
-The array's model, with noise, is not built yet.
+array's FPN with that noise was estimated at 1.0 to 1.1 % over four slices, within the 1.2 %
+aimed at, where one column reaches 0.78 %, and the array's model gives 1.04 to 1.06 % (see
+below). Four times the strobes would halve that slice term.
 
 The request:
 - A rising edge of `cross_request` is one request; holding it high asks for nothing more.
@@ -509,7 +509,47 @@ a frame of each uniform scene from 100 pA to 1 uA, and then 256 frames of a unif
 generators from the pass (`mullion.cross_correct`) and the drift from the 256 frames
 (`mullion.drift.array_running`, N = 4, M = 256), for each of 200 fixed-seed noise draws.
 
-<!-- array model: figures of the CI run named in the README -->
+The figures of the CI run named in the README, each the worst of three mismatch samples:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| `array_fpn_model`: FPN over all pixels of four slices, worst decade of the worst of 200 draws | 1.06 % | 1.06 % | 1.04 % | 2 % (aim 1.2 %) |
+| the same with sixteen slices | 0.89 % | | | printed |
+| the same for four slices without the cross correction | 2.69 % | 2.77 % | 2.52 % | printed |
+| each slice's mean error against the array's, worst slice of the worst draw | 1.60 % | 1.60 % | 1.58 % | printed |
+| `array_calibration_time`, reset release to cal_done | 1.80 ms | 1.80 ms | 1.80 ms | 2 ms |
+| the cross pass, request to cross_done, four slices | 0.46 ms | 0.46 ms | 0.46 ms | printed |
+| the same, sixteen slices | 1.74 ms | | | printed |
+| `array_stripes`: slices' drift corrections at 100 pA in one frame, rms about their mean | 0.33 % | 0.34 % | 0.33 % | printed |
+| the same, corrected slice by slice | 0.74 % | 0.76 % | 0.71 % | printed |
+| `array_agreement`: settled pass reads against the transistors' `xcal` reads | 0.001 mV | 0.0006 mV | 0.023 mV | 2 mV |
+
+With the cross correction the four slices come to about 1.06 % of FPN in the worst draw, against
+0.78 % for one column, and the typical draw sits near 0.63 %. Without it the generators' own
+spread takes the array to 2.5 to 2.8 %. The reference thesis measured a worst-case contrast
+threshold of 2.5 % over its whole array after correcting the calibration sources, about 1 %
+above a single column, and put the difference down to a correction good to about 1 %
+(chapter 4). Here the correction's own error is the noise of the pass's reads: each slice's
+mean moves by up to 1.6 % against the array's in the worst of 200 draws, and by 0.45 % rms at
+100 pA over the draws of the first tt sample, against 1.75 % rms with the generators taken as
+nominal. The stripes left after a pass are that noise, frozen until the next pass, not the
+generators' mismatch. Sixteen slices
+print a lower worst draw than four, because the FPN of a draw over 256 pixels scatters less
+from draw to draw than over 64. The pass of four slices takes 0.46 ms and of sixteen 1.74 ms,
+and calibration still ends 1.80 ms after reset release, as in one column.
+
+In single frames the array's drift correction leaves the slices 0.33 % apart at 100 pA, against
+0.74 % slice by slice. What remains is the noise of each slice's own baseline, frozen for the
+session, and `array_fpn_model` is taken without drift tracking, so with drift tracking on add
+it to the spread between slices. The plot shows each slice's mean calibrated error at 100 pA
+over the 200 draws of the first tt sample, with its generator taken as nominal and with the
+cross correction.
+
+![Each slice's calibrated current at 100 pA before and after the cross correction](array.png)
+
+Four slices draw 1.54 mW at tt (1.37 mW at ss_cold, 1.72 mW at ff_hot) with row 0 of every slice
+at its 100 nA point, from one operating point of `cells/array.sp` (`make array`, its first
+step).
 
 ### The whole array on transistors
 

@@ -937,5 +937,26 @@ would lower it.
 The planted fault of the array gives slice 1's cross switch in the model the gate of slice 2's
 `xsel`. Slice 1's turn then reads the reference pixel starving on its leakage, and the cross
 correction puts slice 1 hundreds of percent off (412 % FPN on the tt parameters of the first
-sample). It is judged on `array_fpn_model_ff_hot`, the first two ff_hot samples, because ff_hot
-runs four slices alone and is the shortest model run.
+sample). The array model's own test applies the patch to a copy of the model and finds slice 1's
+settled 1 nA reads 57 mV off the reference pixel's law, with every other slice on it, in about
+two seconds.
+
+## The array model left CI
+
+The array model runs in the `model` bench's command with `--array`, after the column model, so
+that it takes the column's sweep and noise runs as they are instead of running them again.
+Priced at tt on three samples, the bench took 587 s of CPU, against about 145 s for the column
+model alone: each tt sample added four runs of the `xcal` deck (about 10 s each), 20 s for four
+slices and 80 s for sixteen in Icarus, and a few seconds of correction code. Sixteen slices print
+no stripes, so they read only the four frames that the drift correction needs in place of 256,
+which took their Icarus run to 57 s and the bench at tt to 510 s. At ss_cold and ff_hot a
+sample adds about 35 s.
+
+In the clean-clone CI run of af5c42a, with the array inside the `model` bench, the run took
+7,854 s of CPU, past the 7,200 s that CI checks. The array added about 750 s to the `model`
+bench and about 420 s to the planted dummy fault, whose row at tt runs the whole bench three
+times, and its own planted fault two ff_hot runs of about 70 s. The benches that did not change
+also ran 10 to 30 % longer than in the run of 1fa36b5 (the column bench 569 s against 424 s),
+so the host had slowed too. The array's model now runs in `scripts/array.toml` with
+`make array`, outside CI, with the same rows, and its planted fault is caught by the model's own
+test. The item stays in `signoff/pending` until CI has the room for it.
