@@ -223,8 +223,8 @@ this project that covers it.
        is aimed at 1.2 % on the model. The cross pass is not bound by the 2 ms of calibration
        and may take more strobes.
      - ``xcal`` at every corner with ten mismatch samples (row ``cross_error``, with
-       ``cross_spread`` printed beside it). The array's model holds ``array_fpn_model`` at
-       every corner, the FPN of four slices with 200 fixed-seed noise draws, and prints each
+       ``cross_spread`` printed beside it). The array's model, run by ``make array`` outside
+       CI for its CPU time, holds ``array_fpn_model`` at every corner, the FPN of four slices with 200 fixed-seed noise draws, and prints each
        slice's corrected error with noise beside it, the same without the cross correction
        and the FPN of sixteen slices at tt.
    * - 20
@@ -281,7 +281,7 @@ this project that covers it.
        after cal_done, with ``hi`` and ``park`` one line a slice and its own ``cross_done``.
      - ``tb/logic/run.sh`` at ``COLUMNS = 4``: cal_done after 7204 clocks, the pass's lines
        clock by clock and every case of the request. ``array_calibration_time`` holds cal_done
-       within 2 ms on the array's model at every corner, and the model prints the pass's time
+       within 2 ms on the array's model at every corner (``make array``, outside CI), and the model prints the pass's time
        for four slices and, at tt, for sixteen.
    * - 27
      - With every slice's 100 nA turn first and a 200-clock wait in which every 1 nA flows into
@@ -308,6 +308,6 @@ this project that covers it.
      - ``tests/test_array_drift.py``: a known common drift with noise drawn in each slice
        (fixed seed) leaves the slices' corrections within 74.2 uV of each other after the
        array correction, and not slice by slice; one slice is the column's correction; a
-       missing or garbled read of one slice fails. On the array's model ``array_stripes``
+       missing or garbled read of one slice fails. On the array's model (``make array``) ``array_stripes``
        prints the slices' spread of drift corrections in one frame of a uniform scene, with the
        array's correction and slice by slice.

@@ -68,8 +68,9 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 94174c6, which gave
-SIGNOFF PASS on every configuration (see the end of this page for its time). Every row of the
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 336ccef, which gave
+SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Its
+figures equal those of the run of 94174c6. Every row of the
 single column repeats the figure of the run of 1fa36b5, and the flow rows come from the
 sequencer built for four slices. Against the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
 switch joined the generator, and the nominal rows repeat within the solver's tolerance (see
@@ -134,7 +135,7 @@ Verdict of that run: PASS.
 
 The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 The operating conditions and the main curves are in the datasheet (`doc/datasheet.md`), whose
-plots come from `make typical` followed by `make plots`. The review of the plan is in
+plots come from `make typical` and `make array` followed by `make plots`. The review of the plan is in
 `doc/design_review.rst`, and each failure met during the design, with its cause and fix, is in
 `doc/design_notes.md`.
 
@@ -155,12 +156,14 @@ it the co-simulation):
 
     make typical
 
-`make plots` then redraws the datasheet's plots from those runs (it needs matplotlib).
+`make plots` then redraws the datasheet's plots from those runs and from `make array` (it
+needs matplotlib).
 
-To run the whole four-slice array in one transient at tt, outside CI: row 0 of every slice
-calibrated, the cross pass run by the sequencer, then one frame with row 0 of every slice lit
-with 100 pA, printing the spread between slices with and without the cross correction (about an
-hour of one core, in `build/array`):
+To run the array outside CI: the power of four slices at every corner, the array's real-number
+model with four slices at every corner and sixteen at tt (about 20 minutes of CPU), and then the
+whole four-slice array in one transient at tt, with row 0 of every slice calibrated, the cross
+pass run by the sequencer and one frame with row 0 of every slice lit with 100 pA, printing the
+spread between slices with and without the cross correction (about 35 minutes of one core):
 
     make array
 
@@ -277,14 +280,18 @@ after the cross correction each slice's generator agrees with its own pixel's cu
 0.0064 % (`cross_error`, limit 0.3 %), against a spread of up to 3.2 % without it, and one
 pass stays good to 0.14 % after the die has moved 20 K and 100 mV.
 
-On the array's real-number model (`model/array_model_tb.sv`), with the sequencer at
-`COLUMNS = 4` and generators drawn from the `xcal` deck at the same corner, the FPN over all
+On the array's real-number model (`model/array_model_tb.sv`, run by `make array` outside CI),
+with the sequencer at `COLUMNS = 4` and generators drawn from the `xcal` deck at the same
+corner, the FPN over all
 pixels of four slices after calibration and the cross correction is 1.06 % in the worst of 200
 noise draws (`array_fpn_model`, limit 2 %, aim 1.2 %), against 2.8 % without the correction and
 0.78 % for one column. Sixteen slices print 0.89 % at tt. cal_done still rises 1.80 ms after
 reset release, and the pass takes 0.46 ms for four slices and 1.74 ms for sixteen. The whole
 array on transistors (`make array`) takes row 0's spread between slices from 1.2 to 2.6 % down
-to 0.01 % in two mismatch samples, and four slices draw 1.54 mW at tt.
+to 0.01 % in two mismatch samples, and four slices draw 1.54 mW at tt. These figures come from the
+runs named in the datasheet's array section. The array's model costs about 1,400 s of CPU with
+its planted fault, which CI cannot pay for yet (see `signoff/pending`), so it is not part of
+CI.
 
 ## Layout
 
@@ -387,16 +394,16 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 94174c6 on 8 cores with an empty HOME, with
-signoff on two jobs as in `make test`, took 3,579 s of wall time and 6,245 s of CPU (6,164 s user
-and 81 s system), inside the 7,200 s that CI checks but past the 6,000 s that the project keeps
-to. Three whole-array transients, the model bench at tt and the unit tests ran on the machine
-beside it, and CPU time rises with the machine's load (see the Makefile's note on jobs): the
-clean-clone run of 1fa36b5, with less beside it, took 4,845 s, and that of efff48c 3,515 s.
-Where it went, read from each run's analysis times: `sweep` 2,351 s (36 runs), `calrow` 901 s (3),
-`xpass` 607 s (1, new), `xcal` 518 s (30), `column` 503 s, and the model's own ngspice runs
-398 s. `xpass` was priced at tt before it joined CI at 576 s, with the cuts in
-`doc/design_notes.md`. The run of 5634d37 had taken 6,644 s of CPU; the sweep now
+CI time: the clean-clone `.ci/run` of revision 336ccef on 8 cores with an empty HOME and nothing
+else running, with signoff on two jobs as in `make test`, took 3,227 s of wall time and 5,639 s
+of CPU (5,567 s user and 72 s system), inside the 6,000 s that the project keeps to under the
+7,200 s that CI checks. Where it went, read from each run's analysis times: `sweep` 2,313 s
+(36 runs), `calrow` 867 s (3), `xpass` 556 s (1), `xcal` 527 s (30), `column` 421 s, and the
+planted faults 295 s of wall time. `xpass` was priced at tt before it joined CI at 576 s, with
+the cuts in `doc/design_notes.md`. The run of 94174c6, with the same benches, took 6,245 s with
+other simulations on the machine, and the run of af5c42a, with the array's model inside the
+`model` bench, 7,854 s, which is why that model now runs with `make array` (see
+`signoff/pending`). The run of 5634d37 had taken 6,644 s of CPU; the sweep now
 reads the reference rows inside its walks, and the sweep and `xcal` use the KLU solver. Drift
 tracking had taken the run to 8,607 s (revision 8e4df60) before the co-simulated benches ran at
 ngspice's own truncation tolerance with 2 ns clock edges and the column's transients took KLU.

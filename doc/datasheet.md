@@ -489,8 +489,8 @@ The real-number model of the array (`model/array_model_tb.sv`) runs the sequence
 `COLUMNS` set to four or sixteen, one column model a slice and the shared reference pixel
 (`model/xref_model.sv`). The reference pixel's node follows the same node equation as a pixel's,
 its current is the sum of what the turning slice's generator puts on `xbus`, and slice 0 reads it
-as row 18. The `model` bench sets it at each corner and mismatch sample, next to the column
-model:
+as row 18. The `array_model` bench of `scripts/array.toml` (`make array`, outside CI) sets it
+at each corner and mismatch sample after the column model's own bench:
 - Every slice takes the column model's sixteen pixels, fitted to the extracted sweep. Their
   residual after calibration without noise is 0.004 %, far below what noise leaves.
 - Each slice's generator is one generator of the `xcal` deck, run on the same corner's netlist
@@ -509,7 +509,9 @@ a frame of each uniform scene from 100 pA to 1 uA, and then 256 frames of a unif
 generators from the pass (`mullion.cross_correct`) and the drift from the 256 frames
 (`mullion.drift.array_running`, N = 4, M = 256), for each of 200 fixed-seed noise draws.
 
-The figures of the CI run named in the README, each the worst of three mismatch samples:
+The figures below come from `signoff sim signoff/mullion.toml model --corner tt` (and
+`ss_cold`, `ff_hot`) on revision af5c42a, whose `model` bench then ran the array after the
+column, each the worst of three mismatch samples. The same bench now runs with `make array`.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
