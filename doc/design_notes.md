@@ -960,3 +960,25 @@ also ran 10 to 30 % longer than in the run of 1fa36b5 (the column bench 569 s ag
 so the host had slowed too. The array's model now runs in `scripts/array.toml` with
 `make array`, outside CI, with the same rows, and its planted fault is caught by the model's own
 test. The item stays in `signoff/pending` until CI has the room for it.
+
+## The whole-array transient ran past signoff's time-out
+
+The first `make array` stopped after 30 minutes, signoff's default time-out for one run, with no
+figure: the whole array, 64 pixels with four readouts and every driver, takes about 33 minutes
+of one core for its 796 us at tt. `scripts/array.toml` sets `patience = 4`, and the run then ended
+in 1,989 s. Outside CI, nothing else pays for it.
+
+## CI time over the project's 6,000 s
+
+Three clean-clone runs in this part of the work measured the budget:
+
+| Revision | What it held | CPU | Beside it |
+|---|---|---|---|
+| 94174c6 | the cross pass bench `xpass` added | 6,245 s | three whole-array transients, a model run and unit tests |
+| af5c42a | the array's model inside the `model` bench | 7,854 s | nothing |
+| 336ccef | the array's model moved to `make array` | 5,639 s | nothing |
+
+The first run was taken with other simulations on the machine, which raises every bench's CPU
+time. The second failed the 7,200 s gate on its own, so the array's model left CI (see "The
+array model left CI"). The third, with the same benches as the first, met 6,000 s on a quiet
+machine.
