@@ -311,3 +311,9 @@ this project that covers it.
        missing or garbled read of one slice fails. On the array's model (``make array``) ``array_stripes``
        prints the slices' spread of drift corrections in one frame of a uniform scene, with the
        array's correction and slice by slice.
+   * - 29
+     - The bench photocurrent is noiseless in .noise, so the noise figure omits its shot
+       noise, yet the datasheet read as the pixel's noise at 1 nA.
+     - minor
+     - The Readout paragraph and noise row say so.
+     - Not covered.

@@ -1,4 +1,5 @@
-* Readout noise at 1 nA
+* Readout noise at 1 nA, without the photocurrent's own shot noise: the bench photodiode's
+* photocurrent (bphoto) is a behavioural source, which makes no noise in .noise
 .include $ROOT/tb/column_bench.sp
 .include $ROOT/tb/static_logic.sp
 

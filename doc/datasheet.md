@@ -85,7 +85,7 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 | logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.945 | 7.634 | 8.093 | <= 10 | % | extracted |
 | buffer output error 1 us after row select, worst of both step directions | settling | 0.169 | 0.194 | 0.203 | <= 1 | mV | extracted |
 | buffer loop phase margin into 1 pF | phase_margin | 77.2 | 84.72 | 91.02 | >= 55 | deg | extracted |
-| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth (an estimate for a clocked circuit) | noise | 141.5 | 147.2 | 154 | <= 500 | uV rms | extracted |
+| buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth, without the shot noise of the photocurrent itself (an estimate for a clocked circuit) | noise | 141.5 | 147.2 | 154 | <= 500 | uV rms | extracted |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted |
 | slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.1 | 58.67 | >= 40 | mV/decade | extracted |
 | change between the first and last eight strobes of a calibration point | calrow_settled | 0.003256 | 0.006101 | 0.01182 | <= 0.1 | mV | extracted |
@@ -195,8 +195,9 @@ same row held statically, both in a uniform scene and with rows alternating 100 
 The buffer is a two-stage Miller op-amp in unity gain with a phase margin of 77 to 91 degrees
 into 1 pF, on the drawn amplifier and column load. The readout noise at 1 nA and 70 C,
 estimated from `.noise` from 1 kHz to the buffer's bandwidth while the sample-and-hold tracks,
-is about 150 uV rms. ngspice has no periodic noise analysis, so the noise folded by the hold is
-not in that figure.
+is about 150 uV rms, without the shot noise of the photocurrent itself, which the bench
+photodiode does not carry. ngspice has no periodic noise analysis, so the noise folded by the
+hold is not in that figure either.
 
 ![Buffer loop gain and phase into 1 pF](loop.png)
 
@@ -646,7 +647,7 @@ Each figure is the worst of the four crossings.
 | phase_margin | >= 55 deg | 76.7 | ff_hot_low |
 | level_shift_delay | <= 20 ns | 1.53 | ss_bcs |
 | settling | <= 1 mV | 0.217 | ff_wcs |
-| noise, at the corner's temperature | <= 500 uV rms | 152 | ff_hot_low |
+| noise at 1 nA, at the corner's temperature, without the photocurrent's own shot noise | <= 500 uV rms | 152 | ff_hot_low |
 | calrow_strobes | = 32 | 32 | every crossing |
 | calrow_slope | >= 40 mV/decade | 46.1 | ss_bcs |
 | calrow_settled | <= 0.1 mV | 0.0118 | ff_wcs |
