@@ -70,7 +70,7 @@ the sequencer's RTL. The flow rows come from the sequencer placed and routed by 
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
 `signoff run signoff/mullion.toml` of the clean-clone CI run of revision 336ccef, which gave
 SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Its
-figures equal those of the run of 94174c6, and the clean-clone run of b01c475 repeated every one. Every row of the
+figures equal those of the run of 94174c6, and the clean-clone runs of b01c475 and 3bac72b repeated every one. Every row of the
 single column repeats the figure of the run of 1fa36b5, and the flow rows come from the
 sequencer built for four slices. Against the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
 switch joined the generator, and the nominal rows repeat within the solver's tolerance (see
@@ -394,12 +394,14 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision b01c475 on 8 cores with an empty HOME and nothing
-else running, with signoff on two jobs as in `make test`, took 3,353 s of wall time and 5,911 s
-of CPU (5,864 s user and 48 s system), inside the 6,000 s that the project keeps to under the
-7,200 s that CI checks, with 89 s to spare. The run of 336ccef, with the same benches, had taken
-3,227 s of wall time and 5,639 s of CPU (5,567 s user and 72 s system). Where that run's time
-went, read from each run's analysis times: `sweep` 2,313 s
+CI time: the clean-clone `.ci/run` of revision 3bac72b, with a copy of the shared folder and
+its lock beside the clone, on 8 cores with an empty HOME and nothing else running, with signoff
+on two jobs as in `make test`, took 2,952 s of wall time and 5,127 s of CPU (5,090 s user and
+36 s system), inside the 6,000 s that the project keeps to under the 7,200 s that CI checks. The
+same benches vary by about 15 % from run to run here: the clean-clone run of b01c475, an hour
+earlier, took 3,353 s of wall time and 5,911 s of CPU (5,864 s user and 48 s system), 89 s under
+6,000 s, and the run of 336ccef 3,227 s and 5,639 s (5,567 s user and 72 s system). Where the
+run of 336ccef's time went, read from each run's analysis times: `sweep` 2,313 s
 (36 runs), `calrow` 867 s (3), `xpass` 556 s (1), `xcal` 527 s (30), `column` 421 s, and the
 planted faults 295 s of wall time. `xpass` was priced at tt before it joined CI at 576 s, with
 the cuts in `doc/design_notes.md`. The run of 94174c6, with the same benches, took 6,245 s with

@@ -982,3 +982,8 @@ The first run was taken with other simulations on the machine, which raises ever
 time. The second failed the 7,200 s gate on its own, so the array's model left CI (see "The
 array model left CI"). The third, with the same benches as the first, met 6,000 s on a quiet
 machine.
+
+Two later clean-clone runs, with documents alone changed since 336ccef and the same benches,
+took 5,911 s (b01c475) and 5,127 s (3bac72b) of CPU on the quiet machine, an hour apart. The
+same work varies by about 15 % between runs here, so the room left under 6,000 s is set by the
+slowest run, 89 s, and not by the 361 s of the run of 336ccef.
