@@ -317,3 +317,9 @@ this project that covers it.
      - minor
      - The Readout paragraph and noise row say so.
      - Not covered.
+   * - 30
+     - Parts of the generator's nMOS gates lay 22.3 um from substrate ties (LU.b); the kit's
+       deck passes any shape partly near one.
+     - serious
+     - Tie strip between the 10:1 outputs; narrower 1 nA ring.
+     - ``make latchup``; ``tests/test_latchup.py``.

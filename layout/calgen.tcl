@@ -176,7 +176,7 @@ proc rail {key first last y_ring} {
 }
 
 # Draw the devices
-mirror a nmos 22.0 40 10 2 60.6 3.2 1.0
+mirror a nmos 22.0 40 10 2 60.6 3.2 1.0 6 2.0
 mirror b pmos 22.0 40 10 4 4.0 5.2 1.0 4 2.0
 mirror c nmos 74.5 28 7 4 4.0 5.2 57.6
 device calgen_c_top nmos 4 29.9 1 0 1 0 0
@@ -200,9 +200,15 @@ foreach kind {dummy diode diode diode diode diode out out diode diode diode diod
     }
     incr row
 }
+set ring_a [expr {[origin a 13] + 2.4}]
 rail a 0 13 58.5
 gate_bus a 1 12
-guard p 0.5 58.5 55.0 104.6
+guard p 0.5 58.5 55.0 $ring_a
+
+# Tie the substrate between the two outputs, since the middle of their 40 um gates is more than
+# 20 um from the ring (LU.b)
+set y [expr {([centre a 6] + [centre a 7]) / 2.0}]
+tap p 1.6 [expr {$y - 0.15}] 54.9 [expr {$y + 0.15}]
 name ma metal1 1.0 70.0 1.3 70.4
 foreach row {6 7} net {na1 na2} {
     set x [stripe a mid]
@@ -213,8 +219,9 @@ foreach row {6 7} net {na1 na2} {
 # Cascode gates on iref, which leaves at the top
 set iref_x [expr {[get a cascode] - 2.0}]
 for {set row 1} {$row <= 12} {incr row} {gate_via a $row $iref_x}
-rect metal2 [expr {$iref_x - 0.20}] [centre a 1] [expr {$iref_x + 0.20}] 116.0
-pin iref metal2 [expr {$iref_x - 0.20}] 115.5 [expr {$iref_x + 0.20}] 116.0
+set iref_top [expr {$ring_a + 11.4}]
+rect metal2 [expr {$iref_x - 0.20}] [centre a 1] [expr {$iref_x + 0.20}] $iref_top
+pin iref metal2 [expr {$iref_x - 0.20}] [expr {$iref_top - 0.5}] [expr {$iref_x + 0.20}] $iref_top
 
 # 100 nA pMOS turnaround, ABBA twice
 puts "calgen: pMOS turnaround"
@@ -287,7 +294,9 @@ stripe_via c 11 left
 rail c 0 11 0.8
 rail c 16 26 142.6
 gate_bus c 1 25
-guard p 57.0 0.8 98.0 142.6
+# The right side sits 0.36 um from the cascodes' drains, so the ties on both sides reach
+# every part of the 28 um gates between them (LU.b)
+guard p 57.0 0.8 96.8 142.6
 name mc metal1 57.6 30.0 57.9 30.4
 
 # Chain the stack from the rail up to the cascode unit
@@ -418,8 +427,8 @@ rect metal2 [expr {$hi_x - 0.20}] [expr {$y - 0.40}] [expr {$hi_x + 0.20}] $y
 pin xsel metal2 [expr {$hi_x - 0.20}] [expr {$y - 0.40}] [expr {$hi_x + 0.20}] $y
 
 # Replica pixel, drawn as the column's own load and calibration switch
-set y0 105.0
-rect metal1 0.5 104.6 44.3 $y0
+set y0 [expr {$ring_a + 0.4}]
+rect metal1 0.5 $ring_a 44.3 $y0
 rect metal1 0.5 $y0 44.3 [expr {$y0 + 0.8}]
 box values 1.6 [expr {$y0 + 0.15}] 43.5 [expr {$y0 + 0.4}]
 sg13g2::hvsubconn_draw
@@ -460,9 +469,9 @@ rect metal4 [expr {$xs + 3.85}] [expr {$y_high - 0.25}] [expr {$xs + 4.35}] [exp
 set x [stripe b left]
 rect metal2 [expr {$x - 0.20}] 0.0 [expr {$x + 0.20}] 0.6
 via via2 [expr {$x - 0.20}] 0.1 [expr {$x + 0.20}] 0.5
-rect metal3 1.4 0.0 2.2 103.9
-rect metal3 1.4 103.5 5.0 103.9
-rect metal3 3.5 103.5 5.0 [expr {$y0 + 5.0}]
+rect metal3 1.4 0.0 2.2 [expr {$ring_a - 0.7}]
+rect metal3 1.4 [expr {$ring_a - 1.1}] 5.0 [expr {$ring_a - 0.7}]
+rect metal3 3.5 [expr {$ring_a - 1.1}] 5.0 [expr {$y0 + 5.0}]
 via via2 3.6 [expr {$y0 + 3.0}] 4.9 [expr {$y0 + 4.5}]
 pin vdd metal2 [expr {$x - 0.20}] 0.0 [expr {$x + 0.20}] 0.4
 
