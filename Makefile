@@ -6,6 +6,10 @@ SIGNOFF ?= signoff
 # same sweep run at tt then took about 65 s of CPU at four jobs and 81 s at eight, against 47 s at two.
 SIGNOFF_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# NumPy's OpenBLAS starts a thread for every core and spins them: on eight cores the unit tests
+# took 264 s of CPU in 119 s of wall time, and 122 s in the same wall time on one thread. The
+# arrays here are small, and signoff runs the benches' own scripts on one thread already.
+export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all test pytest typical plots crossings array clean
 
@@ -20,8 +24,9 @@ include mk/flow.mk
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Build, test, then sign off every configuration
-test: rtl layout model pytest logic
+# Build, check the latch-up ties, test, then sign off every configuration; the logic bench runs
+# inside the sign-off
+test: rtl layout latchup model pytest
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \

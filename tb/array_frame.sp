@@ -7,6 +7,7 @@
 .include $ROOT/cells/slice.sp
 .include $ROOT/cells/array.sp
 .include $ROOT/tb/sequencer_array_cosim.sp
+.include $ROOT/tb/sense_clock.sp
 
 * build that calibrates row 0 alone, and row 0's light in every slice
 .param cal_rows = 1
@@ -18,12 +19,12 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 iref_a iref_a 0 1u
 ibias_a ibias_a 0 1u
 
-* clock, reset, read and cross request through a standard cell output resistance
+* clock (tb/sense_clock.sp), and reset, read and cross request through a standard cell output
+* resistance
 * Row 0 calibrates from 100 us and cal_done rises near 311 us. The request comes at 312 us, the
 * pass ends near 776.5 us, and read, high since 400 us, then starts one frame.
-vclk_start clk_start clk_run pulse(0 {vddd} 0.125u 2n 2n 123n 250n 8)
-vclk clk_run 0 pulse(0 {vddd} 98.125u 2n 2n 123n 250n 2792)
-rclk clk_start clk 2k
+vclock_run clock_run 0 pwl(0 0 60n 0 60.2n 1 2060n 1 2060.2n 0 98060n 0 98060.2n 1 796060n 1 796060.2n 0)
+xclock clock_run clk sense_clock
 vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
 rrst rst_drive rst_n 2k
 vread read_drive 0 pwl(0 0 400u 0 400.0002u {vddd})

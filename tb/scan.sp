@@ -35,9 +35,11 @@ else
 end
 
 * Hold once at 750 ns, the select-to-hold time of the scan, with the row selected from the
-* operating point.
-alter @vsh[pwl] = [ 0 $high 750n $high 750.15n 0 1000n 0 1000.15n $high ]
-alter @vshb[pwl] = [ 0 0 750n 0 750.15n $high 1000n $high 1000.15n 0 ]
+* operating point. The held sample is read as the strobe marker falls at 1000 ns, and the run
+* ends 1 ns later with sh still holding: tracking again after the read cost a sixth of a hold's
+* Newton iterations and moved no read.
+alter @vsh[pwl] = [ 0 $high 750n $high 750.15n 0 ]
+alter @vshb[pwl] = [ 0 0 750n 0 750.15n $high ]
 alter @vstrobe[pwl] = [ 0 0 750n 0 750.15n $high 1000n $high 1000.15n 0 ]
 
 * the scene's photocurrents
@@ -59,7 +61,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1005n 0 25n
+  tran 2n 1001n 0 25n
   wrdata reference_{$name}_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
@@ -83,7 +85,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1005n 0 25n
+  tran 2n 1001n 0 25n
   wrdata slope_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]

@@ -12,16 +12,16 @@
 + xsel_inb0 xsel_inb1 xsel_inb2 xsel_inb3 xref_sel_in xref_sel_inb cross_done column0 column1
 + column2 column3
 
-* Sense clock, reset, read and the cross request
+* Reset, read and the cross request; clk is the sense clock's logic node (tb/sense_clock.sp)
 * One threshold at half the supply, as in the one-column wrapper
-ainputs [%vd(clk vss) %vd(rst_n vss) %vd(read vss) %vd(cross vss)] [d_clk d_rst_n d_read d_cross]
+ainputs [%vd(rst_n vss) %vd(read vss) %vd(cross vss)] [d_rst_n d_read d_cross]
 + sequencer_inputs
 .model sequencer_inputs adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=100p fall_delay=100p
 
 * Run the compiled four-column RTL in Icarus
 * Outputs follow the module's port order, each vector most significant bit first.
-asequencer [d_clk d_rst_n d_read d_cross]
+asequencer [clk d_rst_n d_read d_cross]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10
 +  d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_selb15 d_selb14
 +  d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8 d_selb7 d_selb6 d_selb5 d_selb4 d_selb3

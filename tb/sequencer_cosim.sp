@@ -12,10 +12,9 @@
 + hi_in hi_inb sh_in sh_inb park_in park_inb ref_sel_in0 ref_sel_in1 ref_sel_inb0 ref_sel_inb1
 + strobe cal_done row0 row1 row2 row3 row4
 
-* Sense clock, reset and read
-* One threshold at half the supply: a band in between would pass X to the logic,
-* and a 0-X-1 clock counts as two rising edges in Verilog.
-ainputs [%vd(clk vss) %vd(rst_n vss) %vd(read vss)] [d_clk d_rst_n d_read] sequencer_inputs
+* Reset and read; clk is the sense clock's logic node (tb/sense_clock.sp)
+* One threshold at half the supply: a band in between would pass X to the logic.
+ainputs [%vd(rst_n vss) %vd(read vss)] [d_rst_n d_read] sequencer_inputs
 .model sequencer_inputs adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=100p fall_delay=100p
 
@@ -26,7 +25,7 @@ across d_cross sequencer_low
 * Run the compiled RTL in Icarus
 * Outputs follow the module's port order, each vector most significant bit first. The cross
 * pass's outputs of the one-column build stay at their reset levels and drive nothing.
-asequencer [d_clk d_rst_n d_read d_cross]
+asequencer [clk d_rst_n d_read d_cross]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +  d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 +  d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8

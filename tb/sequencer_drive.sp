@@ -10,18 +10,21 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
-* clock, reset and read through a standard cell output resistance
+* clock
 * The clock runs for eight periods, which clear the flops under reset, and pauses until eight
-* periods before reset release. The pause skips about 380 idle periods, whose edges reach no
-* analog node but cost a third of the transient's time points. Every edge from 98 us on falls
-* where an unbroken clock puts it.
-* Its 2 ns edges are a clock buffer's. Each edge corner is a breakpoint, after which the step
-* starts at a tenth of the edge; 0.2 ns edges cost about 17 time points a period where no
-* output moved, and 2 ns edges took 9 % fewer points over the first row's calibration.
-vclk_start clk_start clk_resume pulse(0 {vddd} 0.125u 2n 2n 123n 250n 8)
-vclk_resume clk_resume 0 pulse(0 {vddd} {resume_at} 2n 2n 123n 250n {resume_cycles})
-vclk clk_drive clk_start pulse(0 {vddd} 98.125u 2n 2n 123n 250n {clock_cycles - 392})
-rclk clk_drive clk 2k
+* periods before reset release. Every edge falls on the clock's 250 ns grid, so resume_at is the
+* start of a period on it (125 ns + k * 250 ns). The clock is logic that only the sequencer sees:
+* as a 2 ns pulse into an A/D bridge it cost about 20 time points a period where no output moved,
+* and the bridge, which sees the threshold only at the solver's time points, moved some edges by up
+* to 7 ns.
+.include $ROOT/tb/sense_clock.sp
+vclock_run clock_run 0 pwl(0 0 60n 0 60.2n 1 2060n 1 2060.2n 0 98060n 0 98060.2n 1
++ {98060e-9 + (clock_cycles - 392) * 250e-9} 1 {98060.2e-9 + (clock_cycles - 392) * 250e-9} 0
++ {resume_at - 65e-9} 0 {resume_at - 64.8e-9} 1
++ {resume_at - 65e-9 + resume_cycles * 250e-9} 1 {resume_at - 64.8e-9 + resume_cycles * 250e-9} 0)
+xclock clock_run clk sense_clock
+
+* reset and read through a standard cell output resistance
 vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
 rrst rst_drive rst_n 2k
 vread read_drive 0 dc 0 pwl(0 0)

@@ -29,23 +29,36 @@ vpoint point 0 dc 0 ac 1
 * almost no current. Both rows then go dark through 10 uA. The steps above 1 nA are half decades,
 * because decade steps of the row on calline fell back in the 1 nA block of an ss_cold mismatch
 * sample.
-.func handover(x, start) {1e-13 * inside(x, start + 1, start + 1)
-+ + 1e-12 * inside(x, start + 2, start + 2)
-+ + 1e-11 * inside(x, start + 3, start + 3)
-+ + 1e-10 * inside(x, start + 4, start + 4)
-+ + 1e-9 * inside(x, start + 5, start + 5)
-+ + 3.16227766e-9 * inside(x, start + 6, start + 6)
-+ + 1e-8 * inside(x, start + 7, start + 7)
-+ + 3.16227766e-8 * inside(x, start + 8, start + 8)
-+ + 1e-7 * inside(x, start + 9, start + 9)
-+ + 3.16227766e-7 * inside(x, start + 10, start + 10)
-+ + 1e-6 * inside(x, start + 11, start + 11)
-+ + 3.16227766e-6 * inside(x, start + 12, start + 12)
-+ + 1e-5 * (inside(x, start + 13, start + 13) + inside(x, start + 20, start + 20))
-+ + 3.16227766e-5 * inside(x, start + 14, start + 14)
-+ + 1e-4 * inside(x, start + 15, start + 15)
-+ + 3.16227766e-4 * inside(x, start + 16, start + 16)
-+ + 1e-3 * inside(x, start + 17, start + 19)}
+* Every photocurrent is a table of the point: pwl() finds a point's level in a few comparisons.
+* The same walk written as a sum of comparisons, one for each level, spent about 45 % of a run's
+* CPU in the expressions. Each level holds flat from a quarter point before its point to a
+* quarter point after it, so that the drive is constant around every point, and both ends of a
+* table are flat at zero, since pwl() extends its end segments. A factor goes after the table:
+* this ngspice refuses the table's points as not literal when a factor comes before pwl().
+* A handover that a row does not take has on = 0.
+.subckt handover point pd start=0 on=1
+bhandover pd 0 i = pwl(v(point),
++ {start - 0.25}, 0, {start + 0.25}, 0,
++ {start + 0.75}, 1e-13, {start + 1.25}, 1e-13,
++ {start + 1.75}, 1e-12, {start + 2.25}, 1e-12,
++ {start + 2.75}, 1e-11, {start + 3.25}, 1e-11,
++ {start + 3.75}, 1e-10, {start + 4.25}, 1e-10,
++ {start + 4.75}, 1e-9, {start + 5.25}, 1e-9,
++ {start + 5.75}, 3.16227766e-9, {start + 6.25}, 3.16227766e-9,
++ {start + 6.75}, 1e-8, {start + 7.25}, 1e-8,
++ {start + 7.75}, 3.16227766e-8, {start + 8.25}, 3.16227766e-8,
++ {start + 8.75}, 1e-7, {start + 9.25}, 1e-7,
++ {start + 9.75}, 3.16227766e-7, {start + 10.25}, 3.16227766e-7,
++ {start + 10.75}, 1e-6, {start + 11.25}, 1e-6,
++ {start + 11.75}, 3.16227766e-6, {start + 12.25}, 3.16227766e-6,
++ {start + 12.75}, 1e-5, {start + 13.25}, 1e-5,
++ {start + 13.75}, 3.16227766e-5, {start + 14.25}, 3.16227766e-5,
++ {start + 14.75}, 1e-4, {start + 15.25}, 1e-4,
++ {start + 15.75}, 3.16227766e-4, {start + 16.25}, 3.16227766e-4,
++ {start + 16.75}, 1e-3, {start + 19.25}, 1e-3,
++ {start + 19.75}, 1e-5, {start + 20.25}, 1e-5,
++ {start + 20.75}, 0, {start + 21.25}, 0) * {on}
+.ends handover
 
 * handover from the reference rows
 * The reference rows are read first, from the walk's own operating point, because park and hi
@@ -53,11 +66,16 @@ vpoint point 0 dc 0 ac 1
 * from the 1 nA reference row at 1 nA, and both reference rows are selected together for one
 * point, so that col never floats. Handing over at 10 pA instead fell back in some mismatch
 * samples.
-.func from_references(x) {1e-13 * inside(x, -9, -9)
-+ + 1e-12 * inside(x, -8, -8)
-+ + 1e-11 * (inside(x, -7, -7) + inside(x, -1, -1))
-+ + 1e-10 * (inside(x, -6, -6) + inside(x, -2, -2))
-+ + 1e-9 * inside(x, -5, -3)}
+bfrom_references pd0 0 i = pwl(v(point),
++ -10.25, 0, -9.75, 0,
++ -9.25, 1e-13, -8.75, 1e-13,
++ -8.25, 1e-12, -7.75, 1e-12,
++ -7.25, 1e-11, -6.75, 1e-11,
++ -6.25, 1e-10, -5.75, 1e-10,
++ -5.25, 1e-9, -2.75, 1e-9,
++ -2.25, 1e-10, -1.75, 1e-10,
++ -1.25, 1e-11, -0.75, 1e-11,
++ -0.25, 0, 0.25, 0)
 
 * convergence
 * The first calibration point and the change of hi still fall back to gmin stepping, because the
@@ -86,8 +104,6 @@ vpoint point 0 dc 0 ac 1
 * handovers with the previous and the next row
 .param with_previous = {index > 0}
 .param with_next = {index < 15}
-* row 0 after the reference rows
-.param first_row = {index < 1}
 .param select_from = {index > 0 ? first - 2 : -4}
 bsel sel_drive 0 v = {vddd} * (inside(v(point), {select_from}, {min(first + 18, 309)})
 + || inside(v(point), {max(high - 3, 310)}, {high + 18})
@@ -100,21 +116,32 @@ bcal cal_drive 0 v = {vddd} * (inside(v(point), {max(high - 3, 310)}, {high + 18
 rcal cal_drive cal_in 2k
 bcalb calb_drive 0 v = {vddd} - v(cal_drive)
 rcalb calb_drive cal_inb 2k
-bphoto pd 0 i = (v(point) > -0.5 && v(point) < 309.5) * (1e-13 * inside(v(point), {first - 5}, {first - 5})
-+ + 1e-12 * inside(v(point), {first - 4}, {first - 4})
-+ + 1e-11 * (inside(v(point), {first - 3}, {first}) + inside(v(point), {first + 14}, {first + 19}))
-+ + 1e-10 * (inside(v(point), {first + 1}, {first + 1}) + inside(v(point), {first + 13}, {first + 13}))
-+ + 3.16227766e-10 * inside(v(point), {first + 2}, {first + 2})
-+ + 1e-9 * (inside(v(point), {first + 3}, {first + 3}) + inside(v(point), {first + 12}, {first + 12}))
-+ + 3.16227766e-9 * inside(v(point), {first + 4}, {first + 4})
-+ + 1e-8 * (inside(v(point), {first + 5}, {first + 5}) + inside(v(point), {first + 11}, {first + 11}))
-+ + 3.16227766e-8 * inside(v(point), {first + 6}, {first + 6})
-+ + 1e-7 * (inside(v(point), {first + 7}, {first + 7}) + inside(v(point), {first + 10}, {first + 10}))
-+ + 3.16227766e-7 * inside(v(point), {first + 8}, {first + 8})
-+ + 1e-6 * inside(v(point), {first + 9}, {first + 9}))
-+ + {first_row} * from_references(v(point))
-+ + {with_previous} * (handover(v(point), {high - 21}) + handover(v(point), {low}))
-+ + {with_next} * (handover(v(point), {high}) + handover(v(point), {low - 21}))
+* the row's own walk, up to the first calibration point
+bphoto pd 0 i = pwl(v(point),
++ {first - 6.25}, 0, {first - 5.75}, 0,
++ {first - 5.25}, 1e-13, {first - 4.75}, 1e-13,
++ {first - 4.25}, 1e-12, {first - 3.75}, 1e-12,
++ {first - 3.25}, 1e-11, {first + 0.25}, 1e-11,
++ {first + 0.75}, 1e-10, {first + 1.25}, 1e-10,
++ {first + 1.75}, 3.16227766e-10, {first + 2.25}, 3.16227766e-10,
++ {first + 2.75}, 1e-9, {first + 3.25}, 1e-9,
++ {first + 3.75}, 3.16227766e-9, {first + 4.25}, 3.16227766e-9,
++ {first + 4.75}, 1e-8, {first + 5.25}, 1e-8,
++ {first + 5.75}, 3.16227766e-8, {first + 6.25}, 3.16227766e-8,
++ {first + 6.75}, 1e-7, {first + 7.25}, 1e-7,
++ {first + 7.75}, 3.16227766e-7, {first + 8.25}, 3.16227766e-7,
++ {first + 8.75}, 1e-6, {first + 9.25}, 1e-6,
++ {first + 9.75}, 1e-7, {first + 10.25}, 1e-7,
++ {first + 10.75}, 1e-8, {first + 11.25}, 1e-8,
++ {first + 11.75}, 1e-9, {first + 12.25}, 1e-9,
++ {first + 12.75}, 1e-10, {first + 13.25}, 1e-10,
++ {first + 13.75}, 1e-11, {first + 19.25}, 1e-11,
++ {first + 19.75}, 0, {first + 20.25}, 0) * (v(point) > -0.5 && v(point) < 309.5)
+* the handovers with the previous and the next row, in the 100 nA and the 1 nA block
+xprevious_high point pd handover start={high - 21} on={with_previous}
+xnext_high point pd handover start={high} on={with_next}
+xnext_low point pd handover start={low - 21} on={with_next}
+xprevious_low point pd handover start={low} on={with_previous}
 .ends sweep_row
 
 xrow0 point pd0 sel_in0 sel_inb0 cal_in0 cal_inb0 sweep_row index=0

@@ -98,6 +98,11 @@ btemperature temperature 0 v = temper
 * A turn moves the park row, the reference pixel and calline between no current and the full
 * current, which no plain Newton step follows, so those points start gmin stepping at once.
 .option noopiter gminfactor=1e5
+* Row 0's pd at dark carries only femtoamperes, and with some mismatch draws no stepping found it
+* from the default start. Each operating point starts it half a volt under vdd, where the pixel's
+* load holds it at dark.
+.nodeset v(xslice0.pd0)={vdd - 0.5} v(xslice1.pd0)={vdd - 0.5} v(xslice2.pd0)={vdd - 0.5}
++ v(xslice3.pd0)={vdd - 0.5}
 
 * KLU, as in the sweep, because Sparse's pivoting fills the matrix in at ss_cold.
 .option klu

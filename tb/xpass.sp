@@ -5,6 +5,7 @@
 .include $ROOT/cells/drivers.sp
 .include $ROOT/cells/buffer.sp
 .include $ROOT/tb/sequencer_array_cosim.sp
+.include $ROOT/tb/sense_clock.sp
 
 * build without pixel rows
 .param cal_rows = 0
@@ -15,13 +16,13 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 iref_a iref_a 0 1u
 ibias_a ibias_a 0 1u
 
-* clock, reset, read and cross request through a standard cell output resistance
+* clock (tb/sense_clock.sp), and reset, read and cross request through a standard cell output
+* resistance
 * The clock pauses from 2 us to 98 us as in the column benches, and reset is released at 100 us,
 * once every generator's 1 nA mirror has started. cal_done rises near 205 us. The request comes
 * at 207 us, the pass ends near 671.5 us, and read, high since 300 us, then starts one frame.
-vclk_start clk_start clk_run pulse(0 {vddd} 0.125u 2n 2n 123n 250n 8)
-vclk clk_run 0 pulse(0 {vddd} 98.125u 2n 2n 123n 250n 2376)
-rclk clk_start clk 2k
+vclock_run clock_run 0 pwl(0 0 60n 0 60.2n 1 2060n 1 2060.2n 0 98060n 0 98060.2n 1 692060n 1 692060.2n 0)
+xclock clock_run clk sense_clock
 vrst rst_drive 0 pwl(0 0 100u 0 100.0002u {vddd})
 rrst rst_drive rst_n 2k
 vread read_drive 0 pwl(0 0 300u 0 300.0002u {vddd})
