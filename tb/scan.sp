@@ -34,13 +34,14 @@ else
   set name = alternating
 end
 
-* Hold once at 750 ns, the select-to-hold time of the scan, with the row selected from the
-* operating point. The held sample is read as the strobe marker falls at 1000 ns, and the run
-* ends 1 ns later with sh still holding: tracking again after the read cost a sixth of a hold's
-* Newton iterations and moved no read.
-alter @vsh[pwl] = [ 0 $high 750n $high 750.15n 0 ]
-alter @vshb[pwl] = [ 0 0 750n 0 750.15n $high ]
-alter @vstrobe[pwl] = [ 0 0 750n 0 750.15n $high 1000n $high 1000.15n 0 ]
+* Hold once at 50 ns, with the row selected from the operating point, so that nothing moves before
+* the hold. The held sample is read as the strobe marker falls 250 ns later, as in the scan, and
+* the run ends 1 ns after that with sh still holding: tracking again after the read cost a sixth
+* of a hold's Newton iterations and moved no read. Holding at 750 ns, the scan's select-to-hold
+* time, read the same to 0.003 uV with 5 % more Newton iterations.
+alter @vsh[pwl] = [ 0 $high 50n $high 50.15n 0 ]
+alter @vshb[pwl] = [ 0 0 50n 0 50.15n $high ]
+alter @vstrobe[pwl] = [ 0 0 50n 0 50.15n $high 300n $high 300.15n 0 ]
 
 * the scene's photocurrents
 let row = 0
@@ -61,7 +62,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1001n 0 25n
+  tran 2n 301n 0 25n
   wrdata reference_{$name}_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
@@ -85,7 +86,7 @@ while row < 16
   alter @vsel{$index}[pwl] = [ 0 $high ]
   alter vselb{$index} dc = 0
   alter @vselb{$index}[pwl] = [ 0 0 ]
-  tran 2n 1001n 0 25n
+  tran 2n 301n 0 25n
   wrdata slope_{$index}_wave.txt v(strobe) v(out) v(vddd)
   alter vsel{$index} dc = 0
   alter @vsel{$index}[pwl] = [ 0 0 ]
