@@ -46,7 +46,8 @@ put all slices on one scale (see Array below).
 
 Five blocks are drawn in Magic and each signs off on its own configuration, with zero DRC
 errors in the kit's KLayout deck, an LVS match and one row on the block alone, simulated on its
-extraction:
+extraction. Every part of their N+Activ in the p-well lies within the 20 um of LU.b from a
+substrate tie, measured point by point by `make latchup` (farthest: calgen 19.68 um):
 
 | Block | Configuration | Row on the block | Figure, worst corner | Area |
 |---|---|---|---|---|
@@ -68,12 +69,15 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 336ccef, which gave
-SIGNOFF PASS on every configuration within CI's CPU budget (see the end of this page). Its
-figures equal those of the run of 94174c6, and the clean-clone runs of b01c475 and 3bac72b repeated every one. Every row of the
-single column repeats the figure of the run of 1fa36b5, and the flow rows come from the
-sequencer built for four slices. Against the run of 5634d37, the rows that carry the generator's mismatch were redrawn when the cross
-switch joined the generator, and the nominal rows repeat within the solver's tolerance (see
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 3a19950, which gave
+SIGNOFF PASS on every configuration within CI's CPU gate; the runs of 3d86cab and d2710eb gave
+the same figures, the last of them past the gate (see the end of this page). The flow
+rows come from the sequencer built for four slices. The generator's layout has the substrate
+ties of LU.b, whose new device order (ca0c3fd) drew every mismatch sample that reaches the
+extracted generator anew. The sweep's photocurrents as `pwl()` tables (68ad8dd) moved
+`model_reproduces_sweep` from 5.648e-06 to 5.852e-06 points of % and no other figure of this
+table. The sense clock as logic (3a19950) moved only the rows of the co-simulated benches
+(`calrow`, `column`, `xpass`), each by less than 7 uV, 0.002 mV/decade or 0.003 points of % (see
 `doc/design_notes.md`). The corners
 are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
@@ -82,8 +86,8 @@ the worst of their fixed-seed samples.
 
 | Row | Limit | Worst figure | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| fpn | <= 1.5 | 0.0101 | % | ss_cold sample 6 | extracted | pass |
-| fpn_uncalibrated | printed only | 13.32 | % |  | extracted | stretch |
+| fpn | <= 1.5 | 0.01014 | % | ss_cold sample 6 | extracted | pass |
+| fpn_uncalibrated | printed only | 13.33 | % |  | extracted | stretch |
 | slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted | pass |
 | accuracy | <= 10 | 0.8502 | % | ff_hot | extracted | pass |
 | law_10pA | <= 10 | 8.093 | % |  | extracted | stretch |
@@ -91,12 +95,12 @@ the worst of their fixed-seed samples.
 | phase_margin | >= 55 | 77.2 | deg | ff_hot | extracted | pass |
 | noise | <= 500 | 154 | uV rms | ff_hot temp=70 | extracted | pass |
 | calrow_strobes | = 32 | 32 |  | tt | extracted | pass |
-| calrow_slope | >= 40 | 46.12 | mV/decade | ss_cold | extracted | pass |
-| calrow_settled | <= 0.1 | 0.01182 | mV | ff_hot | extracted | pass |
+| calrow_slope | >= 40 | 46.11 | mV/decade | ss_cold | extracted | pass |
+| calrow_settled | <= 0.1 | 0.01173 | mV | ff_hot | extracted | pass |
 | calrow_time | <= 125 | 106.6 | us | tt | extracted | pass |
 | power | <= 0.7 | 0.3813 | mW | tt | extracted | pass |
-| column_function | <= 10 | 0.5382 | % | tt | extracted | pass |
-| fpn_model | <= 2 | 0.7783 | % | ss_cold sample 1 | model | pass |
+| column_function | <= 10 | 0.5357 | % | tt | extracted | pass |
+| fpn_model | <= 2 | 0.7763 | % | ss_cold sample 3 | model | pass |
 | calibration_time | <= 2 | 1.801 | ms | tt sample 1 | model | pass |
 | model_agreement | <= 2 | 0.05431 | mV | ff_hot sample 2 | model | pass |
 | logic_bench | <= 0 | 0 |  | tt | RTL | pass |
@@ -106,28 +110,28 @@ the worst of their fixed-seed samples.
 | flow_hold | >= 0 | 0.1107 | ns | tt | routed sequencer | pass |
 | generator_100n | >= -1 and <= 1 | 0.004633 | % | ff_hot | extracted | pass |
 | generator_1n | >= -1 and <= 1 | 0.2385 | % | ff_hot | extracted | pass |
-| generator_mismatch | >= -5 and <= 5 | -2.787 | % | ss_cold sample 10 | extracted | pass |
-| accuracy_mismatch | <= 10 | 4.396 | % | ff_hot sample 9 | extracted | pass |
-| drift_accuracy | <= 10 | 4.506 | % | ss_cold sample 9 | extracted | pass |
-| drift_uncorrected | printed only | 99.17 | % |  | extracted | stretch |
-| drift_spread | printed only | 0.1096 | % |  | extracted | stretch |
-| reference_settled | <= 0.1 | 0.02309 | mV | ff_hot | extracted | pass |
+| generator_mismatch | >= -5 and <= 5 | -2.595 | % | ss_cold sample 4 | extracted | pass |
+| accuracy_mismatch | <= 10 | 3.768 | % | ff_hot sample 3 | extracted | pass |
+| drift_accuracy | <= 10 | 3.757 | % | ss_cold sample 3 | extracted | pass |
+| drift_uncorrected | printed only | 99.18 | % |  | extracted | stretch |
+| drift_spread | printed only | 0.1097 | % |  | extracted | stretch |
+| reference_settled | <= 0.1 | 0.02975 | mV | ff_hot | extracted | pass |
 | reference_strobes | = 32 | 32 |  | tt | extracted | pass |
-| reference_scatter | printed only | 0.002335 | mV |  | extracted | stretch |
-| supply_step | printed only | 7.318 | % |  | extracted | stretch |
+| reference_scatter | printed only | 0.001941 | mV |  | extracted | stretch |
+| supply_step | printed only | 7.319 | % |  | extracted | stretch |
 | scan_coupling | <= 1 | 0.2861 | % | ff_hot scene=1 | extracted | pass |
 | level_shift_delay | <= 20 | 1.532 | ns | ss_cold | schematic | pass |
-| model_noise | >= -10 and <= 10 | 3.775 | % | ss_cold sample 1 | model | pass |
-| model_reproduces_sweep | <= 0.01 | 4.913e-06 | % | tt sample 3 | model | pass |
-| fpn_model_tt | <= 2 | 0.7706 | % | tt sample 2 | model | pass |
-| cross_error | <= 0.3 | 0.006402 | % | ff_hot sample 6 | extracted | pass |
-| cross_spread | printed only | 1.725 | % |  | extracted | stretch |
-| cross_drift | printed only | 0.08473 | % |  | extracted | stretch |
+| model_noise | >= -10 and <= 10 | 3.776 | % | ss_cold sample 1 | model | pass |
+| model_reproduces_sweep | <= 0.01 | 5.852e-06 | % | tt sample 3 | model | pass |
+| fpn_model_tt | <= 2 | 0.7704 | % | tt sample 1 | model | pass |
+| cross_error | <= 0.3 | 0.006585 | % | ss_cold sample 9 | extracted | pass |
+| cross_spread | printed only | 2.098 | % |  | extracted | stretch |
+| cross_drift | printed only | 0.1036 | % |  | extracted | stretch |
 | cross_strobes | = 32 | 32 |  | ff_hot | extracted | pass |
-| cross_settled | <= 0.02 | 0.0007325 | mV | ff_hot | extracted | pass |
-| cross_return | <= 0.1 | 0.05637 | mV | ff_hot | extracted | pass |
-| cross_return_ref100 | printed only | 0.0001869 | mV |  | extracted | stretch |
-| pass_spread | printed only | 0.00111 | % |  | extracted | stretch |
+| cross_settled | <= 0.02 | 0.0007219 | mV | ff_hot | extracted | pass |
+| cross_return | <= 0.1 | 0.05562 | mV | ff_hot | extracted | pass |
+| cross_return_ref100 | printed only | 0.00105 | mV |  | extracted | stretch |
+| pass_spread | printed only | 0.002271 | % |  | extracted | stretch |
 
 Verdict of that run: PASS.
 
@@ -177,9 +181,11 @@ To build everything from source and run every test and sign-off check, as CI doe
 
     make test
 
-`make test` builds the sequencer for co-simulation, the model and the drawn blocks' GDS and extractions, runs the unit
-tests of the correction code and the benches' scripts (pytest), runs the sequencer's self-checking bench and reset test in Icarus, and then runs
-`signoff run` whole on every configuration in `signoff/`, two runs at a time as on the two cores
+`make test` builds the sequencer for co-simulation, the model and the drawn blocks' GDS and extractions, measures
+each block's farthest N+Activ from a substrate tie against LU.b (`make latchup`), runs the unit
+tests of the correction code and the benches' scripts (pytest), and then runs `signoff run` whole on every
+configuration in `signoff/`, whose `logic` bench runs the sequencer's self-checking bench and reset test in
+Icarus, two runs at a time as on the two cores
 that CI gets (`make test SIGNOFF_JOBS=8` runs more at once). The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it
@@ -277,8 +283,8 @@ The array's pins, the request's cases, the pass and its figures are in the datas
 
 From the CI run named at the end of this page, worst of ten mismatch samples at each corner:
 after the cross correction each slice's generator agrees with its own pixel's current within
-0.0064 % (`cross_error`, limit 0.3 %), against a spread of up to 3.2 % without it, and one
-pass stays good to 0.14 % after the die has moved 20 K and 100 mV.
+0.0066 % (`cross_error`, limit 0.3 %), against a spread of up to 2.5 % without it, and one
+pass stays good to 0.13 % after the die has moved 20 K and 100 mV.
 
 On the array's real-number model (`model/array_model_tb.sv`, run by `make array` outside CI),
 with the sequencer at `COLUMNS = 4` and generators drawn from the `xcal` deck at the same
@@ -352,7 +358,11 @@ unit on one shared diffusion, sources on the left, in arrays with a dummy row at
 10:1 mirror has its two output units in the middle of the ten diode units, the pMOS turnaround
 is ABBA, and the 1 nA stack of five sits in the middle of the twenty parallel diode units, so
 each group shares one centroid. The 1 nA output's node runs about 3.5 um in Metal2 between
-grounded Metal2 and over grounded Metal1 (1.93 fF in all, 0.14 fF of it to hi and hi_b).
+grounded Metal2 and over grounded Metal1 (2.03 fF in all, 0.14 fF of it to hi and hi_b). Each
+part of every unit lies within 20 um of a tie: a substrate tie strip runs between the 10:1
+mirror's two output units and a well tie strip across the middle of the turnaround, and the
+sides of the 1 nA array's ring are 39.4 um apart, so no part of the 28 um gates between them is
+more than 19.7 um from one side.
 
 ![Layout of the calibration current generator](doc/calgen.png)
 
@@ -388,28 +398,28 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and script |
 | `tb/` | ngspice benches, the photodiode model, the co-simulation wrapper and the logic bench |
 | `mullion/` | the correction code that you run on the strobes: calibration, strobes, drift and the cross correction |
-| `mullion_bench/` | the benches' measurement code, the model's parameters and bench, the flow's reports and the extraction's merge |
+| `mullion_bench/` | the benches' measurement code, the model's parameters and bench, the flow's reports, the extraction's merge and the latch-up tie check |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the clean-clone `.ci/run` of revision 3bac72b, with a copy of the shared folder and
-its lock beside the clone, on 8 cores with an empty HOME and nothing else running, with signoff
-on two jobs as in `make test`, took 2,952 s of wall time and 5,127 s of CPU (5,090 s user and
-36 s system), inside the 6,000 s that the project keeps to under the 7,200 s that CI checks. The
-same benches vary by about 15 % from run to run here: the clean-clone run of b01c475, an hour
-earlier, took 3,353 s of wall time and 5,911 s of CPU (5,864 s user and 48 s system), 89 s under
-6,000 s, and the run of 336ccef 3,227 s and 5,639 s (5,567 s user and 72 s system). Where the
-run of 336ccef's time went, read from each run's analysis times: `sweep` 2,313 s
-(36 runs), `calrow` 867 s (3), `xpass` 556 s (1), `xcal` 527 s (30), `column` 421 s, and the
-planted faults 295 s of wall time. `xpass` was priced at tt before it joined CI at 576 s, with
-the cuts in `doc/design_notes.md`. The run of 94174c6, with the same benches, took 6,245 s with
-other simulations on the machine, and the run of af5c42a, with the array's model inside the
-`model` bench, 7,854 s, which is why that model now runs with `make array` (see
-`signoff/pending`). The run of 5634d37 had taken 6,644 s of CPU; the sweep now
-reads the reference rows inside its walks, and the sweep and `xcal` use the KLU solver. Drift
-tracking had taken the run to 8,607 s (revision 8e4df60) before the co-simulated benches ran at
-ngspice's own truncation tolerance with 2 ns clock edges and the column's transients took KLU.
-Each cut, with what it moved and what was tried and not kept, is
-in `doc/design_notes.md`.
+CI time: the last clean-clone `.ci/run`, of revision d2710eb, with a copy of the shared folder
+and its lock beside the clone, on 8 cores with an empty HOME and nothing else running, with
+signoff on two jobs as in `make test`, took 4,593 s of wall time and 8,090 s of CPU (7,982 s
+user and 108 s system). Every configuration gave SIGNOFF PASS with the same figures as before,
+but the run failed CI's CPU gate of 7,200 s. d2710eb changes only documents after 3a19950, and
+the same benches' clean-clone runs took 6,862 s of CPU (3a19950, 3,949 s of wall time) and
+5,964 s (3d86cab, 3,544 s of wall time) earlier the same evening: the unchanged sweep's 36 runs
+took 1,510 s, 1,060 s and 1,928 s in the three runs. CI's own run of 5060b45 had taken 7,775 s.
+3a19950 makes the sequencer's clock in the co-simulated benches event-driven logic with one
+breakpoint an edge (`tb/sense_clock.sp`), which took the Newton iterations of `calrow` from
+163,152 to 126,536 at tt, of `column` from 251,084 to 203,593 and of `xpass` from 347,769 to
+253,036, and ends the scan's static holds after their read. Summed from each run's log files,
+the run of d2710eb spent 1,928 s in `sweep` (36 runs), 1,284 s in `calrow` (3), 1,135 s in `scan`
+(6), 779 s in `xpass` (1), 681 s in `column` (1), 532 s in `model` (9), 489 s in `xcal` (30)
+and 324 s in the flow. The CI time stays on `signoff/pending` (`ci_time`): the same sources take
+between 5,964 s and 8,090 s on this machine. `xpass` was priced at tt before it joined CI at
+576 s. The run of af5c42a, with the array's model inside the `model` bench, took 7,854 s, which
+is why that model runs with `make array` (see `signoff/pending`). Each cut, with what it moved
+and what was tried and not kept, is in `doc/design_notes.md`.

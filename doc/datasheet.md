@@ -14,7 +14,7 @@ supply after calibration.
 - Two-point electronic calibration at 100 nA and 1 nA, 32 held samples at each, all sixteen rows
   and the reference baseline in 1.80 ms
 - Drift tracking: two reference rows in every 18-slot frame hold the calibrated current within
-  4.5 % after 20 K and 100 mV of drift, with mismatch
+  3.8 % after 20 K and 100 mV of drift, with mismatch
 - Sample-and-hold on a 1 pF MIM capacitor and a unity-gain Miller buffer into 1 pF
 - One 3.3 V analog supply, sg13_hv devices throughout, level shifters from the 1.2 V logic
 - SystemVerilog sequencer, placed and routed through the PDK's stock OpenROAD flow
@@ -78,8 +78,8 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 
 | Parameter | Row | Min | Typ | Max | Limit | Unit | Simulated |
 |---|---|---|---|---|---|---|---|
-| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003959 | 0.005822 | 0.0101 | <= 1.5 | % | extracted |
-| FPN before calibration, printed only | fpn_uncalibrated | 10.17 | 13.33 | 20.61 | printed only | % | extracted |
+| residual FPN after calibration, worst decade from 100 pA to 1 uA, noiseless, with mismatch | fpn | 0.003978 | 0.005832 | 0.01014 | <= 1.5 | % | extracted |
+| FPN before calibration, printed only | fpn_uncalibrated | 10.19 | 13.34 | 20.57 | printed only | % | extracted |
 | logarithmic slope at the buffer output, smallest of the sixteen pixels | slope | 46.12 | 51.12 | 58.64 | >= 40 | mV/decade | extracted |
 | calibrated against injected photocurrent, worst pixel and decade from 100 pA to 1 uA | accuracy | 0.6183 | 0.7145 | 0.8502 | <= 10 | % | extracted |
 | logarithmic law held down to 10 pA at 70 C: calibrated current error at 10 pA | law_10pA | 6.945 | 7.634 | 8.093 | <= 10 | % | extracted |
@@ -87,12 +87,12 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 | buffer loop phase margin into 1 pF | phase_margin | 77.2 | 84.72 | 91.02 | >= 55 | deg | extracted |
 | buffer output noise at 1 nA, .noise from 1 kHz to the buffer bandwidth, without the shot noise of the photocurrent itself (an estimate for a clocked circuit) | noise | 141.5 | 147.2 | 154 | <= 500 | uV rms | extracted |
 | sample-and-hold strobes at each calibration current of one row, fewest of the two | calrow_strobes | 32 | 32 | 32 | = 32 |  | extracted |
-| slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.12 | 51.1 | 58.67 | >= 40 | mV/decade | extracted |
-| change between the first and last eight strobes of a calibration point | calrow_settled | 0.003256 | 0.006101 | 0.01182 | <= 0.1 | mV | extracted |
+| slope between the strobe averages at 1 nA and 100 nA | calrow_slope | 46.11 | 51.1 | 58.67 | >= 40 | mV/decade | extracted |
+| change between the first and last eight strobes of a calibration point | calrow_settled | 0.003111 | 0.00586 | 0.01173 | <= 0.1 | mV | extracted |
 | one row's calibration sequence from reset release, a sixteenth of 2 ms | calrow_time | 106.6 | 106.6 | 106.6 | <= 125 | us | extracted |
 | power | power | 0.3813 | 0.3813 | 0.3813 | <= 0.7 | mW | extracted |
-| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5382 | 0.5382 | 0.5382 | <= 10 | % | extracted |
-| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7595 | 0.7703 | 0.7783 | <= 2 | % | model |
+| row 0 calibrated by the sequencer, then all sixteen rows scanned at four decades of photocurrent | column_function | 0.5357 | 0.5357 | 0.5357 | <= 10 | % | extracted |
+| residual FPN after calibration on the model, worst decade and worst of 200 fixed-seed noise draws | fpn_model | 0.7589 | 0.7699 | 0.7763 | <= 2 | % | model |
 | all sixteen rows calibrated, from reset release to cal_done, on the model | calibration_time | 1.801 | 1.801 | 1.801 | <= 2 | ms | model |
 | model against transistors, column output over the sixteen-row sweep | model_agreement | 0.03506 | 0.0363 | 0.05431 | <= 2 | mV | model |
 | logic_bench | logic_bench | 0 | 0 | 0 | <= 0 |  | RTL |
@@ -102,28 +102,28 @@ schematics alone, from the real-number model, from the RTL or from the routed se
 | flow_hold | flow_hold | 0.1107 | 0.1107 | 0.1107 | >= 0 | ns | routed sequencer |
 | 100 nA output against nominal, into a pixel-like load | generator_100n | 4.018e-05 | 0.0002874 | 0.004633 | >= -1 and <= 1 | % | extracted |
 | 1 nA output against nominal, into a pixel-like load | generator_1n | -0.09571 | 0.03277 | 0.2385 | >= -1 and <= 1 | % | extracted |
-| error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -2.787 | -0.704 | 2.176 | >= -5 and <= 5 | % | extracted |
-| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.8332 | 1.656 | 4.396 | <= 10 | % | extracted |
-| calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 1.196 | 1.845 | 4.506 | <= 10 | % | extracted |
-| the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.12 | 99.17 | 7076 | printed only | % | extracted |
-| FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.08645 | 0.1481 | 0.2438 | printed only | % | extracted |
-| each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.013 | 0.013 | 0.02309 | <= 0.1 | mV | extracted |
+| error that the generator's mirror mismatch puts on a calibrated 100 pA (1.5 e1 - 0.5 e100), its share of the accuracy budget | generator_mismatch | -2.595 | -0.5866 | 1.322 | >= -5 and <= 5 | % | extracted |
+| calibrated against injected photocurrent with mismatch in the pixels and the generator's mirrors | accuracy_mismatch | 0.5435 | 1.205 | 3.768 | <= 10 | % | extracted |
+| calibrated against injected photocurrent from 100 pA to 1 uA after the die moved 20 K and vdd 100 mV from the calibration's, each pixel's fit corrected with the reference rows | drift_accuracy | 0.6412 | 1.549 | 3.757 | <= 10 | % | extracted |
+| the same without the reference rows, printed only, to show what drift_accuracy guards | drift_uncorrected | 99.13 | 99.18 | 7032 | printed only | % | extracted |
+| FPN of the corrected currents after the move, the pixels' spread of temperature and supply coefficient that the reference rows cannot see, printed only | drift_spread | 0.08625 | 0.148 | 0.2443 | printed only | % | extracted |
+| each baseline strobe of the two reference rows against the same row read in a frame 100 us later, worst of both rows | reference_settled | 0.01067 | 0.01181 | 0.02975 | <= 0.1 | mV | extracted |
 | baseline strobes of each reference row in the reference phase, fewest of the two | reference_strobes | 32 | 32 | 32 | = 32 |  | extracted |
-| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.002335 | 0.002335 | 0.003886 | printed only | mV | extracted |
-| worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.318 | 7.318 | 7.318 | printed only | % | extracted |
+| standard deviation of a reference row's baseline strobes without noise, worse row, printed only | reference_scatter | 0.001757 | 0.001941 | 0.005304 | printed only | mV | extracted |
+| worst corrected error of any row in the frames after a 3 mV step of vdd, four frames averaged, printed only | supply_step | 7.319 | 7.319 | 7.319 | printed only | % | extracted |
 | readout scan at the sequencer's timing against each row held statically, worst row and frame of a uniform 100 pA scene (scene 0) and of rows alternating 100 pA and 1 uA (scene 1) | scan_coupling | 0.2496 | 0.2804 | 0.2861 | <= 1 | % | extracted |
 | slowest level shifter from 1.2 V logic to its 3.3 V line | level_shift_delay | 1.123 | 1.254 | 1.532 | <= 20 | ns | schematic |
-| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.486 | 3.677 | 3.775 | >= -10 and <= 10 | % | model |
-| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 1.293e-06 | 2.752e-06 | 4.913e-06 | <= 0.01 | % | model |
-| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7695 | 0.7703 | 0.7706 | <= 2 | % | model |
-| each slice's generator current after the cross correction against its current into its own row-0 pixel, both against the array's mean, worst slice and current | cross_error | 0.0003725 | 0.001364 | 0.006402 | <= 0.3 | % | extracted |
-| the same without the cross correction, printed only | cross_spread | 0.9957 | 1.804 | 3.185 | printed only | % | extracted |
-| the corrections of one pass against the slices' current ratios after the die moved 20 K and vdd 100 mV, printed only | cross_drift | 0.05442 | 0.09142 | 0.1403 | printed only | % | extracted |
+| variance of a 32-strobe mean on the model against the one from the .noise spectrum | model_noise | 3.487 | 3.678 | 3.776 | >= -10 and <= 10 | % | model |
+| noiseless model FPN against the extracted sweep's at each decade, in points of % | model_reproduces_sweep | 1.422e-06 | 2.549e-06 | 5.852e-06 | <= 0.01 | % | model |
+| residual FPN after calibration on the model at tt, worst decade and worst of 200 fixed-seed noise draws | fpn_model_tt | 0.7699 | 0.7701 | 0.7704 | <= 2 | % | model |
+| each slice's generator current after the cross correction against its current into its own row-0 pixel, both against the array's mean, worst slice and current | cross_error | 0.0003315 | 0.001946 | 0.006585 | <= 0.3 | % | extracted |
+| the same without the cross correction, printed only | cross_spread | 0.6924 | 1.842 | 2.456 | printed only | % | extracted |
+| the corrections of one pass against the slices' current ratios after the die moved 20 K and vdd 100 mV, printed only | cross_drift | 0.02372 | 0.09905 | 0.126 | printed only | % | extracted |
 | strobes of each slice's turn at each current, the same for every turn | cross_strobes | 32 |  | 32 | = 32 |  | extracted |
-| each turn's last sixteen strobes against its first sixteen, worst slice and current | cross_settled | 0.0007325 |  | 0.0007325 | <= 0.02 | mV | extracted |
-| each slice's 1 nA reference row in the frame after the pass against its baseline, worst slice | cross_return | 0.05637 |  | 0.05637 | <= 0.1 | mV | extracted |
-| the same for the 100 nA reference row, printed only | cross_return_ref100 | 0.0001869 |  | 0.0001869 | printed only | mV | extracted |
-| the generators' spread against the array's mean that the pass finds, without mismatch, printed only | pass_spread | 0.00111 |  | 0.00111 | printed only | % | extracted |
+| each turn's last sixteen strobes against its first sixteen, worst slice and current | cross_settled | 0.0007219 |  | 0.0007219 | <= 0.02 | mV | extracted |
+| each slice's 1 nA reference row in the frame after the pass against its baseline, worst slice | cross_return | 0.05562 |  | 0.05562 | <= 0.1 | mV | extracted |
+| the same for the 100 nA reference row, printed only | cross_return_ref100 | 0.00105 |  | 0.00105 | printed only | mV | extracted |
+| the generators' spread against the array's mean that the pass finds, without mismatch, printed only | pass_spread | 0.002271 |  | 0.002271 | printed only | % | extracted |
 
 <!-- end of characteristics -->
 
@@ -150,7 +150,7 @@ is not on calline always flows, the 100 nA into a replica pixel and the 1 nA int
 reference row, so both mirrors run at all times. The 1 nA comes from a 100 nA diode of
 twenty parallel units and an output stack of five units in series. Its mismatch is the largest
 error that calibration cannot remove, because it is common to the sixteen pixels of a column:
-with ten fixed-seed samples it moves a calibrated 100 pA by up to about 2.8 %.
+with ten fixed-seed samples it moves a calibrated 100 pA by up to about 2.6 %.
 
 | Step | Clocks | Time at 4 MHz |
 |---|---|---|
@@ -167,7 +167,7 @@ microvolts by the time its strobes start. The pixel's own noise at 1 nA is corre
 3 us, so the 1 nA strobes are spread over 32 us. The residual FPN with noise comes from the
 real-number model, which is set at each corner and mismatch sample from the sweep and the
 `.noise` runs of the extracted core, and calibrates all sixteen rows with the project's own
-sequencer 200 times with fixed-seed noise. The worst draw is about 0.77 % at 100 pA, and the
+sequencer 200 times with fixed-seed noise. The worst draw is about 0.78 % at 100 pA, and the
 model without noise reproduces the sweep's FPN within 1e-5 points of a percent.
 
 ![Residual FPN at each decade, extracted and on the model](fpn.png)
@@ -238,12 +238,12 @@ samples at each corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| calibrated error after the move, with the reference rows, worst of the samples | 4.20 | 4.51 | 3.31 | % |
-| the same without the reference rows, worst of the samples | 99.2 | 99.5 | 7076 | % |
+| calibrated error after the move, with the reference rows, worst of the samples | 3.42 | 3.76 | 2.86 | % |
+| the same without the reference rows, worst of the samples | 99.2 | 99.5 | 7032 | % |
 | FPN after the move, with the reference rows, worst of the samples | 0.20 | 0.24 | 0.16 | % |
 
 These are the figures of the CI run named in the README. Most of the corrected error is the
-calibration's own error with mismatch, which reaches 4.4 % before the move (`accuracy_mismatch`).
+calibration's own error with mismatch, which reaches 3.8 % before the move (`accuracy_mismatch`).
 The FPN after the move is the pixels' spread of temperature and supply coefficient, which the
 reference rows cannot see. The plot is the nominal sweep at tt of `make typical`.
 
@@ -268,10 +268,10 @@ the records of the same run, read again with the other frame count.
 
 | Frames averaged N | Correction noise, rms | Frame 3 (before) | 4 (step) | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|
-| 1 | 1.5 % | +0.57 % | +4.7 % | +2.4 % | +1.2 % | +0.56 % |
-| 2 | 1.1 % | +0.57 % | −5.0 % | +2.4 % | +1.2 % | +0.56 % |
-| 4 | 0.75 % | +0.57 % | −7.3 % | −5.1 % | −2.7 % | +0.56 % |
-| calibration alone | | +0.54 % | −9.6 % | −9.7 % | −9.8 % | −9.8 % |
+| 1 | 1.5 % | +0.56 % | +4.7 % | +2.4 % | +1.2 % | +0.55 % |
+| 2 | 1.1 % | +0.56 % | −4.9 % | +2.4 % | +1.2 % | +0.55 % |
+| 4 | 0.75 % | +0.56 % | −7.3 % | −5.1 % | −2.7 % | +0.55 % |
+| calibration alone | | +0.54 % | −9.6 % | −9.7 % | −9.7 % | −9.8 % |
 
 Whatever the frame count up to 4, the column is back to its error before the step three frames
 after it. The noise column is worked out from the model's noise of one held sample, not
@@ -292,8 +292,8 @@ move, at every corner without mismatch, outside CI (`scripts/iref_drift.sh 0.05`
 | 5 % lower | 6.03 % | 5.91 % | 6.14 % |
 
 Each percent of iref moves the error by about 1.06 %. Added to the worst mismatch sample's
-4.5 % after the move, a 5 % change reaches about 9.8 %, at the edge of ±10 %, and a 4 % change
-stays within it with room, so iref must stay within ±4 % of its value at calibration. Either hold it to that, or release reset again to
+3.8 % after the move, a 5 % change reaches about 9.1 %, less than a point inside ±10 %, and a
+4 % change stays within it with room, so iref must stay within ±4 % of its value at calibration. Either hold it to that, or release reset again to
 recalibrate after it moves.
 
 ## Array of four slices
@@ -323,7 +323,7 @@ copies one 1 uA `iref_a` and one 1 uA `ibias_a` into every slice through cascode
 
 Each slice calibrates its pixels against its own generator. The generator's mismatch moves all
 sixteen calibrated currents of a slice together, so an image of several slices shows vertical
-stripes, 1.0 to 3.2 % between slices in the `xcal` bench with mismatch. The cross correction
+stripes, 0.7 to 2.5 % between slices in the `xcal` bench with mismatch. The cross correction
 measures every generator through one reference pixel, `xref`, a pixel without a photodiode whose
 calibration switch is always on from the shared line `xbus`. Its select `xref_sel` puts it on
 slice 0's column, and its follower sink sits on slice 0's `vbn`.
@@ -375,12 +375,12 @@ The figures of the CI run named in the README, the worst of ten mismatch samples
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| `cross_error`: each slice's generator after the cross correction against its own pixel's current | 0.0049 % | 0.0054 % | 0.0064 % | 0.3 % |
-| `cross_spread`: the same without the correction | 3.07 % | 3.19 % | 2.86 % | printed |
-| `cross_drift`: one pass's corrections after the die moved 20 K and vdd 100 mV | 0.131 % | 0.140 % | 0.123 % | printed |
+| `cross_error`: each slice's generator after the cross correction against its own pixel's current | 0.0053 % | 0.0066 % | 0.0062 % | 0.3 % |
+| `cross_spread`: the same without the correction | 2.34 % | 2.46 % | 2.14 % | printed |
+| `cross_drift`: one pass's corrections after the die moved 20 K and vdd 100 mV | 0.114 % | 0.126 % | 0.108 % | printed |
 
-Without noise the correction recovers each slice's generator to 0.0064 % against a spread of up
-to 3.2 %. A pass keeps its correction to 0.14 % after the die has moved 20 K and 100 mV, so the
+Without noise the correction recovers each slice's generator to 0.0066 % against a spread of up
+to 2.5 %. A pass keeps its correction to 0.13 % after the die has moved 20 K and 100 mV, so the
 pass need not run again for drifts of that size.
 
 ### Cross pass
@@ -434,7 +434,7 @@ The request:
   calibration.
 - With `COLUMNS = 1` a request does nothing and `cross_done` stays low.
 
-Frames read before the first pass carry the uncorrected spread between slices (1.0 to 3.2 % in
+Frames read before the first pass carry the uncorrected spread between slices (0.7 to 2.5 % in
 the `xcal` bench with mismatch), because the correction code has no pass reads to correct them
 with. Request the pass right after `cal_done`, and again when the die has moved far: the
 slices' spread changes by about 0.2 % over 20 K. Keep vdd and the temperature still while it
@@ -462,11 +462,11 @@ pixel are largest, so the 1 nA point settles slowest.
 | cross_settled, worst turn and current | <= 0.02 mV | 0.00071 mV | 0.00063 mV | 0.00073 mV |
 | cross_return, 1 nA reference row after the pass | <= 0.1 mV | 0.042 mV | 0.037 mV | 0.056 mV |
 | 100 nA reference row after the pass | printed | 0.00005 mV | 0.00023 mV | 0.00019 mV |
-| pass_spread, generators against the array's mean | printed | 0.0024 % | 0.0014 % | 0.0011 % |
+| pass_spread, generators against the array's mean | printed | 0.0023 % | 0.0014 % | 0.0011 % |
 
 The ff_hot column comes from the CI run named in the README; tt and ss_cold were run once
-outside CI on the same deck (`signoff sim signoff/mullion.toml xpass --corner tt`, and
-`ss_cold`), each in about 580 s of CPU. Without mismatch the four generators agree within
+outside CI on the same sources (`signoff sim signoff/mullion.toml xpass --corner tt`, and
+`ss_cold`), each in about 670 s of CPU beside `make typical`. Without mismatch the four generators agree within
 0.003 %, so the pass's figures here show its settling, not a spread. Each slice's 1 nA reference row,
 starved while its slice's 1 nA flows into the reference pixel, is back within 0.06 mV of its
 baseline in the first frame after the 160-clock wait.
@@ -575,7 +575,10 @@ as the noiseless array model does (0.004 % over all pixels of four slices). What
 leaves against the light is the array's common generator error, which no pass can see and which
 calibration puts on every pixel alike. In the same runs each turn of the pass settled within
 0.0004 mV and the 1 nA reference rows were back within 0.011 mV of their baseline in the first
-frame. Each run takes about 35 minutes of one core.
+frame. Each run took about 35 minutes of one core. With the sense clock as logic
+(`tb/sense_clock.sp`) the run with no mismatch took 1,654 s, with a spread of 0.0091 % cross corrected and
+0.0092 % as nominal, 0.30 % against 100 pA both ways, each turn settled within 0.00035 mV and the
+1 nA reference rows back within 0.018 mV.
 
 ## Power
 
@@ -592,7 +595,11 @@ logic together draw about 0.42 mW against the 0.7 mW that the specification allo
 
 Five blocks are drawn in Magic from the PDK's own device generators, one script a block, and
 each signs off on its own (`signoff run signoff/BLOCK.toml`) with zero DRC errors, an LVS match
-and one row on the block alone. The level shifters (`levelshift`, 37 of them in `drivers`) are
+and one row on the block alone. `make latchup` measures every part of each block's N+Activ in
+the p-well against the 20 um of LU.b from a substrate tie, which the kit's deck checks only for
+some part of each shape: the farthest is 19.68 um, in the generator's 1 nA mirror, and the
+others are 6.34 um (pixel_column), 3.63 um (colload), 2.99 um (miller_amp) and 2.73 um
+(sample_hold). The level shifters (`levelshift`, 37 of them in `drivers`) are
 still schematics.
 
 | Block | Drawn | Size | Area | Matching |
@@ -613,7 +620,7 @@ bar lies in Metal1 under a grounded Metal2 strip, and the row lines run in Metal
 vdd plate, so the extraction gives 1.8 aF from a pixel's own select line to its pd and nothing
 from col or any other select line. You attach each photodiode to its labelled pd pin.
 
-The generator's 1 nA output node is 1.93 fF of wiring in all, 0.14 fF of it to hi and hi_b. The
+The generator's 1 nA output node is 2.03 fF of wiring in all, 0.14 fF of it to hi and hi_b. The
 hold node couples 0.05 fF to sh and 0.12 fF to sh_b. The column's benches simulate every drawn
 block as `make layout` extracts it: Magic's netlist of the GDS with every coupling kept and each
 device's fingers and units merged into one device.

@@ -2,6 +2,10 @@
 
 Each entry is a failure met while the column was built, with its cause and the fix. The runs
 named are `signoff sim signoff/mullion.toml BENCH --corner CORNER` on the schematic.
+Revisions 27a24cc, b6a4391, ca0c3fd, 68ad8dd, 015ecf9, 5060b45, 3a19950, 3d86cab and d2710eb,
+named below with their runs, are commits that this history does not hold: their layout and
+bench changes are those of 895dc14 (the generator's substrate ties) and 26a601a (the benches'
+cuts), and the rest changed documents only.
 
 ## The 10 pA point read 27 % high
 
@@ -667,6 +671,44 @@ In the generator, the kit's guard-ring procedure drew a thick-oxide band 0.84 um
 40 um pMOS units were also more than 20 um from a well tie (LU.a), so a tie strip runs across the
 middle of the turnaround, in a gap between rows 4 and 5 that keeps the ABBA centroid.
 
+## Generator units more than 20 um from a substrate tie
+
+The kit's deck flags an nMOS active area under LU.b only when no part of it lies within 20 um of a
+substrate tie, and the rule asks it of each part. Two arrays of the generator passed the deck
+with part of their gates too far out. The 40 um gates of the 10:1 mirror's two output rows
+were 20.2 um from the ring below and 20.3 um from the ring above, and the sides of the 1 nA
+array's ring were 40.6 um apart, so a 0.56 um strip of each 28 um gate, halfway between the
+sides, was 20.3 um from both.
+
+A substrate tie strip now runs between the two output rows, in a 2 um gap that keeps the common
+centroid, and the right side of the 1 nA ring sits 0.36 um from the cascodes' drains, 39.4 um
+from the left side. The 1 nA output node gained 0.1 fF to vss from the moved ring (2.03 fF in
+all). `make latchup` (`mullion_bench/latchup.py`) now measures the distance from every part of
+each block's N+Activ in the p-well to the nearest substrate tie and fails the build above 20 um.
+It gives 19.68 um for the generator, at the 1 nA gates halfway between the ring's sides, and
+22.29 um with 23 portions beyond 20 um for the generator as drawn before the ties, which its
+test draws again from a planted patch (`tests/faults/calgen_no_substrate_tie.patch`).
+
+## A dark pixel's operating point lost in the cross calibration
+
+Magic lists the generator's devices in an order set by the drawing, and the simulator hands the
+devices their mismatch draws in the order of the netlist. Moving the generator's rows and ring
+for LU.b changed that order, so every sample that reaches the extracted generator drew new
+mismatch for it. With two of the thirty new draws of `xcal` (tt sample 7, ss_cold sample 1), no
+gmin, source or transient stepping found row 0's pd at dark, which carries only femtoamperes,
+from the default start, and the runs gave no value. The deck now starts each operating point
+with the four slices' pd half a volt under vdd, where the pixel's load holds them at dark. Run
+on tt sample 7 with the earlier extraction, the start moved no reading or current of the bench
+by more than one part in 10^9. With the new extraction, all ten samples at tt and ss_cold
+sample 1 give values.
+
+The new draws moved the rows with mismatch. In the clean-clone run of ca0c3fd against that of
+3bac72b, accuracy_mismatch went from 4.396 to 3.768 %, drift_accuracy from 4.506 to 3.757 %,
+generator_mismatch from -2.787 to -2.595 %, and cross_error from 0.006402 to 0.006585 %. The
+worst cross_spread went from 3.185 to 2.456 %. The nominal rows moved by under 0.2 %, except
+pass_spread, which went from 0.00111 to 0.001096 %. On the ten tt samples of the sweep, run
+side by side on this machine, the new extraction took 583 s of CPU against 561 s for the old.
+
 ## Small DRC faults in the amplifier
 
 - An N-well that reached too little past the pair's HV n-tap (NW.e1, 0.62 um) was grown.
@@ -987,3 +1029,247 @@ Two later clean-clone runs, with documents alone changed since 336ccef and the s
 took 5,911 s (b01c475) and 5,127 s (3bac72b) of CPU on the quiet machine, an hour apart. The
 same work varies by about 15 % between runs here, so the room left under 6,000 s is set by the
 slowest run, 89 s, and not by the 361 s of the run of 336ccef.
+
+With the generator's substrate ties (LU.b), two clean-clone runs of ca0c3fd, one straight after
+the other on the quiet machine, took 6,416 s and 7,108 s of CPU with every figure equal, past
+6,000 s and the second 92 s under the 7,200 s that CI checks. Summed from the analysis times in
+the runs' logs:
+
+| Bench | Runs | ca0c3fd, first (s) | ca0c3fd, second (s) |
+|---|---|---|---|
+| sweep | 36 | 2,571 | 2,816 |
+| calrow | 3 | 903 | 1,048 |
+| xpass | 1 | 683 | 770 |
+| xcal | 30 | 583 | 656 |
+| column | 1 | 471 | 494 |
+
+The new extraction lists the generator's devices in another order, which changes the matrix
+and the samples' draws. Run side by side, the sweep's ten tt samples took 583 s of CPU with it
+and 561 s with the old one, about 4 %. The rest of the rise against the runs of the day before
+is not explained by any change of the sources, and two runs of one revision here differ by 5 to
+16 % a bench. CI's own run of b6a4391, the same benches, took 7,257 s of CPU and 4,155 s of
+wall time and failed the 7,200 s gate. The CI time is on `signoff/pending` as `ci_time` until a
+run is back under 6,000 s.
+
+## The sweep's drive expressions
+
+A profile (`perf record`) of one sweep run at tt, the deck of the clean-clone run of 27a24cc run
+alone with ngspice, put 43 % of the samples in the PSP model's library and about a quarter in
+one function of ngspice's own. The binary has no symbols; the function was told by its
+disassembly, a switch on 15 node types that calls itself for the left and right operands, the
+evaluator of B-source expression trees. Each row's photocurrent was a sum of about 90 range
+tests (`inside()`), eighteen for each of its four handovers, and every Newton iteration
+evaluated them and their derivatives in all sixteen rows.
+
+Attempt 1 at `ci_time` (68ad8dd): every photocurrent of the sweep is now a `pwl()` table of the
+point, which ngspice searches by bisection: the row's own walk, one `handover` subcircuit for
+each of the four handovers that a row takes part in (on = 0 where a row has no previous or
+next row) and one table for row 0's start from the reference rows. The selects and calibration
+switches keep their three comparisons each. A level holds flat from a quarter point before its
+point to a quarter point after it, and both ends of a table are flat, because `pwl()` extends
+its end segments. This ngspice refuses the table's points as not literal when a factor stands
+before `pwl()` in a subcircuit, so the gate of the row's walk and the handover's on multiply
+after the table.
+
+The run at tt alone took 25.5 s against 46.6 s, with the same Newton iterations (11,736 in the
+walk and 15,249 with the moved walk). All 36 runs of the row set (ten mismatch samples and the
+nominal run at each corner, and the nominal runs at 70 C) took the same iterations as before to
+the last one, and no reading at out moved by more than 25 nV. The model bench walks the same
+deck: its ngspice part at tt took 34 to 38 s against 65 to 71 s. Of the figures,
+model_reproduces_sweep moved from 5.648e-06 to 5.852e-06 points of % and the best FPN sample
+from 0.003979 to 0.003978 %; every other figure of the README's table and the datasheet
+repeats.
+
+The clean-clone run of 68ad8dd took 3,640 s of wall time and 6,355 s of CPU (6,264 s user and
+91 s system), with SIGNOFF PASS on all six configurations. Its runs' wall time, summed from the
+times of each run's log files, against the run of 27a24cc, which was stopped inside the
+`mullion` specification at the end of the session before:
+
+| Bench | Runs | 27a24cc (s) | 68ad8dd (s) |
+|---|---|---|---|
+| sweep | 36 | 1,971 | 1,223 |
+| calrow | 3 | 1,005 | 1,055 |
+| scan | 6 | not reached | 786 |
+| xpass | 1 | not reached | 700 |
+| column | 1 | 520 | 623 |
+| model | 9 | 581 | 384 |
+| xcal | 30 | not reached | 355 |
+| flow | 1 | not read | 255 |
+| planted fault `dummy_cal_on_vdd` | 3 | not reached | 398 |
+| settle | 3 | 126 | 91 |
+
+The sweep and the model bench gave about 950 s, but `calrow` and `column` ran 5 and 20 % slower
+than in the run before, so the whole run stayed past 6,000 s. Profiles of `calrow`, `column`, `xpass`,
+`scan` and `xcal` put 48 to 55 % of their samples in the PSP evaluation and 10 to 15 % more in
+the math library under it, with no expression hot spot, so none of them has a cut of this kind.
+`ci_time` stays on `signoff/pending` with this attempt recorded.
+
+Tried beside it and not kept:
+
+- The sequencer's output edges (the `dac_bridge`'s 150 ps) at 500 ps and 1 ns: over `calrow`'s
+  first 150 us at tt they took 11,846 and 11,840 time points against 11,707 and more rejected
+  steps, so an output's own edge does not set the short steps after it; the level shifters'
+  edges of about 0.5 ns follow every event.
+- The bench's strobe and row markers at 100 fF instead of 5 fF, to slow their 10 ps time
+  constant: 9,651 time points against 9,620 over the first 130 us, no change.
+- The flow on one thread: 301 s of CPU against 310 s on two, inside the spread of one run.
+
+## Two more cuts of CI's CPU
+
+Attempt 2 at `ci_time` (015ecf9), two cuts that change no bench:
+
+1. NumPy's OpenBLAS on one thread for everything that `make test` runs. It starts a thread for
+   every core and spins them: on eight cores the unit tests took 264 s of CPU in 119 s of wall
+   time, and 122 s in the same wall time on one thread, with the same 478 tests passed. signoff
+   runs the benches' own scripts on one thread already.
+2. The logic bench only inside the sign-off. `make test` ran it once before `signoff run`, and
+   the `logic` bench of the sign-off runs the same script again (about 35 s).
+
+The clean-clone run of 015ecf9 took 4,049 s of wall time and 6,800 s of CPU (6,703 s user and
+97 s system), with SIGNOFF PASS on all six configurations, and the README's table and the
+datasheet came out as from the run of 68ad8dd. The same decks ran slower on the machine than an hour before:
+
+| Bench | Runs | 68ad8dd (s) | 015ecf9 (s) |
+|---|---|---|---|
+| sweep | 36 | 1,223 | 1,472 |
+| calrow | 3 | 1,055 | 1,187 |
+| xpass | 1 | 700 | 780 |
+| scan | 6 | 786 | 731 |
+| column | 1 | 623 | 593 |
+| model | 9 | 384 | 381 |
+| xcal | 30 | 355 | 303 |
+| flow | 1 | 255 | 247 |
+| settle | 3 | 91 | 147 |
+| planted fault `dummy_cal_on_vdd`, three runs | 3 | 398 | 677 |
+
+The sweep's deck is the same in both, and took a fifth more, so two runs here differ by more
+than the cut.
+
+Attempt 3 (5060b45): the planted fault `dummy_cal_on_vdd` is judged on the first two tt samples
+of `fpn_model_tt` instead of three. The faulty column falls back to gmin stepping about 45 times
+a model run, and its three runs took 121, 267 and 289 s in the run of 015ecf9, with FPN of
+36.6, 16.1 and 30.8 % against the limit of 2 %. `fpn_model_tt` was made for the fault, as the
+typical corner's share of the locked `fpn_model`, which still holds all three samples at every
+corner, so the column's own figure keeps every run it had.
+
+The clean-clone run of 5060b45 took 3,867 s of wall time and 6,689 s of CPU (6,595 s user and
+94 s system), with SIGNOFF PASS on all six configurations. The two faulty runs took 268 s
+together, and the benches ran between the speeds of the two runs before (sweep 1,341 s, calrow
+1,277 s, scan 862 s, xpass 786 s, column 615 s, xcal 398 s, model 385 s). Of the tables, only
+the datasheet's range of `fpn_model_tt` moved, to its two samples (0.7699 to 0.7704 %).
+
+Three recorded attempts leave `ci_time` past 6,000 s: 6,355 s (68ad8dd), 6,800 s (015ecf9) and
+6,689 s (5060b45), each inside the 7,200 s that CI checks. The transients (`calrow`, `xpass`,
+`scan`, `column`, `settle`) are now about half of the run, their time points crowd after the
+clock's edges and the sequencer's output events, and their profiles show no expression hot
+spot, only the PSP model's evaluation; the runs of one deck here also differ by up to a
+fifth from one hour to the next. `ci_time` stays on `signoff/pending`, unmet, with its best
+figure.
+
+
+## The sense clock as logic
+
+CI's own run of 5060b45 took 7,775 s of CPU, past the 7,200 s that CI checks, where the same
+sources had taken 6,689 s here. In the co-simulated transients (`calrow`, `column`, `xpass`) the
+clock was a 2 ns pulse behind 2 kOhm into an A/D bridge, an analog node that only the
+sequencer's logic reads. Its four breakpoints a period cost about 23 time points in a period
+where no output moved, against about 2 with no breakpoint at all, and the bridge, which sees the
+threshold only at the solver's time points, moved the falling edges by up to 7 ns: the first row's
+strobes were high for 256.8 ns and low for 243.2 ns in turn.
+
+The clock is now logic (`tb/sense_clock.sp`): XSPICE's `d_osc` at 4 MHz behind an AND gate with
+the bench's run signal, so that every edge falls on the 250 ns grid (rising at 126.1 ns + k *
+250 ns, where the pulse crossed its threshold nominally). reset, read and the cross request
+keep their A/D bridges.
+
+A clock with no analog trace at all took 27,012 time points over `calrow` at tt instead of
+48,635, but twice printed "Error: time reversal in Icarus Shim VPI", at the ends of the two
+frames (329.626 us and 411.626 us), as an earlier try with the same oscillator had. As
+d_cosim's source reads, it runs the logic only up to an accepted time point and cannot run it
+back: when an accepted step
+spans a clock edge and the logic's outputs change at the edge, d_cosim cuts the step back to the
+edge, and where that shorter step then failed, the solver stepped back to 329.6115 us with the
+logic already at 329.626 us. Each clock edge now also starts a 125 ns ramp of a `dac_bridge` on
+a node that only 1 MOhm loads. Its corners are breakpoints on every edge, so no accepted step
+spans an edge, and the ramp's far end falls on the next edge, so an edge costs one breakpoint
+and an idle period about nine time points.
+
+Runs of one corner each (`signoff sim`, three benches beside each other on this machine):
+
+| Bench | Corner | Pulse clock (s) | Logic clock (s) | Newton iterations |
+|---|---|---|---|---|
+| calrow | tt | 418 | 278 | 163,152 to 126,536 |
+| calrow | ss_cold | 428 | 255 | 163,444 to 122,632 |
+| calrow | ff_hot | 429 | 274 | 165,878 to 130,892 |
+| column | tt | 614 | 413 | 251,084 to 203,593 |
+| xpass | ff_hot | 784 | 480 | 347,769 to 253,036 |
+
+The pulse clock's times are from the clean-clone run of 5060b45. `calrow` at tt took 32,030
+time points instead of 48,635.
+
+No run printed an error or a time reversal. Figures, pulse clock to logic clock:
+
+- `calrow` at tt: `calrow_slope` 51.1040 to 51.1037 mV/decade, `calrow_settled` 0.0061 to
+  0.00586 mV, `reference_settled` 0.01299 to 0.01181 mV, `reference_scatter` 0.00233 to
+  0.00194 mV, `calrow_time` 106.628 to 106.627 us, `power` 0.381281 to 0.381267 mW. The
+  strobes of a calibration point scatter less (0.74 to 0.64 uV at 100 nA), as every period now
+  has the same length.
+- `calrow` at ss_cold and ff_hot: `calrow_slope` 46.1154 to 46.1148 and 58.6689 to 58.6677
+  mV/decade, `calrow_settled` 0.00326 to 0.00311 and 0.01182 to 0.01173 mV, `reference_settled`
+  0.01447 to 0.01067 and 0.02308 to 0.02975 mV, `power` 0.338955 to 0.33895 and 0.424801 to
+  0.424783 mW.
+- `column` at tt: `column_function` 0.5382 to 0.5357 %, `supply_step` 7.3182 to 7.3195 %.
+- `xpass` at ff_hot: `cross_settled` 0.000733 to 0.000722 mV, `cross_return` 0.05636 to
+  0.05562 mV, `cross_return_ref100` 0.00019 to 0.00105 mV and `pass_spread` 0.0011 to 0.0023 %
+  (both printed only).
+- The whole array outside CI (`make array`'s `array` bench at tt, `tb/array_frame.sp`): 1,654 s
+  against about 2,000 s, with no time reversal, and its spread of row 0 between slices 0.0091 %
+  (0.0087 % in the run of 94174c6), 0.30 % against 100 pA as before.
+
+The scan's 24 static holds each ran on for 5 ns after the read at 1000 ns, with sh tracking
+again from 1000 ns: that edge cost a sixth of a hold's Newton iterations (1,243 to 1,044 a
+hold at tt) and reads nothing, so a hold now ends at 1001 ns with sh still holding. Both scenes'
+`scan_coupling` at tt repeat to the printed digit (0.21211 and 0.28037 %), in 123 and 119 s
+against 145 and 143 s in the clean-clone run of 5060b45.
+
+Tried and not kept: the scan's step limit at 100 ns instead of 25 ns took 10 % fewer time points
+but moved `scan_coupling` at tt from 0.2121 to 0.2352 %; gmin steps of 3 or 5 instead of dynamic
+gmin stepping in `xcal` took 16,817 Newton iterations over the walk of an ss_cold sample
+against 6,255, and source stepping alone failed at the first point. The planted model fault on
+the first tt sample of `fpn_model_tt` alone, which would have saved its slower faulty run, is
+refused by signoff: a row with samples needs two or more. The flow on the platform's
+own routing tracks instead of the cells' grid left 495 violations after the detailed router's
+first iteration against 252, and was stopped in its second after 3.5 minutes of CPU; the whole
+route on the cells' grid took 226 s.
+
+The clean-clone run of 3a19950 took 3,949 s of wall time and 6,862 s of CPU (6,764 s user and
+98 s system), with SIGNOFF PASS on all six configurations and the same Newton iterations as the
+runs above. The machine ran slower than for the run of 5060b45, and unevenly: the unchanged
+decks took 1,510 s against 1,341 s (`sweep`), 496 s against 366 s (the `model` bench's ngspice
+and vvp) and 427 s against 398 s (`xcal`), and `column` took 620 s where `signoff sim` had
+taken 413 s for the same 203,593 iterations. `calrow` took 1,011 s, `xpass` 699 s and `scan`
+845 s. The two faulty model runs of `dummy_cal_on_vdd` took 125 and 135 s of ngspice, against
+86 and 78 s before, for the same 35,302 and 38,858 iterations. With a fifth to a third between
+runs of the same deck, the run's CPU says less than the iterations do.
+
+The clean-clone run of 3d86cab, an hour later with only documents changed, took 3,544 s of wall
+time and 5,964 s of CPU (5,874 s user and 90 s system), with SIGNOFF PASS on all six
+configurations and the same figures: `sweep` 1,060 s, `calrow` 845 s, `xpass` 797 s, `scan`
+793 s, `column` 491 s, `model` 422 s (400 s of ngspice and vvp), `xcal` 406 s, the flow 272 s
+and the two faulty model runs 121 and 140 s of ngspice. That is inside the project's 6,000 s by
+36 s, where the same benches took 6,862 s in the run before, and CI's own machine took 16 % more
+than this one on 5060b45, so `ci_time` stays on `signoff/pending` until CI's own run is inside
+6,000 s.
+
+The last clean-clone run, of d2710eb (documents only after 3a19950), took 4,593 s of wall time
+and 8,090 s of CPU (7,982 s user and 108 s system), past CI's gate of 7,200 s, with SIGNOFF PASS
+on every configuration and the same figures. The unchanged decks ran far slower than an hour
+before: `sweep` 1,928 s against 1,060 s, `scan` 1,135 s against 793 s, `calrow` 1,284 s against
+845 s, `xcal` 489 s against 406 s. Three clean-clone runs of the same benches within three hours
+took 6,862 s, 5,964 s and 8,090 s, so on this machine the run's CPU is decided by the machine's
+speed at the time more than by these cuts; the gate is not shown to hold, and `ci_time` stays
+open with that record.
+
+signoff runs the law_10pA point (`at = {temp = 70}`) of the sweep at ff_hot as a run of its own,
+`ff_hot_temp_70`, whose deck is the same as that of `ff_hot`, which already runs at 70 C: about
+35 s of CPU that the project's files cannot save.
