@@ -69,17 +69,10 @@ real-number model (`model/column_model.sv`), which the `model` bench sets at eac
 mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
 the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
 OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision 3a19950, which gave
-SIGNOFF PASS on every configuration within CI's CPU gate; the runs of 3d86cab and d2710eb gave
-the same figures, the last of them past the gate (see the end of this page). The flow
-rows come from the sequencer built for four slices. The generator's layout has the substrate
-ties of LU.b, whose new device order (ca0c3fd) drew every mismatch sample that reaches the
-extracted generator anew. The sweep's photocurrents as `pwl()` tables (68ad8dd) moved
-`model_reproduces_sweep` from 5.648e-06 to 5.852e-06 points of % and no other figure of this
-table. The sense clock as logic (3a19950) moved only the rows of the co-simulated benches
-(`calrow`, `column`, `xpass`), each by less than 7 uV, 0.002 mV/decade or 0.003 points of % (see
-`doc/design_notes.md`). The corners
-are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
+`signoff run signoff/mullion.toml` of the clean-clone CI run of revision bacfcef, which gave
+SIGNOFF PASS on every configuration but took more CPU than CI's gate allows (see the end of this
+page). The flow rows come from the sequencer built for four slices. What each change of the
+benches moved is in `doc/design_notes.md`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
 the worst of their fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
@@ -404,22 +397,19 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the last clean-clone `.ci/run`, of revision d2710eb, with a copy of the shared folder
+CI time: the last clean-clone `.ci/run`, of revision bacfcef, with a copy of the shared folder
 and its lock beside the clone, on 8 cores with an empty HOME and nothing else running, with
-signoff on two jobs as in `make test`, took 4,593 s of wall time and 8,090 s of CPU (7,982 s
-user and 108 s system). Every configuration gave SIGNOFF PASS with the same figures as before,
-but the run failed CI's CPU gate of 7,200 s. d2710eb changes only documents after 3a19950, and
-the same benches' clean-clone runs took 6,862 s of CPU (3a19950, 3,949 s of wall time) and
-5,964 s (3d86cab, 3,544 s of wall time) earlier the same evening: the unchanged sweep's 36 runs
-took 1,510 s, 1,060 s and 1,928 s in the three runs. CI's own run of 5060b45 had taken 7,775 s.
-3a19950 makes the sequencer's clock in the co-simulated benches event-driven logic with one
-breakpoint an edge (`tb/sense_clock.sp`), which took the Newton iterations of `calrow` from
-163,152 to 126,536 at tt, of `column` from 251,084 to 203,593 and of `xpass` from 347,769 to
-253,036, and ends the scan's static holds after their read. Summed from each run's log files,
-the run of d2710eb spent 1,928 s in `sweep` (36 runs), 1,284 s in `calrow` (3), 1,135 s in `scan`
-(6), 779 s in `xpass` (1), 681 s in `column` (1), 532 s in `model` (9), 489 s in `xcal` (30)
-and 324 s in the flow. The CI time stays on `signoff/pending` (`ci_time`): the same sources take
-between 5,964 s and 8,090 s on this machine. `xpass` was priced at tt before it joined CI at
-576 s. The run of af5c42a, with the array's model inside the `model` bench, took 7,854 s, which
-is why that model runs with `make array` (see `signoff/pending`). Each cut, with what it moved
-and what was tried and not kept, is in `doc/design_notes.md`.
+signoff on two jobs as in `make test`, took 4,603 s of wall time and 8,146 s of CPU (8,057 s
+user and 88 s system). Every configuration gave SIGNOFF PASS, but the run failed CI's CPU gate
+of 7,200 s, and it is past the 6,000 s that the project keeps to. Summed from the run's log
+files, it spent 1,636 s in `sweep` (36 runs), 1,305 s in `scan` (6), 1,253 s in `calrow` (3),
+754 s in `xpass` (1), 683 s in `column` (1), 640 s in `xcal` (30), 538 s in `model` (9), 338 s
+in the flow, and 261 s and 124 s of wall time in the planted faults and the unit tests. The same
+benches took between 5,964 s and 8,090 s of CPU in three clean-clone runs of earlier commits of
+these sources within three hours, and CI's own run of them 7,654 s, so the machine's speed at
+the time decides much of it; the CI time stays on `signoff/pending` (`ci_time`). The latch-up
+check and its tests cost about 12 s, paid for by the scan's shorter static holds. `xpass` was
+priced at tt before it joined CI at 576 s. The run of af5c42a, with the array's model inside the
+`model` bench, took 7,854 s, which is why that model runs with `make array` (see
+`signoff/pending`). Each cut, with what it moved and what was tried and not kept, is in
+`doc/design_notes.md`.

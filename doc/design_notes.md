@@ -1270,6 +1270,36 @@ took 6,862 s, 5,964 s and 8,090 s, so on this machine the run's CPU is decided b
 speed at the time more than by these cuts; the gate is not shown to hold, and `ci_time` stays
 open with that record.
 
+The clean-clone run of bacfcef, with the latch-up check and the scan's holds at 50 ns, took
+4,603 s of wall time and 8,146 s of CPU (8,057 s user and 88 s system), with SIGNOFF PASS on
+every configuration and every figure of the results table as before, and failed the 7,200 s
+gate: `sweep` 1,636 s, `scan` 1,305 s, `calrow` 1,253 s, `xpass` 754 s, `column` 683 s, `xcal`
+640 s, `model` 538 s and the flow 338 s. The flow's detailed router alone took 276 s of CPU for
+the sequencer's 899 instances, in four optimisation iterations of about a minute each (252, 107,
+139 and 51 violations, then none). The placer raises any target density below 0.78 to 0.78 on this core
+("too low for the available free area"), so a place density of 0.45 instead of 0.6 left the
+placement, the router's violations and every flow figure as they were; the cells fill the core
+so far that only a larger die would leave the router room. A global routing adjustment of
+0.5 instead of 0.3 (235, 91 and 71 violations) took 252 s of the router's CPU against 238 s for
+the unchanged flow run beside it, so neither was kept.
+
 signoff runs the law_10pA point (`at = {temp = 70}`) of the sweep at ff_hot as a run of its own,
 `ff_hot_temp_70`, whose deck is the same as that of `ff_hot`, which already runs at 70 C: about
 35 s of CPU that the project's files cannot save.
+
+## Where the sweep's Newton iterations go
+
+The sweep's walk at tt, run in pieces that each start from the same operating point, takes 732
+iterations for that operating point (gmin stepping), 192 for each row's 20 photocurrent points,
+213 for each 21-point calibration handover, and 710 to 740 more at the first calibration point of
+each current, where gmin stepping starts again. A point at which no drive changes takes two
+iterations. So every step of the walk costs about ten Newton iterations, whether it moves a
+photocurrent or a handover: the PSP model has no voltage limiting, and Newton walks back an
+exponential that it overshot in steps of a few thermal voltages. The walk's cost is therefore
+its number of steps; two thirds of them are the calibration handovers, which replace an
+operating point of about 730 iterations at each of the 32 calibration points.
+
+The scan's static holds now hold at 50 ns instead of 750 ns. The row is selected from the
+operating point, so nothing moves before the hold; at tt four rows read the same to 0.003 uV,
+each hold took 988 Newton iterations against 1,044, and both scan figures repeat within
+0.00001 points of %. Of a hold's iterations, about 630 are its operating point.
