@@ -1283,6 +1283,11 @@ so far that only a larger die would leave the router room. A global routing adju
 0.5 instead of 0.3 (235, 91 and 71 violations) took 252 s of the router's CPU against 238 s for
 the unchanged flow run beside it, so neither was kept.
 
+Two jobs at once cost more CPU than one for the same work. On the quiet machine the sweep's tt
+deck took 37.9 and 38.4 s of CPU run alone, and 44.5 and 43.1 s with two copies side by side,
+about 15 % more. One job would take CI's wall time close to its two hours, so `make test` keeps
+two.
+
 signoff runs the law_10pA point (`at = {temp = 70}`) of the sweep at ff_hot as a run of its own,
 `ff_hot_temp_70`, whose deck is the same as that of `ff_hot`, which already runs at 70 C: about
 35 s of CPU that the project's files cannot save.
