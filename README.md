@@ -406,10 +406,10 @@ files, it spent 1,636 s in `sweep` (36 runs), 1,305 s in `scan` (6), 1,253 s in 
 754 s in `xpass` (1), 683 s in `column` (1), 640 s in `xcal` (30), 538 s in `model` (9), 338 s
 in the flow, and 261 s and 124 s of wall time in the planted faults and the unit tests. The same
 benches took between 5,964 s and 8,090 s of CPU in three clean-clone runs of earlier commits of
-these sources within three hours, and CI's own run of them 7,654 s, so the machine's speed at
-the time decides much of it; the CI time stays on `signoff/pending` (`ci_time`). The latch-up
-check and its tests cost about 12 s, paid for by the scan's shorter static holds. `xpass` was
-priced at tt before it joined CI at 576 s. The run of af5c42a, with the array's model inside the
-`model` bench, took 7,854 s, which is why that model runs with `make array` (see
-`signoff/pending`). Each cut, with what it moved and what was tried and not kept, is in
-`doc/design_notes.md`.
+these sources within three hours, and CI's own run of the earlier commits 7,654 s, so the
+machine's speed at the time decides much of it; the CI time stays on `signoff/pending`
+(`ci_time`). The latch-up check and its tests cost about 5 s, paid for by the scan's shorter
+static holds. `xpass` was priced at tt before it joined CI at 576 s. The run of af5c42a, with
+the array's model inside the `model` bench, took 7,854 s, which is why that model runs with
+`make array` (see `signoff/pending`). Each cut, with what it moved and what was tried and not
+kept, is in `doc/design_notes.md`.
