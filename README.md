@@ -61,19 +61,19 @@ The level shifters (`levelshift`, in `drivers`) are still schematics. The plante
 (a select gate on the calibration line in the core, one generator diode unit's gate on the rail)
 are caught by LVS.
 
-Every bench of the column (sweep, settle, noise, calrow, column, scan, stab and calgen) simulates
-the extractions of every drawn block it reaches (Magic's, with each device's fingers merged),
-with the level shifters as schematics. The level shifters' own bench (drivers) is the one
-schematic row. The model rows come from the
-real-number model (`model/column_model.sv`), which the `model` bench sets at each corner and
-mismatch sample from its own sweep and `.noise` runs of the extracted column and then runs with
-the sequencer's RTL. The flow rows come from the sequencer placed and routed by the PDK's stock
-OpenROAD flow. The Simulated column below says which. Each figure below was made by the
-`signoff run signoff/mullion.toml` of the clean-clone CI run of revision bacfcef, which gave
-SIGNOFF PASS on every configuration but took more CPU than CI's gate allows (see the end of this
-page). The flow rows come from the sequencer built for four slices. What each change of the
-benches moved is in `doc/design_notes.md`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and ff_hot (3.63 V, 70 C). Figures with mismatch are
-the worst of their fixed-seed samples.
+Every bench of the column (sweep, settle, noise, calrow, column, scan, stab and calgen)
+simulates the extractions of every drawn block it reaches (Magic's, with each device's fingers
+merged), with the level shifters as schematics. The level shifters' own bench (drivers) is the
+one schematic row. The model rows come from the real-number model (`model/column_model.sv`),
+which the `model` bench sets at each corner and mismatch sample from its own sweep and `.noise`
+runs of the extracted column and then runs with the sequencer's RTL. The flow rows come from the
+sequencer placed and routed by the PDK's stock OpenROAD flow. The Simulated column below says
+which. Each figure below was made by the `signoff run signoff/mullion.toml` of the clean-clone
+CI run of revision b510d48, which gave SIGNOFF PASS on every configuration within CI's CPU gate
+(see the end of this page); the run of bacfcef, with the same benches, gave the same figures.
+The flow rows come from the sequencer built for four slices. What each change of the benches
+moved is in `doc/design_notes.md`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
+ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed samples.
 
 <!-- results: written by scripts/results.py from build/signoff/mullion/report.json -->
 
@@ -397,17 +397,17 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the last clean-clone `.ci/run`, of revision bacfcef, with a copy of the shared folder
-and its lock beside the clone, on 8 cores with an empty HOME and nothing else running, with
-signoff on two jobs as in `make test`, took 4,603 s of wall time and 8,146 s of CPU (8,057 s
-user and 88 s system). Every configuration gave SIGNOFF PASS, but the run failed CI's CPU gate
-of 7,200 s, and it is past the 6,000 s that the project keeps to. Summed from the run's log
-files, it spent 1,636 s in `sweep` (36 runs), 1,305 s in `scan` (6), 1,253 s in `calrow` (3),
-754 s in `xpass` (1), 683 s in `column` (1), 640 s in `xcal` (30), 538 s in `model` (9), 338 s
-in the flow, and 261 s and 124 s of wall time in the planted faults and the unit tests. The same
-benches took between 5,964 s and 8,090 s of CPU in three clean-clone runs of earlier commits of
-these sources within three hours, and CI's own run of the earlier commits 7,654 s, so the
-machine's speed at the time decides much of it; the CI time stays on `signoff/pending`
+CI time: the last clean-clone `.ci/run`, of revision b510d48, run under `time` with a copy of
+the shared folder and its lock beside the clone, on 8 cores with an empty HOME and nothing else
+running, with signoff on two jobs as in `make test`, took 3,879 s of wall time and 6,766 s of
+CPU (6,694 s user and 72 s system), inside the 7,200 s that CI checks but past the 6,000 s that
+the project keeps to, with SIGNOFF PASS on every configuration. Summed from the run's log files,
+it spent 1,564 s in `sweep` (36 runs), 982 s in `calrow` (3), 878 s in `scan` (6), 648 s in
+`xpass` (1), 581 s in `column` (1), 484 s in `model` (9), 409 s in `xcal` (30) and 242 s in the
+flow, and 279 s and 109 s of wall time in the planted faults and the unit tests. The run of
+bacfcef an hour before, with the same benches, took 8,146 s of CPU and 4,603 s of wall time and
+failed the 7,200 s gate, and CI's own run of the earlier commits took 7,654 s: the machine's
+speed at the time decides much of the figure, so the CI time stays on `signoff/pending`
 (`ci_time`). The latch-up check and its tests cost about 5 s, paid for by the scan's shorter
 static holds. `xpass` was priced at tt before it joined CI at 576 s. The run of af5c42a, with
 the array's model inside the `model` bench, took 7,854 s, which is why that model runs with
