@@ -1284,10 +1284,10 @@ so far that only a larger die would leave the router room. A global routing adju
 the unchanged flow run beside it, so neither was kept.
 
 The clean-clone run of b510d48 (documents only after bacfcef), started 95 minutes after that of
-bacfcef, took 3,879 s of
-wall time and 6,766 s of CPU (6,694 s user and 72 s system), inside the 7,200 s gate and past
-6,000 s, with SIGNOFF PASS everywhere and the same figures: `sweep` 1,564 s, `calrow` 982 s,
-`scan` 878 s, `xpass` 648 s, `column` 581 s, `model` 484 s, `xcal` 409 s and the flow 242 s.
+bacfcef, took 3,879 s of wall time and 6,766 s of CPU (6,694 s user and 72 s system), inside the
+7,200 s gate and past 6,000 s, with SIGNOFF PASS everywhere and the same figures: `sweep` 1,564
+s, `calrow` 982 s, `scan` 878 s, `xpass` 648 s, `column` 581 s, `model` 484 s, `xcal` 409 s and
+the flow 242 s.
 
 Two jobs at once cost more CPU than one for the same work. On the quiet machine the sweep's tt
 deck took 37.9 and 38.4 s of CPU run alone, and 44.5 and 43.1 s with two copies side by side,
