@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# CI gets two cores. More runs at once share the caches and memory of a larger machine, and the
-# same sweep run at tt then took about 65 s of CPU at four jobs and 81 s at eight, against 47 s at two.
-SIGNOFF_JOBS ?= 2
+# One run at a time. Runs side by side share the machine's caches and memory, and CI's gate counts
+# what that costs: the sweep deck at tt took 42 to 51 s of CPU with a second copy beside it, against
+# 34 to 38 s alone, and about 65 s at four jobs and 81 s at eight. One job still ends well inside
+# CI's two hours.
+SIGNOFF_JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # NumPy's OpenBLAS starts a thread for every core and spins them: on eight cores the unit tests
 # took 264 s of CPU in 119 s of wall time, and 122 s in the same wall time on one thread. The

@@ -21,8 +21,11 @@ cstrobe strobe 0 5f
 * Each static hold solves a fresh operating point of the whole column, which always falls back to
 * gmin stepping. Starting that fallback at once, in larger factors, as the sweep does, and a
 * 25 ns step limit in the static holds as in the scan took 10 % off the run and moved the scan
-* figure by 0.00003 points of %.
-.option noopiter gminfactor=1e5
+* figure by 0.00003 points of %. A gmin step that has not converged after 25 Newton iterations
+* (itl2, 50 by default) gives up and is retried in a smaller step: over four holds of scene 1 that
+* took 22 % fewer iterations at tt and ff_hot and 5 % fewer at ss_cold, with every read within
+* 2 nV. The scan runs no dc sweep, which itl2 also limits.
+.option noopiter gminfactor=1e5 itl2=25
 
 .control
 set high = "$&logic_high"

@@ -178,8 +178,8 @@ To build everything from source and run every test and sign-off check, as CI doe
 each block's farthest N+Activ from a substrate tie against LU.b (`make latchup`), runs the unit
 tests of the correction code and the benches' scripts (pytest), and then runs `signoff run` whole on every
 configuration in `signoff/`, whose `logic` bench runs the sequencer's self-checking bench and reset test in
-Icarus, two runs at a time as on the two cores
-that CI gets (`make test SIGNOFF_JOBS=8` runs more at once). The last line that `signoff` prints
+Icarus, one run at a time, because two runs side by side cost each other about a quarter more
+CPU (`make test SIGNOFF_JOBS=2` runs two at once). The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it
 uses and then calls `make test`.
