@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # One run at a time. Runs side by side share the machine's caches and memory, and CI's gate counts
-# what that costs: the sweep deck at tt took 42 to 51 s of CPU with a second copy beside it, against
-# 34 to 38 s alone, and about 65 s at four jobs and 81 s at eight. One job still ends well inside
-# CI's two hours.
+# what that costs: in rounds taken in turn, the sweep deck at tt took 42 to 55 s of CPU with a
+# second copy beside it against 34 to 46 s alone, and about 65 s at four jobs and 81 s at eight.
+# With one job the wall time is about the CPU time, which the gate holds to 7,200 s anyway.
 SIGNOFF_JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # NumPy's OpenBLAS starts a thread for every core and spins them: on eight cores the unit tests

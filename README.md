@@ -69,8 +69,9 @@ which the `model` bench sets at each corner and mismatch sample from its own swe
 runs of the extracted column and then runs with the sequencer's RTL. The flow rows come from the
 sequencer placed and routed by the PDK's stock OpenROAD flow. The Simulated column below says
 which. Each figure below was made by the `signoff run signoff/mullion.toml` of the clean-clone
-CI run of revision b510d48, which gave SIGNOFF PASS on every configuration within CI's CPU gate
-(see the end of this page); the run of bacfcef, with the same benches, gave the same figures.
+CI run of revision d575c58, which gave SIGNOFF PASS on every configuration within CI's CPU gate
+(see the end of this page); the runs of b510d48 and bacfcef, before the scan's shorter gmin
+steps, gave the same figures.
 The flow rows come from the sequencer built for four slices. What each change of the benches
 moved is in `doc/design_notes.md`. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, 0 C) and
 ff_hot (3.63 V, 70 C). Figures with mismatch are the worst of their fixed-seed samples.
@@ -178,7 +179,7 @@ To build everything from source and run every test and sign-off check, as CI doe
 each block's farthest N+Activ from a substrate tie against LU.b (`make latchup`), runs the unit
 tests of the correction code and the benches' scripts (pytest), and then runs `signoff run` whole on every
 configuration in `signoff/`, whose `logic` bench runs the sequencer's self-checking bench and reset test in
-Icarus, one run at a time, because two runs side by side cost each other about a quarter more
+Icarus, one run at a time, because two runs side by side cost each other a tenth to a fifth more
 CPU (`make test SIGNOFF_JOBS=2` runs two at once). The last line that `signoff` prints
 is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and `SIGNOFF FAIL` fails the run. `.ci/run` installs what it
@@ -397,19 +398,22 @@ plates on out and on vdd. The nulling rppd carries the EXTBlock layer that Magic
 | `doc/` | design review, design notes, datasheet plots |
 | `scripts/` | `make typical`, `make plots`, the results and datasheet tables, and the drift walk with iref moved (`iref_drift.sh`, run by hand) |
 
-CI time: the last clean-clone `.ci/run`, of revision b510d48, run under `time` with a copy of
+CI time: the last clean-clone `.ci/run`, of revision d575c58, run under `time` with a copy of
 the shared folder and its lock beside the clone, on 8 cores with an empty HOME and nothing else
-running, with signoff on two jobs as in `make test`, took 3,879 s of wall time and 6,766 s of
-CPU (6,694 s user and 72 s system), inside the 7,200 s that CI checks but past the 6,000 s that
-the project keeps to, with SIGNOFF PASS on every configuration. Summed from the run's log files,
-it spent 1,564 s in `sweep` (36 runs), 982 s in `calrow` (3), 878 s in `scan` (6), 648 s in
-`xpass` (1), 581 s in `column` (1), 484 s in `model` (9), 409 s in `xcal` (30) and 242 s in the
-flow, and 279 s and 109 s of wall time in the planted faults and the unit tests. The run of
-bacfcef an hour before, with the same benches, took 8,146 s of CPU and 4,603 s of wall time and
-failed the 7,200 s gate, and CI's own run of the earlier commits took 7,654 s: the machine's
-speed at the time decides much of the figure, so the CI time stays on `signoff/pending`
-(`ci_time`). The latch-up check and its tests cost about 5 s, paid for by the scan's shorter
-static holds. `xpass` was priced at tt before it joined CI at 576 s. The run of af5c42a, with
-the array's model inside the `model` bench, took 7,854 s, which is why that model runs with
-`make array` (see `signoff/pending`). Each cut, with what it moved and what was tried and not
+running, with signoff on one job as in `make test`, took 6,544 s of wall time and 6,622 s of CPU
+(6,545 s user and 77 s system), inside the 7,200 s that CI checks and inside its two hours, but
+past the 6,000 s that the project keeps to, with SIGNOFF PASS on every configuration. Counting
+each run from the end of the one before it, the run spent 1,429 s in `sweep` (36 runs), 900 s in
+`calrow` (3), 891 s in `scan` (6), 739 s in `xpass` (1), 580 s in `column` (1), 494 s in `xcal`
+(30), 473 s in `model` (9) and 256 s in the flow, and 290 s and 125 s of wall time in the planted
+faults and the unit tests. On two jobs, the clean-clone run of b510d48 took 6,766 s of CPU, but
+that of bacfcef 95 minutes before it 8,146 s and CI's own run of b510d48 8,027 s, both past the
+gate. Two runs side by side cost each other a tenth to a fifth more CPU, which the gate counts,
+so `make test` runs one, and its wall time is then about its CPU time. The machine's speed at
+the time still decides much of the figure (in this run `xcal` took 494 s and `xpass` 739 s,
+against 409 s and 648 s on two jobs in the run of b510d48), so the CI time stays on
+`signoff/pending` (`ci_time`). The latch-up check and its tests cost about 5 s, paid for by the
+scan's shorter static holds. `xpass` was priced at tt before it joined CI at 576 s. The run of
+af5c42a, with the array's model inside the `model` bench, took 7,854 s, which is why that model
+runs with `make array` (see `signoff/pending`). Each cut, with what it moved and what was tried and not
 kept, is in `doc/design_notes.md`.

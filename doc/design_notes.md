@@ -1291,8 +1291,7 @@ the flow 242 s.
 
 Two jobs at once cost more CPU than one for the same work. On the quiet machine the sweep's tt
 deck took 37.9 and 38.4 s of CPU run alone, and 44.5 and 43.1 s with two copies side by side,
-about 15 % more. One job would take CI's wall time close to its two hours, so `make test` keeps
-two.
+about 15 % more (see "Sign-off on one job" below for what `make test` runs now).
 
 signoff runs the law_10pA point (`at = {temp = 70}`) of the sweep at ff_hot as a run of its own,
 `ff_hot_temp_70`, whose deck is the same as that of `ff_hot`, which already runs at 70 C: about
@@ -1314,3 +1313,61 @@ The scan's static holds now hold at 50 ns instead of 750 ns. The row is selected
 operating point, so nothing moves before the hold; at tt four rows read the same to 0.003 uV,
 each hold took 988 Newton iterations against 1,044, and both scan figures repeat within
 0.00001 points of %. Of a hold's iterations, about 630 are its operating point.
+
+## Sign-off on one job
+
+CI's own run of b510d48 took 8,027 s of CPU in 4,484 s of wall time and failed the 7,200 s gate,
+with SIGNOFF PASS on every configuration, as the clean-clone run of bacfcef had. Runs side by side slow each other down, and the gate counts the loss. In rounds taken in
+turn on the otherwise quiet machine, the sweep's tt deck took 36.9, 46.1 and 45.3 s of CPU alone
+and 48.2 to 55.0 s with a second copy beside it, while the machine's own speed drifted; an
+earlier set gave 34.1 to 38.3 s alone and 42.2 to 51.3 s in pairs. The first 130 us of `calrow`
+at tt took 82.2 s alone and 90.8 and 92.4 s in a pair. So a pair costs the walks about a fifth
+more and the transients about a tenth, and `make test` now runs signoff on one job, whose wall
+time is about its CPU time.
+
+The clean-clone run of d575c58 (one job, and the scan's gmin steps below) took 6,544 s of wall
+time and 6,622 s of CPU (6,545 s user and 77 s system), inside the 7,200 s gate and CI's two
+hours, with SIGNOFF PASS on every configuration and every figure of the results table as
+before. Counting each run from the end of the one before it: `sweep` 1,429 s, `calrow` 900 s,
+`scan` 891 s, `xpass` 739 s, `column` 580 s, `xcal` 494 s, `model` 473 s and the flow 256 s,
+against 1,564, 982, 878, 648, 581, 409, 484 and 242 s on two jobs in the run of b510d48. The
+sweep and `calrow` ran about a tenth faster and the model bench 2 %, while `xcal` and `xpass`,
+the last two, took a fifth and a seventh longer: the machine's speed at the time again moved the figure as much as
+the cut, and the run stayed past 6,000 s.
+
+The scan's static holds now start a gmin step over after 25 Newton iterations (`itl2`) instead of
+50, so a step that does not converge fails sooner and the next one is smaller. Over four holds
+of scene 1 that took 3,058 iterations against 3,946 at tt, 3,156 against 3,320 at ss_cold and
+3,178 against 4,066 at ff_hot, with every read within 2 nV. The six scan runs gave
+`scan_coupling` within 0.00003 points of % of the run before. The scan runs no dc sweep, which
+`itl2` also limits; the sweep's select moves take 32 iterations a point.
+
+Tried and not kept:
+
+- The sense clock's marker ramp on rising edges alone: a flip-flop clocked with the oscillator
+  toggles while run is high and starts a 250 ns ramp. `calrow` at tt took 112,877 Newton
+  iterations against 126,536 and 29,014 time points against 32,030, but its held samples moved by
+  up to 14 uV and the first 100 nA strobe no longer matched the rest (their scatter 2.8 uV
+  against 0.6 uV), and `calrow_slope` moved by 0.009 to 0.011 mV/decade at all three corners.
+  A likely cause, not run down: the buffer still settles when a sample is read, and without the
+  breakpoint on the falling edge the solver crosses that settling in steps of up to 100 ns; the
+  100 ns step limit was shown to move no held sample by more than 1.2 uV with breakpoints on both
+  edges. No run at a shorter step limit was made to tell which reading is closer. With the
+  flip-flop's delays left at their defaults, its ramps started 1 ns after the clock's edges and
+  `reference_settled` read 0.252 mV.
+- Handovers in the cross calibration walk: a bench current on every pd node that a turn moves,
+  up to 1 mA in decades between two reads and zero around each read. Every turn also moves `hi`,
+  whose generator replica no current on a pd can hold, so each turn still fell back to gmin
+  stepping (tt sample 1: 12 gmin steppings as before, 8,337 iterations against 6,267).
+- A sequencer die of 190 um instead of 170 um: the detailed router took 136 s of CPU against
+  224 s, but the placed design grew from 13,122 to 15,047 um2 with the repair of its longer wires,
+  and its power at the typical corner from 53.6 to 67.7 uW.
+- `itl2` of 25 for the model bench's noise operating points, after the walk: 8 % fewer of their
+  iterations at tt sample 1 and 36 % at ff_hot sample 2, an estimated 15 s over the nine runs,
+  each of whose spectra it moves.
+- `gminfactor` of 1e4 in the sweep instead of 1e5: over seven runs of the first walk, from 5 %
+  fewer iterations to 3 % more (reads within 20 nV at tt and tt sample 5).
+- Other gmin steps in the cross calibration walk, whose ten points each fall back to gmin
+  stepping: at tt sample 1, `itl2` of 40 took 6,103 iterations against 6,267, 10 to 30 took 2 to
+  73 % more, and `gminfactor` of 1e3, 1e4, 1e6 and 1e7 took 11 to 26 % more.
+
