@@ -415,5 +415,5 @@ against 409 s and 648 s on two jobs in the run of b510d48), so the CI time stays
 `signoff/pending` (`ci_time`). The latch-up check and its tests cost about 5 s, paid for by the
 scan's shorter static holds. `xpass` was priced at tt before it joined CI at 576 s. The run of
 af5c42a, with the array's model inside the `model` bench, took 7,854 s, which is why that model
-runs with `make array` (see `signoff/pending`). Each cut, with what it moved and what was tried and not
-kept, is in `doc/design_notes.md`.
+runs with `make array` (see `signoff/pending`). Each cut, with what it moved and what was tried
+and not kept, is in `doc/design_notes.md`.

@@ -1316,6 +1316,7 @@ each hold took 988 Newton iterations against 1,044, and both scan figures repeat
 
 ## Sign-off on one job
 
+Attempt 6 at `ci_time` (d575c58): signoff on one job, and the scan's shorter gmin steps.
 CI's own run of b510d48 took 8,027 s of CPU in 4,484 s of wall time and failed the 7,200 s gate,
 with SIGNOFF PASS on every configuration, as the clean-clone run of bacfcef had. Runs side by side slow each other down, and the gate counts the loss. In rounds taken in
 turn on the otherwise quiet machine, the sweep's tt deck took 36.9, 46.1 and 45.3 s of CPU alone
