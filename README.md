@@ -406,7 +406,8 @@ past the 6,000 s that the project keeps to, with SIGNOFF PASS on every configura
 each run from the end of the one before it, the run spent 1,429 s in `sweep` (36 runs), 900 s in
 `calrow` (3), 891 s in `scan` (6), 739 s in `xpass` (1), 580 s in `column` (1), 494 s in `xcal`
 (30), 473 s in `model` (9) and 256 s in the flow, and 290 s and 125 s of wall time in the planted
-faults and the unit tests. On two jobs, the clean-clone run of b510d48 took 6,766 s of CPU, but
+faults and the unit tests. The clean-clone run of 56d21bd after it (documents only) took 6,390 s
+of wall time and 6,448 s of CPU, exit 0, with SIGNOFF PASS everywhere. On two jobs, the clean-clone run of b510d48 took 6,766 s of CPU, but
 that of bacfcef 95 minutes before it 8,146 s and CI's own run of b510d48 8,027 s, both past the
 gate. Two runs side by side cost each other a tenth to a fifth more CPU, which the gate counts,
 so `make test` runs one, and its wall time is then about its CPU time. The machine's speed at
